@@ -1,0 +1,29 @@
+SIZES ?= sizes/start.toml
+PYTHON ?= python3
+CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
+CONFIG = signoff/enlat.toml
+
+.PHONY: all cells views extract check signoff clean
+
+all: cells
+
+# SCHEMATICS, MAGIC LAYOUTS, GDS AND LEF
+cells:
+	$(PYTHON) -m enlat.build --sizes $(SIZES) $(CELLS)
+
+# COMMITTED VIEWS
+views: cells
+	cp $(foreach cell,$(CELLS),build/cells/$(cell).spice) cells/
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+extract: cells
+	$(PYTHON) -m enlat.extract --config $(CONFIG) $(CELLS)
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
