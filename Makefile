@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
 CONFIG = signoff/enlat.toml
 
-.PHONY: all cells views extract check signoff clean
+.PHONY: all cells views extract check signoff widths clean
 
 all: cells
 
@@ -21,6 +21,10 @@ extract: cells
 
 check:
 	$(PYTHON) -m pytest -q tests
+
+# the locked width goals, which signoff can't read for a cell library
+widths: cells
+	$(PYTHON) -m enlat.widths --lef lef --gds build/gds
 
 signoff: cells
 	signoff run $(CONFIG)

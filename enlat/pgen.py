@@ -19,19 +19,24 @@ PMOS_TOP = rules.PSD_BAND[1] - RULES["pSD.i"]                   # 3300
 BAND_CUT = (NMOS_TOP + PMOS_BOTTOM - RULES["Cnt.a"]) // 2       # 1670
 BAND_TRACK = (BAND_CUT, BAND_CUT + RULES["Cnt.a"])
 CUT_PAD = (BAND_CUT - RULES["M1.c1"], BAND_CUT + RULES["Cnt.a"] + RULES["M1.c1"])
-PIN_BAND = (1600, 1900)
-PIN_WIDTH = 340                                                 # 0.10 um2 with PIN_BAND, M1.d
+BAR = (BAND_CUT + RULES["Cnt.a"] // 2 - RULES["Gat.a"] // 2,
+       BAND_CUT + RULES["Cnt.a"] // 2 + RULES["Gat.a"] // 2)
 
-# x1 reaches the NOR over the PMOS and dd reaches it under the NMOS, both in
-# poly, because each would otherwise cross the other's Metal1 in the band.
+# CLK and the chain links run in poly under the NMOS, WE and ddb in poly over
+# the PMOS, because the band is taken by the drains they would cross. The
+# lower lanes pass 0.07 um under full-height NMOS (Gat.d) and stay 0.07 um
+# off the tie Activ that a neighbouring row puts under our rail.
+LOW_LANE = (280, 280 + RULES["Gat.a"])                          # 280..410
+LOW_METAL = rules.RAIL // 2 + RULES["M1.e"]                     # 440
+LOW_CUT = LOW_METAL + RULES["M1.c1"]                            # 490
+LOW_PAD_TOP = LOW_CUT + RULES["Cnt.a"] + RULES["Cnt.d"]         # 720
+LOW_NMOS = LOW_CUT + RULES["Cnt.a"] + RULES["Cnt.e"]            # 790, NMOS bottom beside a low contact
 TOP_METAL = rules.ROW - rules.RAIL // 2 - RULES["M1.e"]         # 3340
 TOP_CUT = TOP_METAL - RULES["M1.c1"] - RULES["Cnt.a"]           # 3130
-TOP_LANE = (TOP_CUT + RULES["Cnt.a"] + RULES["Cnt.d"] - RULES["Gat.a"],
+TOP_PAD_BOTTOM = TOP_CUT - RULES["Cnt.d"]                       # 3060
+DDB_LANE = (TOP_CUT + RULES["Cnt.a"] + RULES["Cnt.d"] - RULES["Gat.a"],
             TOP_CUT + RULES["Cnt.a"] + RULES["Cnt.d"])          # 3230..3360
-BOTTOM_METAL = rules.RAIL // 2 + RULES["M1.e"]                  # 440
-BOTTOM_CUT = BOTTOM_METAL + RULES["M1.c1"]                      # 490
-BOTTOM_LANE = (BOTTOM_CUT - RULES["Cnt.d"],
-               BOTTOM_CUT - RULES["Cnt.d"] + RULES["Gat.a"])    # 420..550
+WE_LANE = (DDB_LANE[0] - RULES["Gat.b"] - RULES["Gat.a"], DDB_LANE[0] - RULES["Gat.b"])
 
 # HORIZONTAL PLAN
 PAD = RULES["Cnt.a"] // 2 + RULES["Cnt.d"]                      # poly around a contact, half width
@@ -43,8 +48,9 @@ SIDE = RULES["Act.b"] // 2                                      # Activ to the c
 STRIP_END = RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"]    # Activ beyond a strip's last gate
 STRIP_GAP = 2 * (HALF_CUT + RULES["Cnt.c"]) + RULES["Act.b"]    # between end contacts of two strips
 GAP = rules.CONTACTED_GAP
-KEYS = ("nand_wn", "nand_wp", "chain_stages", "chain_wn", "chain_wp", "chain_l", "nor_wn",
-        "nor_wp", "mid_wn", "mid_wp", "out_wn", "out_wp")
+LOW_OFFSET = PAD + RULES["Gat.b"] - TO_GATE                    # low contact left of its column
+KEYS = ("nand2_wn", "nand2_wp", "chain_stages", "chain_wn", "chain_wp", "chain_l",
+        "nand3_wn", "nand3_wp", "end_wp", "p_wn", "p_wp", "mid_wn", "mid_wp", "pn_wn", "pn_wp")
 
 
 def read(sizes):
@@ -60,31 +66,33 @@ def read(sizes):
         raise rules.SizeError(f"[pgen] has unknown sizes {', '.join(unknown)}")
 
     stages = section["chain_stages"]
-    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
-        raise rules.SizeError(f"pgen.chain_stages = {stages!r}: not a whole number of inverters")
-    if stages % 2 == 0:
-        raise rules.SizeError(f"pgen.chain_stages = {stages} is even; the NOR needs the delayed "
-                              f"inverse of x1, so the chain must invert (odd chain)")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2:
+        raise rules.SizeError(f"pgen.chain_stages = {stages!r}: not a whole number of "
+                              f"inverters, two or more")
+    if stages % 2:
+        raise rules.SizeError(f"pgen.chain_stages = {stages} is odd; the NAND3 needs the "
+                              f"delayed CLK inverted once, as x1 is, so the chain must not "
+                              f"invert (even chain)")
 
     size = {"chain_stages": stages, "chain_l": rules.length("pgen.chain_l", section["chain_l"])}
     nmos_room = NMOS_TOP - NMOS_BOTTOM
     pmos_room = PMOS_TOP - PMOS_BOTTOM
     rooms = {
-        "nand_wn": (nmos_room, "NMOS half, pSD.j"),
-        "nand_wp": (TOP_CUT - RULES["Cnt.d"] - RULES["Gat.b"] - RULES["Gat.c"] - PMOS_BOTTOM,
-                    "x1 contact over the NAND, Gat.b"),
-        "chain_wn": (NMOS_TOP - (BOTTOM_CUT + RULES["Cnt.a"] + RULES["Cnt.d"]
-                                 + RULES["Gat.b"] + RULES["Gat.c"]),
-                     "dd contact under the chain, Gat.b"),
-        "chain_wp": (TOP_LANE[0] - RULES["Gat.b"] - RULES["Gat.c"] - PMOS_BOTTOM,
-                     "x1 poly over the chain, Gat.b"),
-        "nor_wn": (NMOS_TOP - (BOTTOM_LANE[1] + RULES["Gat.b"] + RULES["Gat.c"]),
-                   "dd poly under the NOR, Gat.b"),
-        "nor_wp": (TOP_LANE[0] - RULES["Gat.d"] - PMOS_BOTTOM, "x1 poly over the NOR, Gat.d"),
+        "nand2_wn": (NMOS_TOP - LOW_NMOS, "CLK and x1 contacts under the NAND2, Cnt.e"),
+        "nand2_wp": (WE_LANE[0] - RULES["Gat.d"] - PMOS_BOTTOM, "WE poly over the NAND2, Gat.d"),
+        "chain_wn": (NMOS_TOP - LOW_NMOS, "link contacts under the chain, Cnt.e"),
+        "chain_wp": (TOP_PAD_BOTTOM - RULES["Gat.b"] - RULES["Gat.c"] - PMOS_BOTTOM,
+                     "ddb contact over the chain, Gat.b"),
+        "nand3_wn": (nmos_room, "NMOS half, pSD.j"),
+        "nand3_wp": (WE_LANE[0] - RULES["Gat.b"] - RULES["Gat.c"] - PMOS_BOTTOM,
+                     "WE poly over the NAND3, Gat.b"),
+        "end_wp": (DDB_LANE[0] - RULES["Gat.d"] - PMOS_BOTTOM, "ddb poly over the NAND3, Gat.d"),
+        "p_wn": (nmos_room, "NMOS half, pSD.j"),
+        "p_wp": (pmos_room, "PMOS half, pSD.i"),
         "mid_wn": (nmos_room, "NMOS half, pSD.j"),
         "mid_wp": (pmos_room, "PMOS half, pSD.i"),
-        "out_wn": (nmos_room, "NMOS half, pSD.j"),
-        "out_wp": (pmos_room, "PMOS half, pSD.i"),
+        "pn_wn": (nmos_room, "NMOS half, pSD.j"),
+        "pn_wp": (pmos_room, "PMOS half, pSD.i"),
     }
     for key, (room, rule) in rooms.items():
         size[key] = rules.width(f"pgen.{key}", section[key])
@@ -104,33 +112,36 @@ def read(sizes):
 
 # PLACEMENT
 # A strip is a run of shared diffusion: columns (NMOS net, PMOS net) between
-# gates (name, length, NMOS width, PMOS width). None marks a series node.
+# gates (net, length, NMOS width, PMOS width). None marks a series node.
+# The chain is drawn in pairs of inverters, last pair leftmost, so that each
+# pair hands its output to the pair on its left under the NMOS.
 
 def strips(size):
     length = size["chain_l"]
     chain = (length, size["chain_wn"], size["chain_wp"])
-    nand = (RULES["Gat.a"], size["nand_wn"], size["nand_wp"])
-    nor = (RULES["Gat.a"], size["nor_wn"], size["nor_wp"])
+    nand2 = (RULES["Gat.a"], size["nand2_wn"], size["nand2_wp"])
+    nand3 = (RULES["Gat.a"], size["nand3_wn"], size["nand3_wp"])
+    end = (RULES["Gat.a"], size["nand3_wn"], size["end_wp"])
+    p = (RULES["Gat.a"], size["p_wn"], size["p_wp"])
     mid = (RULES["Gat.a"], size["mid_wn"], size["mid_wp"])
-    out = (RULES["Gat.a"], size["out_wn"], size["out_wp"])
-    nodes = chain_nodes(size["chain_stages"])
+    pn = (RULES["Gat.a"], size["pn_wn"], size["pn_wp"])
 
-    first = [("x1", "VDD"), ("CLK",) + nand, (None, "x1"), ("WE",) + nand, ("VSS", "VDD"),
-             ("x1",) + chain, (nodes[0], nodes[0])]
-    rows = [first]
-    for index in range(1, len(nodes), 2):
-        middle, last = nodes[index], nodes[index + 1]
-        rows.append([(middle, middle), (nodes[index - 1],) + chain, ("VSS", "VDD"),
-                     (middle,) + chain, (last, last)])
-    rows.append([("VSS", "n1"), ("x1",) + nor, ("n1", None), ("dd",) + nor, ("VSS", "VDD"),
-                 ("n1",) + out, ("PN", "PN"), ("n1",) + out, ("VSS", "VDD"),
-                 ("n1",) + mid, ("m", "m"), ("n1",) + mid, ("VSS", "VDD"),
-                 ("m",) + out, ("P", "P"), ("m",) + out, ("VSS", "VDD")])
+    rows = []
+    for source, middle, drain in reversed(chain_pairs(size["chain_stages"])):
+        rows.append([(drain, drain), (middle,) + chain, ("VSS", "VDD"),
+                     (source,) + chain, (middle, middle)])
+    rows.append([("x1", "VDD"), ("CLK",) + nand2, (None, "x1"), ("WE",) + nand2, ("VSS", "VDD")])
+    rows.append([("pn0", "pn0"), ("CLK",) + nand3, (None, "VDD"), ("WE",) + nand3,
+                 (None, "pn0"), ("ddb",) + end, ("VSS", "VDD"),
+                 ("pn0",) + p, ("P", "P"), ("pn0",) + p, ("VSS", "VDD"),
+                 ("pn0",) + mid, ("m", "m")])
+    rows.append([("VSS", "VDD"), ("m",) + pn, ("PN", "PN"), ("m",) + pn, ("VSS", "VDD")])
     return rows
 
 
-def chain_nodes(stages):
-    return [f"chain{index}" for index in range(1, stages)] + ["dd"]
+def chain_pairs(stages):
+    nodes = ["x1"] + [f"chain{index}" for index in range(1, stages)] + ["ddb"]
+    return [tuple(nodes[index:index + 3]) for index in range(0, stages, 2)]
 
 
 def place(rows, start):
@@ -175,31 +186,32 @@ def schematic(sizes):
                        f"w={um(width)}u l={um(length)}u")
 
     # nand of CLK and WE
-    device("n", "x1", "CLK", "nand_mid", size["nand_wn"])
-    device("n", "nand_mid", "WE", "VSS", size["nand_wn"])
-    device("p", "x1", "CLK", "VDD", size["nand_wp"])
-    device("p", "x1", "WE", "VDD", size["nand_wp"])
+    device("n", "x1", "CLK", "nand2_mid", size["nand2_wn"])
+    device("n", "nand2_mid", "WE", "VSS", size["nand2_wn"])
+    device("p", "x1", "CLK", "VDD", size["nand2_wp"])
+    device("p", "x1", "WE", "VDD", size["nand2_wp"])
 
     # delay chain
-    previous = "x1"
-    for node in chain_nodes(size["chain_stages"]):
-        device("n", node, previous, "VSS", size["chain_wn"], size["chain_l"])
-        device("p", node, previous, "VDD", size["chain_wp"], size["chain_l"])
-        previous = node
+    for pair in chain_pairs(size["chain_stages"]):
+        for source, drain in zip(pair, pair[1:]):
+            device("n", drain, source, "VSS", size["chain_wn"], size["chain_l"])
+            device("p", drain, source, "VDD", size["chain_wp"], size["chain_l"])
 
-    # pulse
-    device("n", "n1", "x1", "VSS", size["nor_wn"])
-    device("n", "n1", "dd", "VSS", size["nor_wn"])
-    device("p", "n1", "x1", "nor_mid", size["nor_wp"])
-    device("p", "nor_mid", "dd", "VDD", size["nor_wp"])
+    # pulse, CLK next to the output
+    device("n", "pn0", "CLK", "nand3_upper", size["nand3_wn"])
+    device("n", "nand3_upper", "WE", "nand3_lower", size["nand3_wn"])
+    device("n", "nand3_lower", "ddb", "VSS", size["nand3_wn"])
+    device("p", "pn0", "CLK", "VDD", size["nand3_wp"])
+    device("p", "pn0", "WE", "VDD", size["nand3_wp"])
+    device("p", "pn0", "ddb", "VDD", size["end_wp"])
 
-    # outputs, two fingers each
-    device("n", "PN", "n1", "VSS", 2 * size["out_wn"])
-    device("p", "PN", "n1", "VDD", 2 * size["out_wp"])
-    device("n", "m", "n1", "VSS", 2 * size["mid_wn"])
-    device("p", "m", "n1", "VDD", 2 * size["mid_wp"])
-    device("n", "P", "m", "VSS", 2 * size["out_wn"])
-    device("p", "P", "m", "VDD", 2 * size["out_wp"])
+    # outputs, P and PN two fingers each
+    device("n", "P", "pn0", "VSS", 2 * size["p_wn"])
+    device("p", "P", "pn0", "VDD", 2 * size["p_wp"])
+    device("n", "m", "pn0", "VSS", size["mid_wn"])
+    device("p", "m", "pn0", "VDD", size["mid_wp"])
+    device("n", "PN", "m", "VSS", 2 * size["pn_wn"])
+    device("p", "PN", "m", "VDD", 2 * size["pn_wp"])
 
     return f".subckt {NAME} {PORTS}\n" + "\n".join(devices) + f"\n.ends {NAME}\n"
 
@@ -217,19 +229,18 @@ def layout(sizes):
     start = (cell.width - span(size)) // 2 // rules.GRID * rules.GRID
     rows = strips(size)
     placed = place(rows, start + SIDE + RULES["Cnt.c"] + HALF_CUT)
-    first_columns, first_gates = placed[0]
-    last_columns, last_gates = placed[-1]
-    last = rows[-1][1::2]
-    chain_ends = [columns[-1] for columns, _ in placed[:-1]]
-    x1_cut = first_columns[1]
-    dd_cut = chain_ends[-1]
+    pairs = list(zip(rows[:-3], placed[:-3]))
+    nand2_columns, nand2_gates = placed[-3]
+    columns, gates = placed[-2]
+    devices = rows[-2][1::2]
+    pn_columns, pn_gates = placed[-1]
 
     # diffusion
-    for row, (columns, gates) in zip(rows, placed):
-        devices = row[1::2]
-        for index, (gate, left) in enumerate(zip(devices, gates)):
-            before = devices[index - 1] if index else None
-            after = devices[index + 1] if index + 1 < len(devices) else None
+    for row, (row_columns, row_gates) in zip(rows, placed):
+        row_devices = row[1::2]
+        for index, (gate, left) in enumerate(zip(row_devices, row_gates)):
+            before = row_devices[index - 1] if index else None
+            after = row_devices[index + 1] if index + 1 < len(row_devices) else None
             for slot, kind in ((2, "ndiff"), (3, "pdiff")):
                 width = gate[slot]
                 x0 = left - reach(width, before and before[slot])
@@ -239,74 +250,83 @@ def layout(sizes):
                 else:
                     cell.rect(kind, x0, PMOS_BOTTOM, x1, PMOS_BOTTOM + width)
 
-    # gates
-    for row, (columns, gates) in zip(rows, placed):
-        for gate, left in zip(row[1::2], gates):
+    # gates, those on a lane reaching it (CLK and each pair's input below)
+    for number, (row, (_, row_gates)) in enumerate(zip(rows, placed)):
+        for index, (gate, left) in enumerate(zip(row[1::2], row_gates)):
             bottom = NMOS_TOP - gate[2] - RULES["Gat.c"]
             top = PMOS_BOTTOM + gate[3] + RULES["Gat.c"]
-            if gate[0] == "x1":
-                top = TOP_LANE[1]
-            if gate[0] == "dd":
-                bottom = BOTTOM_LANE[0]
+            if gate[0] == "CLK" or (number < len(pairs) and index == 1):
+                bottom = LOW_LANE[0]
+            if gate[0] == "WE":
+                top = WE_LANE[1]
+            if gate[0] == "ddb":
+                top = DDB_LANE[1]
             cell.rect("poly", left, bottom, left + gate[1], top)
 
-    # x1 over the PMOS, dd under the NMOS
-    cell.rect("poly", x1_cut, TOP_LANE[0], last_gates[0] + last[0][1], TOP_LANE[1])
-    cell.rect("poly", x1_cut - PAD, TOP_CUT - RULES["Cnt.d"], x1_cut + PAD, TOP_LANE[1])
-    cell.rect("poly", dd_cut, BOTTOM_LANE[0], last_gates[1] + last[1][1], BOTTOM_LANE[1])
-    cell.rect("poly", dd_cut - PAD, BOTTOM_LANE[0],
-              dd_cut + PAD, BOTTOM_CUT + RULES["Cnt.a"] + RULES["Cnt.d"])
+    # CLK under the NAND2 and the NAND3
+    clk_cut = nand2_columns[0] + CLEAR
+    cell.rect("poly", nand2_gates[0], LOW_LANE[0], gates[0] + devices[0][1], LOW_LANE[1])
+    cell.rect("poly", nand2_gates[0], LOW_LANE[0], clk_cut + PAD, LOW_PAD_TOP)
+    cell.cut("pc", clk_cut - HALF_CUT, LOW_CUT)
 
-    # n1 and m fingers joined in the band
-    bar = (BAND_CUT + HALF_CUT - RULES["Gat.a"] // 2, BAND_CUT + HALF_CUT + RULES["Gat.a"] // 2)
-    cell.rect("poly", last_gates[2], bar[0], last_gates[5] + last[5][1], bar[1])
-    cell.rect("poly", last_gates[6], bar[0], last_gates[7] + last[7][1], bar[1])
+    # chain links under the NMOS: x1 from the NAND2, then pair to pair
+    sources = [nand2_columns[0]] + [pair_columns[0] for _, (pair_columns, _) in pairs[:0:-1]]
+    targets = [pair_gates[1] for _, (_, pair_gates) in pairs[::-1]]
+    for column, target in zip(sources, targets):
+        cut = column - LOW_OFFSET
+        cell.rect("poly", target, LOW_LANE[0], cut + PAD, LOW_LANE[1])
+        cell.rect("poly", cut - PAD, LOW_LANE[0], cut + PAD, LOW_PAD_TOP)
+        cell.cut("pc", cut - HALF_CUT, LOW_CUT)
+        cell.rect("m1", cut - HALF_WIRE, LOW_METAL, column + HALF_WIRE,
+                  LOW_CUT + RULES["Cnt.a"] + RULES["M1.c1"])
 
-    # band contacts, each kept a wire's clearance from the column beside it
-    band = [("CLK", first_columns[1] - CLEAR, first_gates[0], RULES["Gat.a"]),
-            ("WE", first_columns[1] + CLEAR, first_gates[1], RULES["Gat.a"])]
-    for (columns, gates), row, end in zip(placed[1:-1], rows[1:-1], chain_ends):
-        # the first gate reaches back under this strip's end column
-        band.append((row[1][0], end - TO_GATE + RULES["Gat.b"] + PAD, gates[0], row[1][1]))
-        centre = gates[1] + row[3][1] // 2
-        band.append((row[3][0], min(centre, columns[2] - CLEAR), gates[1], row[3][1]))
-    for index in (2, 6):
-        centre = last_gates[index] + last[index][1] // 2
-        band.append((last[index][0], min(centre, last_columns[index + 1] - CLEAR),
-                     last_gates[index], last[index][1]))
-    cuts = {}
-    for net, centre, left, length in band:
-        centre -= centre % rules.GRID
+    # WE over the NAND2 and the NAND3; ddb over everything left of its gate
+    cell.rect("poly", nand2_gates[1], WE_LANE[0], gates[1] + devices[1][1], WE_LANE[1])
+    ddb_column = placed[0][0][0]
+    cell.rect("poly", ddb_column - PAD, DDB_LANE[0], gates[2] + devices[2][1], DDB_LANE[1])
+    cell.rect("poly", ddb_column - PAD, TOP_PAD_BOTTOM, ddb_column + PAD, DDB_LANE[1])
+    cell.cut("pc", ddb_column - HALF_CUT, TOP_CUT)
+
+    # band contacts: the second inverter of each pair, WE, and the output stages
+    band = []
+    for row, (pair_columns, pair_gates) in pairs:
+        band.append((pair_columns[0] + CLEAR, pair_gates[0], row[1][1]))
+    we_cut = nand2_columns[1] + CLEAR
+    band.append((we_cut, nand2_gates[1], RULES["Gat.a"]))
+    pn0_cut = columns[3] + CLEAR // 2
+    m_cut = pn_columns[0] + CLEAR // 2
+    for centre in (pn0_cut, m_cut):
+        band.append((centre, None, 0))
+    for centre, left, length in band:
         cell.rect("poly", centre - PAD, BAND_CUT - RULES["Cnt.d"],
                   centre + PAD, BAND_CUT + RULES["Cnt.a"] + RULES["Cnt.d"])
-        middle = left + length // 2
-        if abs(middle - centre) >= PAD:
-            cell.rect("poly", min(middle, centre), bar[0], max(middle, centre), bar[1])
-        cuts[net] = centre
-
-    # contacts
-    for centre in cuts.values():
+        if left is not None and not centre - PAD <= left <= centre + PAD:
+            cell.rect("poly", min(left, centre), BAR[0], max(left + length, centre), BAR[1])
+    cell.rect("poly", gates[3], BAR[0], gates[5] + devices[5][1], BAR[1])
+    cell.rect("poly", pn_gates[0], BAR[0], pn_gates[1] + RULES["Gat.a"], BAR[1])
+    for centre, _, _ in band:
         cell.cut("pc", centre - HALF_CUT, BAND_CUT)
-    cell.cut("pc", x1_cut - HALF_CUT, TOP_CUT)
-    cell.cut("pc", dd_cut - HALF_CUT, BOTTOM_CUT)
+
+    # diffusion contacts
     ends = {}
-    for row, (columns, gates) in zip(rows, placed):
-        devices = row[1::2]
-        for index, (x, nets) in enumerate(zip(columns, row[0::2])):
-            near = devices[max(index - 1, 0):index + 1]
+    for row, (row_columns, row_gates) in zip(rows, placed):
+        row_devices = row[1::2]
+        for index, (x, nets) in enumerate(zip(row_columns, row[0::2])):
+            near = row_devices[max(index - 1, 0):index + 1]
             for slot, kind, net in ((2, "ndc", nets[0]), (3, "pdc", nets[1])):
                 if net is None:
                     continue
                 width = min(gate[slot] for gate in near)
                 if kind == "ndc":
-                    low, high = cell.column(kind, x - HALF_CUT, NMOS_TOP - width, NMOS_TOP)
+                    lower, upper = cell.column(kind, x - HALF_CUT, NMOS_TOP - width, NMOS_TOP)
                 else:
-                    low, high = cell.column(kind, x - HALF_CUT, PMOS_BOTTOM, PMOS_BOTTOM + width)
-                ends[kind[0], x] = (low - RULES["M1.c1"], high + RULES["M1.c1"])
+                    lower, upper = cell.column(kind, x - HALF_CUT, PMOS_BOTTOM,
+                                               PMOS_BOTTOM + width)
+                ends[kind[0], x] = (lower - RULES["M1.c1"], upper + RULES["M1.c1"])
 
     # METAL1
-    def wire(x, low, high):
-        return cell.rect("m1", x - HALF_WIRE, low, x + HALF_WIRE, high)
+    def wire(x, lower, upper):
+        return cell.rect("m1", x - HALF_WIRE, lower, x + HALF_WIRE, upper)
 
     def track(x0, x1):
         return cell.rect("m1", x0 - HALF_WIRE, BAND_TRACK[0], x1 + HALF_WIRE, BAND_TRACK[1])
@@ -316,46 +336,40 @@ def layout(sizes):
 
     # rails and drains
     drains = {}
-    for row, (columns, _) in zip(rows, placed):
-        for x, (nmos, pmos) in zip(columns, row[0::2]):
+    for row, (row_columns, _) in zip(rows, placed):
+        for x, (nmos, pmos) in zip(row_columns, row[0::2]):
             if nmos == "VSS":
                 wire(x, 0, ends["n", x][1])
-            elif nmos:
-                wire(x, *ends["n", x])
             if pmos == "VDD":
                 wire(x, ends["p", x][0], cell.height)
-            elif pmos:
-                wire(x, *ends["p", x])
-            if nmos == pmos and nmos not in ("VSS", None):
+            if nmos == pmos and nmos != "VSS":
                 drains[nmos] = wire(x, ends["n", x][0], ends["p", x][1])
+            elif nmos not in ("VSS", None):
+                wire(x, ends["n", x][0], BAND_TRACK[1])
+            elif pmos not in ("VDD", None):
+                wire(x, BAND_TRACK[0], ends["p", x][1])
 
-    # x1: NAND drains to the lane contact
-    left, link = first_columns[0], ends["n", first_columns[0]][1]
-    cell.rect("m1", left - HALF_WIRE, link - RULES["Cnt.a"] - RULES["M1.c1"],
-              x1_cut + HALF_WIRE, link)
-    wire(x1_cut, link - RULES["Cnt.a"] - RULES["M1.c1"], TOP_METAL)
+    # chain: each middle node back to its second gate; ddb up to its lane
+    for row, (pair_columns, _) in pairs:
+        cut = pair_columns[0] + CLEAR
+        track(cut, pair_columns[2])
+        cut_pad(cut, cut)
+    for column in sources:
+        wire(column, LOW_METAL, ends["n", column][1])
+    wire(ddb_column, ends["p", ddb_column][0], TOP_METAL)
 
-    # chain: each node to the next gate's band contact
-    for (columns, _), row, end in zip(placed[1:-1], rows[1:-1], chain_ends):
-        cut_pad(end, cuts[row[1][0]])
-        track(columns[0], cuts[row[3][0]])
-        cut_pad(cuts[row[3][0]], cuts[row[3][0]])
-    wire(dd_cut, BOTTOM_METAL, ends["n", dd_cut][1])
+    # x1 across the NAND2; pn0 and m to their output gates
+    track(nand2_columns[0], nand2_columns[1])
+    track(columns[0], pn0_cut)
+    cut_pad(pn0_cut, pn0_cut)
+    track(columns[-1], m_cut)
+    cut_pad(m_cut, m_cut)
 
-    # n1: NOR drains to the output gates; m to the P gates
-    c = last_columns
-    wire(c[0], BAND_TRACK[0], ends["p", c[0]][1])
-    wire(c[1], ends["n", c[1]][0], BAND_TRACK[1])
-    track(c[0], cuts["n1"])
-    track(c[5], cuts["m"])
-    cut_pad(cuts["n1"], cuts["n1"])
-    cut_pad(cuts["m"], cuts["m"])
-
-    # input pins, reaching away from the x1 wire beside them
-    clk = cell.rect("m1", cuts["CLK"] + HALF_CUT - PIN_WIDTH, PIN_BAND[0],
-                    cuts["CLK"] + HALF_CUT, PIN_BAND[1])
-    we = cell.rect("m1", cuts["WE"] - HALF_CUT, PIN_BAND[0],
-                   cuts["WE"] - HALF_CUT + PIN_WIDTH, PIN_BAND[1])
+    # input pins, each filling the room between its neighbours
+    clk = cell.rect("m1", clk_cut - HALF_CUT, LOW_METAL,
+                    nand2_columns[2] - CLEAR + HALF_WIRE, LOW_CUT + RULES["Cnt.a"] + RULES["M1.c1"])
+    we = cell.rect("m1", nand2_columns[1] + CLEAR - HALF_WIRE, CUT_PAD[0],
+                   columns[0] - CLEAR + HALF_WIRE, CUT_PAD[1])
 
     draw.frame(cell, ties=True)
     cell.port("CLK", "m1", clk, "input")

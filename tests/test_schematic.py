@@ -18,13 +18,15 @@ def test_bit_has_twelve_transistors_from_the_sizes():
     assert widths["XMP1"] == f"w={START['bit']['wp_pair']:g}u"
 
 
-def test_bit_write_stacks_are_complementary():
-    # QN falls through D and P, Q through DN and P; the pull-ups mirror them
+def test_bit_write_stacks_put_the_pulse_next_to_the_node():
+    # QN falls through P and D, Q through P and DN, and the data gate sits at
+    # the rail, so a bit line that moves under an unwritten word only moves
+    # the stack's inner node
     rows = {row[0]: row[1:5] for row in devices(bit.schematic(START))}
-    assert rows["XMN3"][:2] == ["QN", "D"] and rows["XMN4"][1] == "P"
-    assert rows["XMN5"][:2] == ["Q", "DN"] and rows["XMN6"][1] == "P"
-    assert rows["XMP3"][:2] == ["QN", "D"] and rows["XMP4"][1] == "PN"
-    assert rows["XMP5"][:2] == ["Q", "DN"] and rows["XMP6"][1] == "PN"
+    assert rows["XMN3"] == ["QN", "P", "na", "VSS"] and rows["XMN4"][:3] == ["na", "D", "VSS"]
+    assert rows["XMN5"] == ["Q", "P", "nb", "VSS"] and rows["XMN6"][:3] == ["nb", "DN", "VSS"]
+    assert rows["XMP3"] == ["QN", "PN", "pa", "VDD"] and rows["XMP4"][:3] == ["pa", "D", "VDD"]
+    assert rows["XMP5"] == ["Q", "PN", "pb", "VDD"] and rows["XMP6"][:3] == ["pb", "DN", "VDD"]
 
 
 def test_every_cell_port_list_matches_its_subckt():

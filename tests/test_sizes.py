@@ -115,16 +115,16 @@ def test_rport_width_just_past_the_frame_stops(key, value, rule):
 
 
 # PULSE GENERATOR
-def test_pgen_even_chain_stops():
+def test_pgen_odd_chain_stops():
     from enlat import pgen
-    with pytest.raises(rules.SizeError, match=r"pgen\.chain_stages = 4 is even"):
-        pgen.schematic(sizes_with("pgen", "chain_stages", 4))
+    with pytest.raises(rules.SizeError, match=r"pgen\.chain_stages = 3 is odd"):
+        pgen.schematic(sizes_with("pgen", "chain_stages", 3))
 
 
 def test_pgen_chain_too_long_for_twenty_sites_stops():
     from enlat import pgen
-    with pytest.raises(rules.SizeError, match=r"pgen\.chain_stages = 5 does not fit.*20 sites"):
-        pgen.layout(sizes_with("pgen", "chain_stages", 5))
+    with pytest.raises(rules.SizeError, match=r"pgen\.chain_stages = 4 does not fit.*20 sites"):
+        pgen.layout(sizes_with("pgen", "chain_stages", 4))
 
 
 def test_pgen_chain_length_just_past_twenty_sites_stops():
@@ -132,12 +132,30 @@ def test_pgen_chain_length_just_past_twenty_sites_stops():
     size = pgen.read(START)
     room = (pgen.MAX_SITES * rules.SITE - pgen.span(size, length=0)) / size["chain_stages"]
     fits = int(room) - int(room) % rules.GRID
-    assert pgen.read(sizes_with("pgen", "chain_l", fits / 1000))["chain_l"] == fits
+    sizes = sizes_with("pgen", "chain_l", fits / 1000)
+    assert pgen.read(sizes)["chain_l"] == fits
+    assert pgen.sites(sizes) == pgen.MAX_SITES
     with pytest.raises(rules.SizeError, match=r"pgen\.chain_l .*does not fit.*20 sites"):
         pgen.layout(sizes_with("pgen", "chain_l", (fits + rules.GRID) / 1000))
 
 
-def test_pgen_width_just_past_its_room_stops():
+@pytest.mark.parametrize("key, fits, rule", [
+    ("nand2_wn", 0.65, "Cnt.e"),
+    ("nand2_wp", 0.79, "Gat.d"),
+    ("chain_wn", 0.65, "Cnt.e"),
+    ("chain_wp", 0.64, "Gat.b"),
+    ("nand3_wn", 0.96, "pSD.j"),
+    ("nand3_wp", 0.50, "Gat.b"),
+    ("end_wp", 1.10, "Gat.d"),
+    ("p_wn", 0.96, "pSD.j"),
+    ("p_wp", 1.24, "pSD.i"),
+    ("mid_wn", 0.96, "pSD.j"),
+    ("mid_wp", 1.24, "pSD.i"),
+    ("pn_wn", 0.96, "pSD.j"),
+    ("pn_wp", 1.24, "pSD.i"),
+])
+def test_pgen_width_just_past_its_room_stops(key, fits, rule):
     from enlat import pgen
-    with pytest.raises(rules.SizeError, match=r"pgen\.nor_wp .*does not fit"):
-        pgen.layout(sizes_with("pgen", "nor_wp", 1.105))
+    assert pgen.read(sizes_with("pgen", key, fits))[key] == round(fits * 1000)
+    with pytest.raises(rules.SizeError, match=rf"pgen\.{key} .*does not fit.*{rule}"):
+        pgen.layout(sizes_with("pgen", key, round(fits + 0.005, 3)))
