@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
 CONFIG = signoff/enlat.toml
 
-.PHONY: all cells views extract check signoff widths clean
+.PHONY: all cells views extract check signoff widths first-cells clean
 
 all: cells
 
@@ -31,3 +31,7 @@ signoff: cells
 
 clean:
 	rm -rf build
+
+# short checks of the extracted cells at tt, ss and ff
+first-cells: extract
+	bash runs/first_cells/run.sh

@@ -19,17 +19,35 @@ The bit is two diffusion strips with six gate columns each, 2.96 um long in a ce
 
 .. code-block:: text
 
-   PMOS  VDD |PN| pa |D| QN |Q| VDD |QN| Q |DN| pb |PN| VDD
-   NMOS  VSS |P|  na |D| QN |Q| VSS |QN| Q |DN| nb |P|  VSS
+   PMOS  VDD |D| pa |PN| QN |Q| VDD |QN| Q |PN| pb |DN| VDD
+   NMOS  VSS |D| na |P|  QN |Q| VSS |QN| Q |P|  nb |DN| VSS
 
-The columns D, Q, QN and DN are single poly lines through both strips. The outer columns are split: their NMOS gates are joined by a P runner under the NMOS strip, and their PMOS gates by a PN runner over the PMOS strip, both in poly. The write stacks put P and PN next to the rails and D or DN next to the storage node. The strips narrow to the pair's width between the QN and Q contacts, with the step on the contact edge away from the wider gates (Act.c).
+Each write stack has its pulse transistor next to the storage node and its data transistor at the rail. A bit line that swings under an unwritten word then moves only the stack's inner node. The change review found that with the data transistor at the node, charge sharing pulled QN of an unwritten word from 1.08 V to 0.89 V at ss and 125 C (schematic runs of the review). With this order, 10 ps swings of D and DN under an unwritten bit moved Q by at most 7.3 mV and QN by at most 14 mV at tt, ss and ff (runs/first_cells/report.txt).
 
-The gate contacts sit in a 1.25 um band between the strips, on three levels that keep Gat.b between pads of neighbouring columns. The storage nodes cross in Metal1 on two levels: Q runs from its strap to the Q gate low in the band, and QN from its strap to the QN gate high in the band. The pins are Metal1 bars: P on the left, D and DN as vertical bars beside the storage straps, PN on the right and Q on its strap. With the runners and the band, the NMOS and PMOS widths can add up to 1.11 um. NMOS width is bounded at 0.73 um by NW.d.
+The columns D, Q, QN and DN are single poly lines through both strips. The P and PN columns are split: their NMOS gates are joined by a poly runner under the NMOS strip and contacted there, and their PMOS gates by a runner over the PMOS strip. The strips narrow to the pair's width between the QN and Q contacts, with the step on the contact edge away from the wider gates (Act.c).
+
+The D, DN, Q and QN gates are contacted in a 1.06 um band between the strips. Q sits low in the band and QN high, so the storage nodes cross in Metal1 on two levels. The pins are Metal1: P under the NMOS strip, PN over the PMOS strip, D and DN as vertical bars at the cell's ends, and Q on its strap. The NMOS and PMOS widths can add up to 1.24 um, and the NMOS width is bounded at 0.70 um by NW.d.
+
+At the start sizes the extracted bit writes both values with 60 ps pulses from ideal P and PN sources, with P to Q of 60 ps rising and 37 ps falling at tt and 131 ps and 58 ps at ss (runs/first_cells/report.txt, made by `make first-cells`). These short checks are no bench of record; the word bench of the next issue measures the specified figures.
 
 enlat_rport
 -----------
 
 The read port is one strip of two gates in each half, in 3 sites (1.44 um). Gate A runs through both strips. RWL is contacted under the NMOS strip and RWLN over the PMOS strip, so the band between the strips holds only the A contact, and RBL is a Metal1 strap over the right-hand contacts. The NMOS strip ends at y = 1.44 um and the PMOS strip starts at 2.06 um, the limits that NW.d and NW.c set.
+
+enlat_pgen
+----------
+
+The generator is 17 sites (8.16 um) with its own ties:
+
+* x1 = NAND2(CLK, WE), the only gate that CLK toggles while WE is low.
+* an even chain of inverters from x1 gives ddb, the delayed inverted CLK while WE is high and a constant 1 while WE is low.
+* pn0 = NAND3(CLK, WE, ddb) is low only while CLK is high and ddb has not fallen.
+* P = INV(pn0), two fingers, and PN = INV(m) with m = INV(pn0).
+
+CLK and the chain links run in poly under the NMOS strips, WE and ddb in poly over the PMOS strips, because the band between the strips is taken by the drains they would cross. On the extracted cell with 17 fF on P and on PN, CLK to P is 92 ps, CLK to PN 136 ps and the pulse (P above and PN below half the supply) 117 ps at tt, 146 ps, 217 ps and 201 ps at ss, and 64 ps, 93 ps and 71 ps at ff. With WE low, P stays below 2 mV (runs/first_cells/report.txt). An earlier drawing that formed the pulse with a NOR of x1 and the delayed CLK took 176 ps from CLK to P at tt in ngspice runs on its extracted netlist, which were not kept, and was replaced.
+
+CLK to P is the larger part of the 150 ps that the specification allows from CLK to Q at tt, and with the bit's 60 ps from ideal sources the sum is already near that limit. The change review's schematic runs suggest that a NAND2 of CLK and an enable formed before the edge reaches P sooner than the NAND3. It is not drawn yet.
 
 enlat_tap
 ---------
@@ -39,4 +57,4 @@ The tap is 2 sites of tie Activ under both rails with the kit's contact pitch. P
 The bit column
 --------------
 
-A bit column is enlat_bit beside enlat_rport, 10 sites or 4.80 um, so the pitch of the architecture holds. signoff's goal for it can't be read from a cell library (signoff/pending), so enlat.widths judges it from the LEF SIZE, which signoff's lef check holds to the layout.
+A bit column is enlat_bit beside enlat_rport, 10 sites or 4.80 um, so the pitch of the architecture holds. signoff's goal for it can't be read from a cell library (signoff/pending), so `make widths` judges it from the LEF SIZE, which it holds equal to the GDS cell boundary, with no diffusion, poly, contact or metal past that boundary.

@@ -105,3 +105,69 @@ These cases were found by reading the plan and the specification, and each holds
    * - S4
      - A tiler that swaps two write-decoder outputs passes LVS, because LVS compares the layout with the tiler's own netlist, and a one-word slice bench can't see the wrong word.
      - The tiler's structural Verilog is simulated with the cell models and a pulsing generator model, writing different data to all 16 addresses and reading all of them back after each write.
+
+Review of the changes made with the first cells
+-----------------------------------------------
+
+Drawing the first cells changed the plan in four places: the order of the bit's write stacks, the generator's topology, the width goals judged by our own check, and the register-file rules S1 to S4. The changes were reviewed from the requirements and the change alone, partly with schematic-level ngspice runs of the review's own. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - id
+     - failing case
+     - severity
+     - fix, and what covers it
+   * - C1
+     - With the data transistor next to the storage node, a bit line that swings under an unwritten word shares charge with the node: QN fell from 1.08 V to 0.89 V at ss and 125 C, and further with wider stacks.
+     - medium
+     - Fixed. P and PN are next to the node and D and DN at the rail. The half-select runs of runs/first_cells/report.txt and the schematic test of the stack order cover it.
+   * - C2
+     - PN passes one more stage than P, so it lags and the useful overlap shrinks.
+     - medium
+     - Open. The drawn generator's PN lags P by 44 ps at tt (runs/first_cells/report.txt). The pulse width is measured as the overlap, so the margin row sees it. A skew limit for the generator bench is a pending row.
+   * - C3
+     - The Liberty-derived bit model ignores DN and PN, so S4 passes a tiler that swaps DN or PN lines. Data equal to the address leaves DIN[7:4] at 0.
+     - high
+     - S4 amended in doc/regfile.rst. Not built yet.
+   * - C4
+     - A one-word slice can't see a pulse in another word, so S1 passes while an old word is overwritten.
+     - high
+     - S1 amended: at least two words whose addresses differ in the switched bit. Not built yet.
+   * - C5
+     - A WE that arrives after CLK still gives a late full pulse, so "writes fully" understates the setup while the write lands late.
+     - medium
+     - S1 amended: the setup is the least lead time at which the write completes and CLK to Q of bit 7 grows by at most 10%. Not built yet.
+   * - C6
+     - In a one-word slice no other read port can drive RBL, so the RA hold always passes. A plain hold check on RE needs a clock there, and no setup of RA before RE falls is defined.
+     - high
+     - S3 amended: two words on one RBL, non-sequential setup and hold checks that OpenSTA must report, and tt and ss in release 1. Not built yet.
+   * - C7
+     - A hard 16-word macro inside the block has no pins on D, DN and RBL, so the reference word can't share its columns.
+     - medium
+     - S2 amended: one flat 17-word tiling, and the product macro's netlist compared with the block less the reference row. Not built yet.
+   * - C8
+     - A width taken from the LEF alone passes a bit whose shapes need more than its declared sites.
+     - medium
+     - Fixed. `make widths` holds the LEF SIZE equal to the GDS cell boundary and fails any diffusion, poly, contact or metal past it, with tests just past each limit.
+   * - C9
+     - Stack gates of 0.55 um put about 3.4 fF per bit on P and PN, so the energy split of the plan leaves less reserve under 15 fJ.
+     - medium
+     - Open. The start sizes keep 0.55 um for write speed, which clk_q needs. The word bench of the next issue measures e_write, and the sizing loop trades width for energy.
+   * - C10
+     - A three-high NAND in the CLK to P path makes clk_q hard to meet at tt.
+     - medium
+     - Partly done. The drawn NAND3 generator reaches P in 92 ps at tt, against 176 ps for the NOR drawing it replaced. A NAND2 of CLK and an enable is not drawn yet, and clk_q_tt stays a pending row until the word bench measures it.
+   * - C11
+     - The bisections of S1 and S3 at every pin, edge and corner would take about 50 minutes on two cores.
+     - high
+     - Rule amended: one ngspice process per bisection, tt and ss in CI, the full sweeps outside CI. Not built yet.
+   * - C12
+     - CLK drives a NAND2 and a NAND3 in every word, close to the e_idle limit, and an ideal CLK source hides that energy.
+     - medium
+     - Open for the word bench: CLK, WE, D and DN driven through kit buffers on the measured supply. A pending row.
+   * - C13
+     - The new generator might not fit 20 sites.
+     - low
+     - Closed. It is 17 sites.
