@@ -22,8 +22,9 @@ extract: cells
 check:
 	$(PYTHON) -m pytest -q tests
 
-# the locked width goals, which signoff can't read for a cell library
-widths: cells
+# the locked width goals, which signoff can't read for a cell library; reads
+# the GDS that make has built
+widths:
 	$(PYTHON) -m enlat.widths --lef lef --gds build/gds
 
 signoff: cells

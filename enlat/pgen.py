@@ -183,7 +183,7 @@ def schematic(sizes):
         prefix = "XMN" if kind == "n" else "XMP"
         count = sum(1 for line in devices if line.startswith(prefix)) + 1
         devices.append(f"{prefix}{count} {drain} {gate} {source} {bulk} sg13_lv_{kind}mos "
-                       f"w={um(width)}u l={um(length)}u")
+                       f"w={width / 1000:g}u l={length / 1000:g}u")
 
     # nand of CLK and WE
     device("n", "x1", "CLK", "nand2_mid", size["nand2_wn"])
@@ -214,11 +214,6 @@ def schematic(sizes):
     device("p", "PN", "m", "VDD", 2 * size["pn_wp"])
 
     return f".subckt {NAME} {PORTS}\n" + "\n".join(devices) + f"\n.ends {NAME}\n"
-
-
-def um(value):
-    text = f"{value / 1000:.3f}"
-    return text[:-1] if text.endswith("0") else text
 
 
 # LAYOUT

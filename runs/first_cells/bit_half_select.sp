@@ -1,6 +1,6 @@
 enlat_bit under an unwritten word: D and DN swing with 10 ps edges, P low
 .include corner.inc
-.include ../../../build/extracted/enlat_bit.spice
+.include extracted/enlat_bit.spice
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vd D 0 pwl(0 0 0.5n 0 0.51n {vdd} 1.5n {vdd} 1.51n 0 2.5n 0 2.51n {vdd})

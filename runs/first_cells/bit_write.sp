@@ -1,6 +1,6 @@
 enlat_bit write check: a 1 then a 0 with 60 ps pulses from ideal sources
 .include corner.inc
-.include ../../../build/extracted/enlat_bit.spice
+.include extracted/enlat_bit.spice
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vd D 0 pwl(0 0 0.5n 0 0.52n {vdd} 2.5n {vdd} 2.52n 0)

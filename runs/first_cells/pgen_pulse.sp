@@ -1,6 +1,6 @@
 enlat_pgen pulse: two edges with WE high, one with WE low, 17 fF on P and PN
 .include corner.inc
-.include ../../../build/extracted/enlat_pgen.spice
+.include extracted/enlat_pgen.spice
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vclk CLK 0 pwl(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0 3n 0 3.03n {vdd} 4n {vdd} 4.03n 0 5n 0 5.03n {vdd} 6n {vdd} 6.03n 0)

@@ -1,6 +1,6 @@
 enlat_rport read into 60 fF of RBL, then A toggling with the port off
 .include corner.inc
-.include ../../../build/extracted/enlat_rport.spice
+.include extracted/enlat_rport.spice
 vdd VDD 0 {vdd}
 vss VSS 0 0
 va A 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 5n 0 5.05n {vdd} 5.5n {vdd} 5.55n 0 6n 0 6.05n {vdd})

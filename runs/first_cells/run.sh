@@ -18,7 +18,8 @@ for corner in "tt 1.2 25" "ss 1.08 125" "ff 1.32 -40"; do
         cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
         echo "set num_threads=1" >> "$folder/.spiceinit"
         printf '.lib cornerMOSlv.lib mos_%s\n.param vdd=%s\n.temp %s\n' "$1" "$2" "$3" > "$folder/corner.inc"
-        sed "s#\.\./\.\./\.\./build/#$build/#" "$deck.sp" > "$folder/deck.sp"
+        ln -s "$build/extracted" "$folder/extracted"
+        cp "$deck.sp" "$folder/deck.sp"
         (cd "$folder" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1) || {
             echo "ngspice failed on $deck at $1; see $folder/run.log" >&2; exit 1; }
         if grep -qiE "error|failed" "$folder/run.log"; then
