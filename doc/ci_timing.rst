@@ -10,22 +10,22 @@ Every step of .ci/run was timed with the shell's ``time`` on 2026-12-19, each ru
      - 8 cores (s)
      - 2 cores (s)
    * - install (pip, requirements.txt)
-     - 2.7
-     - 2.9
-   * - make (four cells through Magic, GDS and LEF)
-     - 2.7
+     - 2.6
      - 2.8
+   * - make (four cells through Magic, GDS and LEF)
+     - 2.5
+     - 3.0
    * - make check (62 tests)
-     - 6.4
-     - 6.1
+     - 5.6
+     - 5.3
    * - signoff run signoff/enlat.toml
-     - 20.3
-     - 44.0
+     - 17.2
+     - 38.2
    * - make widths (the width goals)
-     - 3.5
-     - 3.4
+     - 0.4
+     - 0.5
    * - whole .ci/run
-     - 35.6
-     - 59.2
+     - 28.3
+     - 49.8
 
 Most of the sign-off time is KLayout's DRC deck, in the drc and abutment checks, which use every core they are given. Characterisation, the word bench, the block and the faults are not built yet, so their lines of the estimate still stand: about 16, 6 and 24 minutes on two cores. The whole run is far inside the 60 minutes on two cores.
