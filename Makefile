@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
 CONFIG = signoff/enlat.toml
 
-.PHONY: all cells views extract check signoff widths first-cells clean
+.PHONY: all cells views extract check signoff first-cells clean
 
 all: cells
 
@@ -21,11 +21,6 @@ extract: cells
 
 check:
 	$(PYTHON) -m pytest -q tests
-
-# the locked width goals, which signoff can't read for a cell library; reads
-# the GDS that make has built
-widths:
-	$(PYTHON) -m enlat.widths --lef lef --gds build/gds
 
 signoff: cells
 	signoff run $(CONFIG)
