@@ -150,7 +150,7 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C8
      - A width taken from the LEF alone passes a bit whose shapes need more than its declared sites.
      - medium
-     - Fixed first by `make widths`, which held the LEF SIZE equal to the GDS cell boundary. It was retired when the locked goals became cell areas over the row height, which signoff's goals check judges. The LEF SIZE against the layout is now signoff's lef check, and shapes that crowd a neighbour are its abutment check.
+     - Fixed first by `make widths`, which held the LEF SIZE equal to the GDS cell boundary. It was retired when the locked goals became cell areas over the row height, which signoff's goals check judges. The case is now left to signoff's lef check (LEF SIZE against the layout) and abutment check (cells side by side). No layout with a shape past its boundary has been run through those checks here, so the tests just past the boundary went with the retired check.
    * - C9
      - Stack gates of 0.55 um put about 3.4 fF per bit on P and PN, so the energy split of the plan leaves less reserve under 15 fJ.
      - medium
