@@ -3,21 +3,32 @@ PYTHON ?= python3
 CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
 CONFIG = signoff/enlat.toml
 
-.PHONY: all cells views extract check signoff first-cells clean
+.PHONY: all cells views extract lib verilog check signoff first-cells clean
 
-all: cells
+all: cells lib verilog
 
 # SCHEMATICS, MAGIC LAYOUTS, GDS AND LEF
 cells:
 	$(PYTHON) -m enlat.build --sizes $(SIZES) $(CELLS)
 
 # COMMITTED VIEWS
-views: cells
+views: cells lib verilog
 	cp $(foreach cell,$(CELLS),build/cells/$(cell).spice) cells/
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 extract: cells
 	$(PYTHON) -m enlat.extract --config $(CONFIG) $(CELLS)
+
+# LIBERTY AT TT AND SS, VERILOG FROM THE TT LIBERTY
+lib: extract
+	$(PYTHON) -m enlat.characterise
+	$(PYTHON) -m enlat.liberty
+
+verilog: lib
+	$(PYTHON) -m enlat.verilog
 
 check:
 	$(PYTHON) -m pytest -q tests

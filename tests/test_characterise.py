@@ -1,0 +1,267 @@
+import numpy
+import pytest
+
+from enlat import characterise, liberty, spice, verilog
+from enlat.spice import SpiceError
+
+VDD = 1.2
+
+
+def write_wave(path, time, *columns, names=("v(p)", "v(q)", "i(vdd)")):
+    lines = ["time " + " ".join(names)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ramp_wave(time, start, full, low=0.0, high=VDD):
+    return low + (high - low) * numpy.clip((time - start) / full, 0, 1)
+
+
+# CROSSINGS AND SLEWS
+
+def test_crossing_interpolates_between_samples():
+    time = numpy.array([0, 1, 2, 3]) * 1e-9
+    value = numpy.array([0, 0, 1.2, 1.2])
+    assert spice.crossing(time, value, 0.6, "rise") == pytest.approx(1.5e-9)
+
+
+def test_crossing_just_short_of_the_level_is_not_a_crossing():
+    time = numpy.linspace(0, 1e-9, 11)
+    value = numpy.full(11, 0.599)
+    with pytest.raises(SpiceError, match="no rise"):
+        spice.crossing(time, value, 0.6, "rise")
+
+
+def test_crossing_just_past_the_level_is_found():
+    time = numpy.linspace(0, 1e-9, 11)
+    value = numpy.where(time > 0.5e-9, 0.601, 0.0)
+    assert spice.crossing(time, value, 0.6, "rise") == pytest.approx(0.55e-9, rel=0.2)
+
+
+def test_crossing_takes_the_edge_asked_for():
+    time = numpy.linspace(0, 4e-9, 4001)
+    value = ramp_wave(time, 1e-9, 0.1e-9) - ramp_wave(time, 2e-9, 0.1e-9)
+    assert spice.crossing(time, value, 0.6, "rise") == pytest.approx(1.05e-9, abs=1e-12)
+    assert spice.crossing(time, value, 0.6, "fall") == pytest.approx(2.05e-9, abs=1e-12)
+
+
+def test_slew_is_twenty_to_eighty_percent():
+    time = numpy.linspace(0, 2e-9, 20001)
+    value = ramp_wave(time, 0.5e-9, 0.5e-9)
+    middle, slew = spice.edge_times(time, value, VDD, "rise")
+    assert middle == pytest.approx(0.75e-9, abs=1e-13)
+    assert slew == pytest.approx(0.3e-9, abs=1e-13)
+
+
+def test_slew_of_a_fall_after_an_earlier_glitch():
+    time = numpy.linspace(0, 3e-9, 30001)
+    glitch = ramp_wave(time, 0.2e-9, 0.05e-9) - ramp_wave(time, 0.3e-9, 0.05e-9)
+    value = VDD - glitch - ramp_wave(time, 1e-9, 1e-9)
+    middle, slew = spice.edge_times(time, value, VDD, "fall", after=0.5e-9)
+    assert middle == pytest.approx(1.5e-9, abs=1e-12)
+    assert slew == pytest.approx(0.6e-9, abs=1e-12)
+
+
+# WAVE FILES
+
+def test_read_wave_rejects_a_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="no "):
+        spice.read_wave(tmp_path / "point_0.txt", ["v(q)"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("time v(q)\n0 0\n1e-9 1\n", "header"),
+    ("time v(p) v(q) i(vdd)\n0 0 0 0\n", "samples"),
+    ("time v(p) v(q) i(vdd)\n0 0 0 0\n1e-9 0 x 0\n2e-9 0 0 0\n3e-9 0 0 0\n", "not numbers"),
+    ("time v(p) v(q) i(vdd)\n0 0 0 0\n1e-9 0 nan 0\n2e-9 0 0 0\n3e-9 0 0 0\n", "not finite"),
+    ("time v(p) v(q) i(vdd)\n0 0 0 0\n2e-9 0 0 0\n1e-9 0 0 0\n3e-9 0 0 0\n", "backwards"),
+    ("time v(p) v(q) i(vdd)\n0 0 0 0\n1e-9 0 0\n2e-9 0 0 0\n3e-9 0 0 0\n", "not numbers|unequal"),
+])
+def test_read_wave_rejects_garbled_output(tmp_path, text, message):
+    path = tmp_path / "point_0.txt"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_wave(path, ["v(p)", "v(q)", "i(vdd)"])
+
+
+# ARC POINTS
+
+def arc_case(tmp_path, q_edge, delay=50e-12, leak=1e-9):
+    time = numpy.linspace(0, 3e-9, 30001)
+    p = ramp_wave(time, 1e-9, 0.05e-9)
+    q_start = 1e-9 + 0.025e-9 + delay - 0.05e-9
+    q = ramp_wave(time, q_start, 0.1e-9)
+    if q_edge == "fall":
+        q = VDD - q
+    # 2 fJ drawn as a 0.1 ns square of current, plus a steady leakage
+    current = -numpy.where((time > 1e-9) & (time < 1.1e-9), 2e-15 / VDD / 0.1e-9, 0.0) - leak
+    path = tmp_path / "point_0.txt"
+    write_wave(path, time, p, q, current)
+    return path
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_arc_point_delay_slew_and_energy(tmp_path, edge):
+    path = arc_case(tmp_path, edge)
+    delay, slew, energy = characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", edge, 0.0)
+    assert delay == pytest.approx(0.05, abs=1e-4)
+    assert slew == pytest.approx(0.06, abs=1e-4)
+    assert energy == pytest.approx(0.002, rel=1e-2)
+
+
+def test_arc_point_takes_the_load_charge_off_a_rising_output_only(tmp_path):
+    rise = characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD,
+                                  "rise", "rise", 0.001)[2]
+    fall = characterise.arc_point(arc_case(tmp_path, "fall"), ["v(p)", "v(q)", "i(vdd)"], VDD,
+                                  "rise", "fall", 0.001)[2]
+    assert fall - rise == pytest.approx(0.001 * VDD * VDD, rel=1e-3)
+
+
+def test_arc_point_with_the_wrong_output_edge_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no fall"):
+        characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "fall", 0.0)
+
+
+def test_arc_point_with_an_output_ahead_of_its_input_fails(tmp_path):
+    with pytest.raises(SpiceError, match="before its input"):
+        characterise.arc_point(arc_case(tmp_path, "rise", delay=-0.06e-9), ["v(p)", "v(q)", "i(vdd)"],
+                               VDD, "rise", "rise", 0.0)
+
+
+def test_tables_keep_slew_rows_and_load_columns(tmp_path):
+    points = []
+    for index, (slew, load) in enumerate([(0.01, 0.002), (0.01, 0.001), (0.04, 0.002), (0.04, 0.001)]):
+        points.append({"slew": slew, "cl": f"{load}p", "dv": 1})
+        delay = 20e-12 + 10e-12 * (slew == 0.04) + 5e-12 * (load == 0.002)
+        folder = tmp_path / f"case_{index}"
+        folder.mkdir()
+        arc_case(folder, "rise", delay=delay).rename(tmp_path / f"point_{index}.txt")
+    found = characterise.tables(tmp_path, points, ["v(p)", "v(q)", "i(vdd)"], VDD, "dv", {1: ("rise", "rise")})
+    table = found["rise"]["delay"]
+    assert table["index_1"] == [0.01, 0.04] and table["index_2"] == [0.001, 0.002]
+    assert numpy.allclose(table["values"], [[0.020, 0.025], [0.030, 0.035]], atol=1e-4)
+
+
+def test_a_table_with_a_missing_point_fails():
+    with pytest.raises(SpiceError, match="not 2 by 2"):
+        characterise.grid({(0.01, 0.001): 1.0, (0.01, 0.002): 1.0, (0.04, 0.001): 1.0})
+
+
+def test_capacitance_of_a_falling_pin_is_positive():
+    time = numpy.linspace(0, 1e-9, 1001)
+    current = numpy.where((time > 0.2e-9) & (time < 0.3e-9), 1.2e-15 / 0.1e-9, 0.0)
+    assert characterise.capacitance(time, current, VDD, 0.1e-9, 0.9e-9, rising=False) == pytest.approx(0.001, rel=1e-2)
+    with pytest.raises(SpiceError, match="capacitance"):
+        characterise.capacitance(time, current, VDD, 0.1e-9, 0.9e-9, rising=True)
+
+
+# SEARCHES AND LEAKAGE
+
+def test_search_takes_the_passing_end():
+    log = "end setup_rise_0_0 low 0\nend setup_rise_0_0 high 1\nresult setup_rise_0_0 4.0e-11 4.01e-11\n"
+    assert characterise.parse_searches(log, ["setup_rise_0_0"]) == {"setup_rise_0_0": pytest.approx(0.0401)}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("end s low 1\nend s high 1\nresult s 1e-11 2e-11\n", "did not bracket"),
+    ("end s low 0\nend s high 0\nresult s 1e-11 2e-11\n", "did not bracket"),
+    ("end s low 0\nend s high 1\n", "no result"),
+    ("end s low 0\nend s high 1\nresult s 2e-11 1e-11\n", "not below"),
+    ("end s low 0\nend s high 1\nresult s 1e-11 nan\n", "finite"),
+    ("end s low 0\nend s high 1\nresult s 1e-11 2e-11\nresult s 1e-11 2e-11\n", "twice"),
+    ("", "did not bracket"),
+])
+def test_search_output_that_can_not_be_trusted_fails(log, message):
+    with pytest.raises(SpiceError, match=message):
+        characterise.parse_searches(log, ["s"])
+
+
+def test_leakage_of_each_state():
+    log = "leak 0 5e-11\nleak 1 7.5e-11\n"
+    found = characterise.parse_leakage(log, ["!P&!D&!Q", "!P&D&!Q"], VDD)
+    assert found == {"!P&!D&!Q": pytest.approx(60.0), "!P&D&!Q": pytest.approx(90.0)}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("leak 0 5e-11\n", "no leakage"),
+    ("leak 0 5e-11\nleak 1 -1e-15\n", "pW"),
+    ("leak 0 5e-11\nleak 0 5e-11\nleak 1 5e-11\n", "repeated"),
+    ("leak 0 5e-11\nleak 2 5e-11\n", "out of range"),
+    ("leak 0 5e-11\nleak 1 inf\n", "finite"),
+])
+def test_leakage_output_that_can_not_be_trusted_fails(log, message):
+    with pytest.raises(SpiceError, match=message):
+        characterise.parse_leakage(log, ["!P&!D&!Q", "!P&D&!Q"], VDD)
+
+
+def test_states_are_products_of_distinct_pins():
+    assert characterise.levels("!RWL&A") == {"RWL": 0, "A": 1}
+    with pytest.raises(SpiceError):
+        characterise.levels("A&!A")
+    with pytest.raises(SpiceError):
+        characterise.levels("A|B")
+
+
+# LIBERTY AND VERILOG
+
+def small_library():
+    table = {"index_1": [0.01, 0.04, 0.1, 0.25, 0.6], "index_2": [0.0005, 0.002, 0.005, 0.012, 0.03],
+             "values": [[0.01 * (row + 1) + 0.001 * column for column in range(5)] for row in range(5)]}
+    energy = dict(table, values=[[0.001] * 5] * 5)
+    arcs = {"rise": {"delay": table, "slew": table, "energy": energy},
+            "fall": {"delay": dict(table, values=[[value / 2 for value in row] for row in table["values"]]),
+                     "slew": table, "energy": energy}}
+    square = {"index_1": [0.01, 0.1, 0.4], "index_2": [0.01, 0.1, 0.4],
+              "values": [[0.1, 0.2, 0.3], [0.4, 0.5, 0.6], [0.7, 0.8, 0.9]]}
+    caps = {"rise": 0.0015, "fall": 0.0017}
+    bit = {"cell": "enlat_bit", "area": 12.7, "p_q": arcs, "d_q": arcs,
+           "setup": {"rise": square, "fall": dict(square, values=[[value + 0.05 for value in row]
+                                                                    for row in square["values"]])},
+           "hold": {"rise": square, "fall": square},
+           "width": {"index_1": [0.01, 0.1, 0.4], "values": [0.05, 0.13, 0.35]},
+           "leakage": {"!P&!D&!Q": 50.0, "!P&D&Q": 70.0},
+           "capacitance": {pin: caps for pin in ("D", "DN", "P", "PN")},
+           "pin_energy": {"D": {"rise": 0.0003, "fall": 0.0001}}}
+    rport = {"cell": "enlat_rport", "area": 5.4, "a_rbl": arcs, "rwl_rbl": arcs, "rwl_rbl_off": arcs,
+             "leakage": {"RWL&A": 40.0}, "capacitance": {pin: caps for pin in ("A", "RWL", "RWLN", "RBL")}}
+    return {"corner": {"name": "tt", "vdd": 1.2, "temp": 25}, "thresholds": {"lower": 20, "upper": 80},
+            "cells": [bit, rport]}
+
+
+def test_liberty_round_trip_of_the_values_verilog_uses():
+    text = liberty.library(small_library())
+    group = liberty.timing(text, "enlat_bit", "Q", "P", "rising_edge")
+    assert liberty.values(group, "cell_rise")[verilog.DELAY_POINT] == pytest.approx(0.021)
+    assert liberty.values(group, "cell_fall")[verilog.DELAY_POINT] == pytest.approx(0.0105)
+    assert "cell_leakage_power : 60;" in text
+
+
+def test_verilog_takes_the_worse_of_rise_and_fall_in_both_orders():
+    data = small_library()
+    text = liberty.library(data)
+    assert verilog.check(text, "enlat_bit", "D", "P", "setup_falling") == pytest.approx(0.55)
+    setup = data["cells"][0]["setup"]
+    setup["rise"], setup["fall"] = setup["fall"], setup["rise"]
+    text = liberty.library(data)
+    assert verilog.check(text, "enlat_bit", "D", "P", "setup_falling") == pytest.approx(0.55)
+
+
+def test_verilog_keeps_rise_and_fall_apart():
+    model = verilog.bit(liberty.library(small_library()), "lib/enlat_tt.lib")
+    assert "(P => Q) = (0.0210, 0.0105);" in model
+
+
+def test_verilog_of_a_library_without_the_arc_fails():
+    text = liberty.library(small_library()).replace("rising_edge", "falling_edge")
+    with pytest.raises(liberty.LibertyError, match="no rising_edge arc"):
+        verilog.bit(text, "lib/enlat_tt.lib")
+
+
+def test_verilog_of_a_missing_library_fails(tmp_path):
+    assert verilog.main(["--lib", str(tmp_path / "nokit.lib"), "--out", str(tmp_path)]) == 1
+
+
+def test_a_table_without_values_fails():
+    with pytest.raises(liberty.LibertyError, match="no values"):
+        liberty.values("cell_rise (delay_5x5) { index_1 (\"1\"); }", "cell_rise")
