@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
 CONFIG = signoff/enlat.toml
 
-.PHONY: all cells views extract check signoff first-cells clean
+.PHONY: all cells views extract check signoff first-cells kit-comparison clean
 
 all: cells
 
@@ -31,3 +31,8 @@ clean:
 # short checks of the extracted cells at tt, ss and ff
 first-cells: extract
 	bash runs/first_cells/run.sh
+
+# kit comparison at tt, not part of make or CI
+kit-comparison: extract
+	$(PYTHON) -m enlat.extract --config runs/kit_comparison/kit.toml sg13g2_dlhq_1 sg13g2_dfrbpq_1
+	$(PYTHON) -m enlat.kit_comparison
