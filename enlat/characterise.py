@@ -31,7 +31,7 @@ CONSTRAINT_SLEWS = [0.01, 0.1, 0.4]      # ns, data and enable
 PIN_SLEW = 0.04                          # ns, for capacitance and pin energy
 PULL = "100k"                            # pulls a disabled RBL to the other rail
 RELEASE = 0.1                            # share of the supply a released RBL moves to count as off
-BEND = 0.03                              # a midpoint this far off the line gets its own index
+BEND = 0.05                              # a point this far off its neighbours' chord is a bend
 SEARCH_STEPS = 14                        # bisection steps, 0.06 ps resolution on 1 ns
 SEARCH_RANGE = {"setup": (-0.3, 1.2), "hold": (-0.6, 0.4), "width": (0.0, 1.0)}   # ns
 FLAT_TOP = 0.3                           # ns of P held high in setup and hold runs
@@ -150,10 +150,8 @@ def parse_searches(log, names, where="the log"):
 
 # ENLAT_BIT
 
-def bit_arc_jobs(corner, netlist, slews, loads):
-    """P rising to Q and D to Q while P is high, both directions, over slews and loads."""
-    points = [{"slew": slew, "cl": f"{load}p", "dv": dv}
-              for dv in (1, 0) for slew in slews for load in loads]
+def bit_sweeps(corner, netlist):
+    """P rising to Q, and D to Q while P is high, both directions."""
     params = {"slew": 0.04, "cl": "2f", "dv": 1}
     # P is high until 0.3 ns to write !dv, D moves to dv at 0.5 ns, P rises at 1 ns
     enable = header("enlat_bit", corner, netlist, params) + [
@@ -167,9 +165,9 @@ def bit_arc_jobs(corner, netlist, slews, loads):
         f"vdn DN 0 pwl(0 {{dv*vdd}} 1n {{dv*vdd}} {{1n+slew*{RAMP}*1e-9}} {{(1-dv)*vdd}})",
         "vp P 0 {vdd}", "vpn PN 0 0",
         "xdut D DN P PN Q VDD VSS enlat_bit", "cl Q 0 {cl}"]
-    stop = 1.0 + max(slews) * RAMP + 2.0
-    return [Job("p_q", "\n".join(enable + sweep_control(points, ["v(p)", "v(q)", "i(vdd)"], stop)), len(points)),
-            Job("d_q", "\n".join(data + sweep_control(points, ["v(d)", "v(q)", "i(vdd)"], stop)), len(points))], points
+    stop = 1.0 + max(SLEWS) * RAMP + 2.0
+    return [Sweep("p_q", enable, ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("rise", "fall")}, stop),
+            Sweep("d_q", data, ["v(d)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("fall", "fall")}, stop)]
 
 
 def step(center, slew):
@@ -315,10 +313,8 @@ def parse_leakage(log, states, vdd, where="the log"):
 
 # ENLAT_RPORT
 
-def rport_arc_jobs(corner, netlist, slews, loads):
-    """A to RBL while RWL is high, and RWL rising onto an RBL held at the other rail."""
-    points = [{"slew": slew, "cl": f"{load}p", "av": av}
-              for av in (0, 1) for slew in slews for load in loads]
+def rport_sweeps(corner, netlist):
+    """A to RBL while RWL is high, RWL rising onto an RBL held at the other rail, and RWL falling."""
     params = {"slew": 0.04, "cl": "20f", "av": 0}
     edge = f"{{1n+slew*{RAMP}*1e-9}}"
     data = header("enlat_rport", corner, netlist, params) + [
@@ -339,12 +335,12 @@ def rport_arc_jobs(corner, netlist, slews, loads):
         f"vrwln RWLN 0 pwl(0 0 1n 0 {edge} {{vdd}})",
         "xdut A RWL RWLN RBL VDD VSS enlat_rport", "cl RBL 0 {cl}",
         "vpull PULL 0 {av*vdd}", f"rpull RBL PULL {PULL}"]
-    stop = 1.0 + max(slews) * RAMP + 6.0
-    return [Job("rwl_rbl_off", "\n".join(disable + sweep_control(points, ["v(rwl)", "v(rbl)", "i(vdd)"], stop)),
-                len(points)),
-            Job("a_rbl", "\n".join(data + sweep_control(points, ["v(a)", "v(rbl)", "i(vdd)"], stop)), len(points)),
-            Job("rwl_rbl", "\n".join(enable + sweep_control(points, ["v(rwl)", "v(rbl)", "i(vdd)"], stop)),
-                len(points))], points
+    stop = 1.0 + max(SLEWS) * RAMP + 6.0
+    return [Sweep("a_rbl", data, ["v(a)", "v(rbl)", "i(vdd)"], "av", {0: ("fall", "rise"), 1: ("rise", "fall")}, stop),
+            Sweep("rwl_rbl", enable, ["v(rwl)", "v(rbl)", "i(vdd)"], "av",
+                  {0: ("rise", "rise"), 1: ("rise", "fall")}, stop),
+            Sweep("rwl_rbl_off", disable, ["v(rwl)", "v(rbl)", "i(vdd)"], "av",
+                  {0: ("fall", "fall"), 1: ("fall", "rise")}, stop, release=True)]
 
 
 def rport_pin_jobs(corner, netlist):
@@ -390,25 +386,6 @@ def arc_point(path, probes, vdd, edge_in, edge_out, load_pf, start=0.9e-9):
     return (t_out - t_in) * 1e9, slew * 1e9, drawn * 1e12
 
 
-def tables(folder, points, probes, vdd, key, edges):
-    """Delay, slew and energy tables for each value of `key` from a swept job's folder.
-
-    edges maps the key's value to (input edge, output edge); the tables are
-    indexed [slew][load] in the order the points were swept.
-    """
-    found = {}
-    for index, point in enumerate(points):
-        edge_in, edge_out = edges[point[key]]
-        load = float(point["cl"].rstrip("p"))
-        delay, slew, drawn = arc_point(Path(folder) / f"point_{index}.txt", probes, vdd,
-                                       edge_in, edge_out, load)
-        entry = found.setdefault(edge_out, {"delay": {}, "slew": {}, "energy": {}})
-        entry["delay"][(point["slew"], load)] = delay
-        entry["slew"][(point["slew"], load)] = slew
-        entry["energy"][(point["slew"], load)] = drawn
-    return {edge: {kind: grid(values) for kind, values in entry.items()} for edge, entry in found.items()}
-
-
 def release_point(path, vdd, edge_out, start=0.9e-9):
     """RWL at 50% to RBL leaving its driven level by RELEASE of the supply, in ns."""
     time, wave = spice.read_wave(path, ["v(rwl)", "v(rbl)", "i(vdd)"])
@@ -418,15 +395,93 @@ def release_point(path, vdd, edge_out, start=0.9e-9):
     return (spice.crossing(time, wave["v(rbl)"], level, edge_out, t_in) - t_in) * 1e9
 
 
-def release_tables(folder, points, vdd):
-    found = {}
-    for index, point in enumerate(points):
-        edge_out = "rise" if point["av"] else "fall"
-        load = float(point["cl"].rstrip("p"))
-        found.setdefault(edge_out, {})[(point["slew"], load)] = release_point(
-            Path(folder) / f"point_{index}.txt", vdd, edge_out)
-    # as in the kit's three-state cells, the transition of a released output is given as its delay
-    return {edge: {"delay": grid(values), "slew": grid(values)} for edge, values in found.items()}
+class Sweep:
+    """One arc table's deck, what it probes, and which edges its key selects."""
+
+    def __init__(self, name, lines, probes, key, edges, stop, release=False):
+        self.name, self.lines, self.probes, self.key = name, lines, probes, key
+        self.edges, self.stop, self.release = edges, stop, release
+
+    def job(self, points, suffix=""):
+        deck = "\n".join(self.lines + sweep_control(points, self.probes, self.stop))
+        return Job(self.name + suffix, deck, len(points))
+
+    def measure(self, folder, points, vdd):
+        """{output edge: {(slew, load): {delay, slew, energy}}} of the points in folder."""
+        found = {}
+        for index, point in enumerate(points):
+            edge_in, edge_out = self.edges[point[self.key]]
+            load = float(point["cl"].rstrip("p"))
+            path = Path(folder) / f"point_{index}.txt"
+            if self.release:
+                delay = release_point(path, vdd, edge_out)
+                # as in the kit's three-state cells, a released output's transition is given as its delay
+                entry = {"delay": delay, "slew": delay}
+            else:
+                delay, slew, drawn = arc_point(path, self.probes, vdd, edge_in, edge_out, load)
+                entry = {"delay": delay, "slew": slew, "energy": drawn}
+            found.setdefault(edge_out, {})[(point["slew"], load)] = entry
+        return found
+
+
+def sweep_points(key, values, slews, loads):
+    return [{"slew": slew, "cl": f"{load}p", key: value} for value in values for slew in slews for load in loads]
+
+
+def bends(entries):
+    """Index values to add where a delay or slew leaves the chord of its neighbours by BEND.
+
+    Both intervals next to such a point get their midpoint, along the axis where
+    the bend is; a deviation under 2 ps is never a bend.
+    """
+    slews, loads = set(), set()
+    for edge in entries.values():
+        for kind in ("delay", "slew"):
+            table = grid({key: value[kind] for key, value in edge.items()})
+            rows, columns, values = table["index_1"], table["index_2"], table["values"]
+            for j in range(len(columns)):
+                slews |= _bent(rows, [row[j] for row in values])
+            for i in range(len(rows)):
+                loads |= _bent(columns, values[i])
+    return sorted(slews), sorted(loads)
+
+
+def _bent(index, values):
+    added = set()
+    for i in range(1, len(index) - 1):
+        chord = values[i - 1] + (values[i + 1] - values[i - 1]) * (index[i] - index[i - 1]) / (index[i + 1] - index[i - 1])
+        off = abs(values[i] - chord)
+        if off > BEND * abs(values[i]) and off > 0.002:
+            added |= {round((index[i - 1] + index[i]) / 2, 5), round((index[i] + index[i + 1]) / 2, 5)}
+    return added
+
+
+def to_tables(entries):
+    kinds = ("delay", "slew", "energy")
+    return {edge: {kind: grid({key: value[kind] for key, value in points.items()})
+                   for kind in kinds if kind in next(iter(points.values()))}
+            for edge, points in entries.items()}
+
+
+def refine(sweeps, done, points, values, slews, loads, folder, workers, vdd):
+    """Tables of each sweep, with a second run for the rows and columns added at bends."""
+    entries = {sweep.name: sweep.measure(done[sweep.name][0], points, vdd) for sweep in sweeps}
+    extra, jobs = {}, []
+    for sweep in sweeps:
+        new_slews, new_loads = bends(entries[sweep.name])
+        if not new_slews and not new_loads:
+            continue
+        all_slews, all_loads = sorted(set(slews) | set(new_slews)), sorted(set(loads) | set(new_loads))
+        added = [point for point in sweep_points(sweep.key, values, all_slews, all_loads)
+                 if point["slew"] in new_slews or float(point["cl"].rstrip("p")) in new_loads]
+        extra[sweep.name] = added
+        jobs.append(sweep.job(added, "_bends"))
+    second = run_all(jobs, folder, workers) if jobs else {}
+    for name, added in extra.items():
+        sweep = next(sweep for sweep in sweeps if sweep.name == name)
+        for edge, found in sweep.measure(second[name + "_bends"][0], added, vdd).items():
+            entries[name][edge].update(found)
+    return {name: to_tables(found) for name, found in entries.items()}
 
 
 def grid(values):
@@ -479,16 +534,15 @@ def characterise_bit(corner, build, workers):
     netlist = Path(build) / "extracted" / "enlat_bit.spice"
     if not netlist.is_file():
         raise SpiceError(f"no {netlist}: run make extract")
-    arcs, points = bit_arc_jobs(corner, netlist, SLEWS, BIT_LOADS)
-    jobs = arcs + bit_search_job(corner, netlist, CONSTRAINT_SLEWS) + [
+    sweeps = bit_sweeps(corner, netlist)
+    points = sweep_points("dv", (1, 0), SLEWS, BIT_LOADS)
+    jobs = [sweep.job(points) for sweep in sweeps] + bit_search_job(corner, netlist, CONSTRAINT_SLEWS) + [
         bit_pin_job(corner, netlist), leakage_job("enlat_bit", corner, netlist, BIT_LEAKAGE)]
-    done = run_all(jobs, Path(build) / "characterise" / corner["name"] / "enlat_bit", workers)
+    folder = Path(build) / "characterise" / corner["name"] / "enlat_bit"
+    done = run_all(jobs, folder, workers)
 
-    edges = {1: ("rise", "rise"), 0: ("rise", "fall")}
-    result = {"cell": "enlat_bit", "area": area(Path(build) / "lef" / "enlat_bit.lef"),
-              "p_q": tables(done["p_q"][0], points, ["v(p)", "v(q)", "i(vdd)"], vdd, "dv", edges),
-              "d_q": tables(done["d_q"][0], points, ["v(d)", "v(q)", "i(vdd)"], vdd, "dv",
-                            {1: ("rise", "rise"), 0: ("fall", "fall")})}
+    result = {"cell": "enlat_bit", "area": area(Path(build) / "lef" / "enlat_bit.lef")}
+    result.update(refine(sweeps, done, points, (1, 0), SLEWS, BIT_LOADS, folder, workers, vdd))
     searched = {}
     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "width"):
         searched.update(done[name][1])
@@ -522,17 +576,14 @@ def characterise_rport(corner, build, workers):
     netlist = Path(build) / "extracted" / "enlat_rport.spice"
     if not netlist.is_file():
         raise SpiceError(f"no {netlist}: run make extract")
-    arcs, points = rport_arc_jobs(corner, netlist, SLEWS, RBL_LOADS)
-    done = run_all(arcs + rport_pin_jobs(corner, netlist)
-                   + [leakage_job("enlat_rport", corner, netlist, RPORT_LEAKAGE)],
-                   Path(build) / "characterise" / corner["name"] / "enlat_rport", workers)
+    sweeps = rport_sweeps(corner, netlist)
+    points = sweep_points("av", (0, 1), SLEWS, RBL_LOADS)
+    folder = Path(build) / "characterise" / corner["name"] / "enlat_rport"
+    done = run_all([sweep.job(points) for sweep in sweeps] + rport_pin_jobs(corner, netlist)
+                   + [leakage_job("enlat_rport", corner, netlist, RPORT_LEAKAGE)], folder, workers)
 
-    result = {"cell": "enlat_rport", "area": area(Path(build) / "lef" / "enlat_rport.lef"),
-              "a_rbl": tables(done["a_rbl"][0], points, ["v(a)", "v(rbl)", "i(vdd)"], vdd, "av",
-                              {0: ("fall", "rise"), 1: ("rise", "fall")}),
-              "rwl_rbl": tables(done["rwl_rbl"][0], points, ["v(rwl)", "v(rbl)", "i(vdd)"], vdd, "av",
-                                {0: ("rise", "rise"), 1: ("rise", "fall")}),
-              "rwl_rbl_off": release_tables(done["rwl_rbl_off"][0], points, vdd)}
+    result = {"cell": "enlat_rport", "area": area(Path(build) / "lef" / "enlat_rport.lef")}
+    result.update(refine(sweeps, done, points, (0, 1), SLEWS, RBL_LOADS, folder, workers, vdd))
 
     time, wave = spice.read_wave(done["pins"][0] / "point_0.txt", ["v(rbl)", "i(vdd)", "i(va)", "i(vrbl)"])
     result["leakage"] = parse_leakage(done["leakage"][1], RPORT_LEAKAGE, vdd, done["leakage"][0])

@@ -46,9 +46,9 @@ def arc(related, timing_type, sense, tables, indent=6):
              f"{pad}  timing_sense : {sense};"]
     for edge in ("rise", "fall"):
         if edge in tables:
-            lines += table(f"cell_{edge}", "delay_5x5", tables[edge]["delay"], indent + 2)
+            lines += table(f"cell_{edge}", "delay_template", tables[edge]["delay"], indent + 2)
             if "slew" in tables[edge]:
-                lines += table(f"{edge}_transition", "delay_5x5", tables[edge]["slew"], indent + 2)
+                lines += table(f"{edge}_transition", "delay_template", tables[edge]["slew"], indent + 2)
     return lines + [f"{pad}}}"]
 
 
@@ -56,7 +56,7 @@ def arc_power(related, tables, indent=6):
     pad = " " * indent
     lines = [f"{pad}internal_power () {{", f'{pad}  related_pin : "{related}";']
     for edge in ("rise", "fall"):
-        lines += table(f"{edge}_power", "power_5x5", tables[edge]["energy"], indent + 2)
+        lines += table(f"{edge}_power", "power_template", tables[edge]["energy"], indent + 2)
     return lines + [f"{pad}}}"]
 
 
@@ -88,7 +88,7 @@ def constraint(related, timing_type, tables, indent=6):
     pad = " " * indent
     lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : {timing_type};"]
     for edge in ("rise", "fall"):
-        lines += table(f"{edge}_constraint", "constraint_3x3", tables[edge], indent + 2)
+        lines += table(f"{edge}_constraint", "constraint_template", tables[edge], indent + 2)
     return lines + [f"{pad}}}"]
 
 
@@ -102,7 +102,7 @@ def leakage(cell):
 
 def bit(cell):
     width = ["      timing () {", '        related_pin : "P";', "        timing_type : min_pulse_width;"]
-    width += table("rise_constraint", "width_3", cell["width"], 8) + ["      }"]
+    width += table("rise_constraint", "width_template", cell["width"], 8) + ["      }"]
     lines = ["  cell (enlat_bit) {", f"    area : {cell['area']:.6g};"] + leakage(cell)
     lines += ["    latch (IQ, IQN) {", '      enable : "P";', '      data_in : "D";', "    }"]
     lines += input_pin("D", cell, constraint("P", "setup_falling", cell["setup"])
@@ -154,15 +154,15 @@ def library(data):
              "  nom_process : 1;", f"  nom_voltage : {corner['vdd']:g};", f"  nom_temperature : {corner['temp']:g};",
              f"  operating_conditions ({name}) {{", "    process : 1;", f"    voltage : {corner['vdd']:g};",
              f"    temperature : {corner['temp']:g};", "  }", f"  default_operating_conditions : {name};"]
-    for template, kind in (("delay_5x5", "lu_table_template"), ("power_5x5", "power_lut_template")):
+    for template, kind in (("delay_template", "lu_table_template"), ("power_template", "power_lut_template")):
         lines += [f"  {kind} ({template}) {{", "    variable_1 : input_net_transition;"
                   if kind == "lu_table_template" else "    variable_1 : input_transition_time;",
                   "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{numbers(slews)}");', f'    index_2 ("{numbers(loads)}");', "  }"]
-    lines += ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
+    lines += ["  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
               "    variable_2 : related_pin_transition;", f'    index_1 ("{numbers(constraint_slews)}");',
               f'    index_2 ("{numbers(constraint_slews)}");', "  }",
-              "  lu_table_template (width_3) {", "    variable_1 : constrained_pin_transition;",
+              "  lu_table_template (width_template) {", "    variable_1 : constrained_pin_transition;",
               f'    index_1 ("{numbers(constraint_slews)}");', "  }"]
     for cell in cells:
         lines += WRITERS[cell["cell"]](cell)
@@ -212,6 +212,31 @@ def values(body, kind):
     if not numbers_found:
         raise LibertyError(f"{kind} has empty values")
     return [float(number) for number in numbers_found]
+
+
+def entry(body, kind, first, second=None):
+    """The value of table kind in body at index_1 = first (and index_2 = second), which must be grid points."""
+    match = re.search(re.escape(kind) + r"\s*\([^)]*\)\s*\{", body)
+    if not match:
+        raise LibertyError(f"no {kind} table")
+    inner = _group(body, match.end())
+    flat = values(body, kind)
+    indices = []
+    for name in ("index_1", "index_2"):
+        found = re.search(name + r'\s*\(\s*"([^"]*)"\s*\)', inner)
+        indices.append([float(word) for word in found.group(1).split(",")] if found else None)
+    rows, columns = indices
+    if rows is None or first not in rows:
+        raise LibertyError(f"{kind} has no index_1 point {first}")
+    if second is None:
+        if columns is not None or len(flat) != len(rows):
+            raise LibertyError(f"{kind} is not a table of index_1 alone")
+        return flat[rows.index(first)]
+    if columns is None or second not in columns:
+        raise LibertyError(f"{kind} has no index_2 point {second}")
+    if len(flat) != len(rows) * len(columns):
+        raise LibertyError(f"{kind} has {len(flat)} values for {len(rows)} by {len(columns)}")
+    return flat[rows.index(first) * len(columns) + columns.index(second)]
 
 
 def timing(text, cell, pin, related, timing_type):

@@ -137,10 +137,44 @@ def test_tables_keep_slew_rows_and_load_columns(tmp_path):
         folder = tmp_path / f"case_{index}"
         folder.mkdir()
         arc_case(folder, "rise", delay=delay).rename(tmp_path / f"point_{index}.txt")
-    found = characterise.tables(tmp_path, points, ["v(p)", "v(q)", "i(vdd)"], VDD, "dv", {1: ("rise", "rise")})
-    table = found["rise"]["delay"]
+    sweep = characterise.Sweep("p_q", [], ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise")}, 3.0)
+    table = characterise.to_tables(sweep.measure(tmp_path, points, VDD))["rise"]["delay"]
     assert table["index_1"] == [0.01, 0.04] and table["index_2"] == [0.001, 0.002]
     assert numpy.allclose(table["values"], [[0.020, 0.025], [0.030, 0.035]], atol=1e-4)
+
+
+def bent_entries(middle):
+    """A 3 by 3 delay table, straight along loads, whose middle slew row sits at `middle` ns."""
+    entries = {}
+    for slew, delay in ((0.01, 0.1), (0.1, middle), (0.4, 0.4)):
+        for load in (0.001, 0.002, 0.004):
+            entries[(slew, load)] = {"delay": delay + 10 * load, "slew": 0.05}
+    return {"rise": entries}
+
+
+def test_a_bend_just_past_the_limit_adds_both_midpoints():
+    # at 1 fF the chord through its neighbours gives 0.1792 ns, and 0.170 ns is 5.4% under it
+    slews, loads = characterise.bends(bent_entries(0.160))
+    assert slews == [0.055, 0.25] and loads == []
+
+
+def test_a_bend_just_short_of_the_limit_adds_nothing():
+    # 0.1712 ns at 1 fF is 4.7% under the same chord, and the other loads are nearer theirs
+    assert characterise.bends(bent_entries(0.1612)) == ([], [])
+
+
+def test_a_bend_of_under_two_picoseconds_adds_nothing():
+    entries = {"rise": {(slew, load): {"delay": value, "slew": 0.01}
+                        for slew, value in ((0.01, 0.010), (0.1, 0.0115), (0.4, 0.010))
+                        for load in (0.001, 0.002, 0.004)}}
+    assert characterise.bends(entries) == ([], [])
+
+
+def test_a_bend_along_the_loads_adds_load_midpoints_in_either_table():
+    for kind, other in (("delay", "slew"), ("slew", "delay")):
+        entries = {"fall": {(slew, load): {kind: value, other: 0.05}
+                            for slew in (0.01, 0.1) for load, value in ((0.001, 0.05), (0.002, 0.2), (0.004, 0.25))}}
+        assert characterise.bends(entries) == ([], [0.0015, 0.003])
 
 
 def test_a_table_with_a_missing_point_fails():
@@ -232,8 +266,8 @@ def small_library():
 def test_liberty_round_trip_of_the_values_verilog_uses():
     text = liberty.library(small_library())
     group = liberty.timing(text, "enlat_bit", "Q", "P", "rising_edge")
-    assert liberty.values(group, "cell_rise")[verilog.DELAY_POINT] == pytest.approx(0.021)
-    assert liberty.values(group, "cell_fall")[verilog.DELAY_POINT] == pytest.approx(0.0105)
+    assert liberty.entry(group, "cell_rise", 0.04, 0.002) == pytest.approx(0.021)
+    assert liberty.entry(group, "cell_fall", 0.04, 0.002) == pytest.approx(0.0105)
     assert "cell_leakage_power : 60;" in text
 
 
@@ -260,6 +294,20 @@ def test_verilog_of_a_library_without_the_arc_fails():
 
 def test_verilog_of_a_missing_library_fails(tmp_path):
     assert verilog.main(["--lib", str(tmp_path / "nokit.lib"), "--out", str(tmp_path)]) == 1
+
+
+def test_an_entry_off_the_grid_fails():
+    group = liberty.timing(liberty.library(small_library()), "enlat_bit", "Q", "P", "rising_edge")
+    with pytest.raises(liberty.LibertyError, match="index_1 point 0.05"):
+        liberty.entry(group, "cell_rise", 0.05, 0.002)
+    with pytest.raises(liberty.LibertyError, match="index_2 point 0.003"):
+        liberty.entry(group, "cell_rise", 0.04, 0.003)
+
+
+def test_an_entry_of_a_table_with_too_few_values_fails():
+    body = 'cell_rise (delay) { index_1 ("0.01, 0.04"); index_2 ("0.001, 0.002"); values ("1, 2", "3"); }'
+    with pytest.raises(liberty.LibertyError, match="3 values for 2 by 2"):
+        liberty.entry(body, "cell_rise", 0.04, 0.002)
 
 
 def test_a_table_without_values_fails():

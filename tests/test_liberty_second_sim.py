@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from enlat import liberty, spice, verilog
+from enlat import liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -53,10 +53,10 @@ def test_energy_of_p_to_q_rise_agrees_with_a_second_simulation(second_sim, commi
     power = [body for body in liberty.groups(pins, r"internal_power\s*\(\s*\)")
              if re.search(r'related_pin\s*:\s*"P"', body)]
     assert len(power) == 1
-    table_fj = liberty.values(power[0], "rise_power")[verilog.DELAY_POINT] * 1000
+    table_fj = liberty.entry(power[0], "rise_power", 0.04, 0.002) * 1000
     assert table_fj == pytest.approx(second_sim["internal_q_rise_fj"], rel=0.1)
     # the same point's delay, which tells a swapped rise and fall
-    assert liberty.values(group, "cell_rise")[verilog.DELAY_POINT] * 1000 == pytest.approx(
+    assert liberty.entry(group, "cell_rise", 0.04, 0.002) * 1000 == pytest.approx(
         second_sim["p_to_q_ps"], rel=0.05)
 
 
@@ -79,7 +79,7 @@ def pin_power(text, cell, pin, kind):
 # signoff notes the disable arc and the RWL energy as not simulated, so these stand in
 def test_disable_delay_agrees_with_a_second_simulation(rport_sim, committed):
     group = liberty.timing(committed, "enlat_rport", "RBL", "RWL", "three_state_disable")
-    table_ps = liberty.values(group, "cell_fall")[verilog.DELAY_POINT] * 1000
+    table_ps = liberty.entry(group, "cell_fall", 0.04, 0.015) * 1000
     assert table_ps == pytest.approx(rport_sim["release_ps"], rel=0.05)
 
 
