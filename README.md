@@ -33,10 +33,11 @@ The project needs the `signoff` command, which judges the library with the kit's
 
 ## Python packages
 
-The one package is installed from requirements.txt.
+The packages are installed from requirements.txt.
 
 | package | used for | why |
 |---|---|---|
 | pytest | the tests | short tests with plain asserts and clear failure reports |
+| numpy | the word bench's post script (enlat/word.py) and its tests | crossings, overlaps and supply-current integrals over whole waveforms |
 
 The sizes are read with tomllib from the standard library.
