@@ -19,7 +19,7 @@ Findings of the first review
      - A column mask (D = DN = 0 during a pulse) turns on both PMOS push-pull stacks and flips the stored bit once a stack PMOS is about 2.6 times the pair NMOS.
      - high
      - No mask. D and DN are always complementary, the legal inputs are (P ^ PN) & (D ^ DN), and Liberty enables the latch with P.
-     - The legal rule is in signoff/enlat.toml. signoff logic on enlat_bit needs the cell's Liberty and Verilog, so it is not covered yet. A bench vector with D and DN swapped against Q is not written yet.
+     - The legal rule is in signoff/enlat.toml, and signoff's logic check passes on enlat_bit at tt and ss with it, through writes of both values against the stored one. The bit's Verilog gives X on Q when a pulse comes with D equal to DN. The word bench writes against the stored value in half of its cycles, and missed_writes is 0 at tt, ss and ff.
    * - R2
      - WE gated in the write driver reaches D and DN about 115 ps after it falls, while bit 7 is still being written.
      - medium
@@ -34,12 +34,12 @@ Findings of the first review
      - Settled levels can't judge a pulse generator, because P settles at 0 in every state.
      - high
      - The generators carry a bench and a reason in the configuration and stay out of the cell Liberty. Own benches check the pulse with WE high and none with WE low.
-     - enlat_pgen carries bench = "word" and the reason in signoff/enlat.toml. The word bench and the fault generator_never_pulses are not written yet.
+     - enlat_pgen carries bench = "word" and the reason in signoff/enlat.toml. The word bench checks the pulse with WE high and none with WE low (unwanted_pulses) at tt, ss and ff, and signoff's faults check catches generator_never_pulses through missed_writes. The bench has no row for the CLK-to-P delay or the WE setup and hold yet.
    * - R5
      - The pulse margin ignores the skew between P and PN, so a 45 ps push-pull window still reports 1.30.
      - medium
      - The width is the overlap of P above 50% and PN below 50% at bit 7, and the bisection applies the measured skew.
-     - Not covered yet: the word bench and its unit test are not written.
+     - The word bench measures the overlap at bit 7 and bisects with the measured skew (pulse_margin at tt, ss and ff). tests/test_word.py holds the overlap arithmetic with PN late and with PN early.
    * - R6
      - With the margin constraint dropped the loop may end on the same sizes, so the fault would not be caught.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - A generator with a clock-gate latch per word can't be 12 sites and costs three times its energy share.
      - high
      - The WE latch moves ahead of the decoder. enlat_pgen has no latch, at most 20 sites and its own ties.
-     - signoff lef and the goal pgen_width_um cover the width. The energy share waits for the word bench.
+     - signoff lef and the goal pgen_width_um cover the width. The word bench gives e_write_fj of 17.8 fJ per bit at tt, above the 15 fJ row, with the P and PN lines taking 7.5 fJ of it. The share of the generator itself is not printed.
    * - R10
      - A read of 500 ps fails at tt.
      - high
@@ -126,7 +126,7 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C2
      - PN passes one more stage than P, so it lags and the useful overlap shrinks.
      - medium
-     - Open. The drawn generator's PN lags P by 44 ps at tt (runs/first_cells/report.txt). The pulse width is measured as the overlap, so the margin row sees it. A skew limit for the generator bench is a pending row.
+     - Open. At bit 7 of the word bench PN lags P by 42 ps at tt, 66 ps at ss and 27 ps at ff (pn_skew_ps). The pulse width is measured as the overlap, so the margin row sees it. No skew limit is set yet, and it stays a pending row.
    * - C3
      - The Liberty-derived bit model ignores DN and PN, so S4 passes a tiler that swaps DN or PN lines. Data equal to the address leaves DIN[7:4] at 0.
      - high
@@ -154,11 +154,11 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C9
      - Stack gates of 0.55 um put about 3.4 fF per bit on P and PN, so the energy split of the plan leaves less reserve under 15 fJ.
      - medium
-     - Open. The start sizes keep 0.55 um for write speed, which clk_q needs. The word bench of the next issue measures e_write, and the sizing loop trades width for energy.
+     - Open. The start sizes keep 0.55 um for write speed, which clk_q needs. The word bench measures e_write at 17.8 fJ per bit at tt, a pending row, and the sizing loop trades width for energy.
    * - C10
      - A three-high NAND in the CLK to P path makes clk_q hard to meet at tt.
      - medium
-     - Partly done. The drawn NAND3 generator reaches P in 92 ps at tt, against 176 ps for the NOR drawing it replaced. A NAND2 of CLK and an enable is not drawn yet, and clk_q_tt stays a pending row until the word bench measures it.
+     - Partly done. The drawn NAND3 generator reaches P in 92 ps at tt, against 176 ps for the NOR drawing it replaced. A NAND2 of CLK and an enable is not drawn yet. The word bench gives clk_q_ps of 213 ps at tt and 337 ps at ss, both pending rows.
    * - C11
      - The bisections of S1 and S3 at every pin, edge and corner would take about 50 minutes on two cores.
      - high
