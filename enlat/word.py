@@ -4,6 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+from .spice import SpiceError
+
 BITS = 8
 WARM_UP = 2
 CYCLES = 16
@@ -29,25 +32,13 @@ class BenchError(Exception):
 # READING
 
 def read_waves(path, names):
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = path.read_text(errors="replace").split("\n")
-    header = lines[0].split()
-    if header != ["time"] + names:
-        raise BenchError(f"{path}: the columns are {' '.join(header) or 'none'}, "
-                         f"not time {' '.join(names)}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds no waveform")
     try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise BenchError(f"{path} holds a row that is not {len(header)} numbers") from None
-    if not np.isfinite(table).all():
-        raise BenchError(f"{path} holds a NaN or an infinite value")
-    if np.any(np.diff(table[:, 0]) <= 0):
+        time, columns = spice.read_wave(path, names)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    if np.any(np.diff(time) <= 0):
         raise BenchError(f"{path}: time does not rise from row to row")
-    return {name: table[:, index] for index, name in enumerate(header)}
+    return {"time": time, **columns}
 
 
 def read_shape(path):
