@@ -608,7 +608,8 @@ def characterise_rport(corner, build, workers):
 
 
 def characterise(corner, build="build", workers=None):
-    workers = workers or os.cpu_count() or 1
+    # the cores this process may use, which taskset and CI runners can make fewer than the machine's
+    workers = workers or len(os.sched_getaffinity(0))
     cells = [characterise_bit(corner, build, workers), characterise_rport(corner, build, workers)]
     data = {"corner": corner, "thresholds": {"lower": LOWER * 100, "upper": UPPER * 100}, "cells": cells}
     out = Path(build) / "characterise" / f"{corner['name']}.json"

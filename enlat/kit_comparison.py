@@ -383,7 +383,7 @@ def ngspice_version(ngspice="ngspice"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enlat.kit_comparison")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--report", default=str(DECKS / "report.txt"))
     args = parser.parse_args(argv)
     try:
