@@ -82,4 +82,6 @@ Rising Q is the slower edge at every corner. Q is pulled up by a PMOS stack, whi
 
 CLK to Q and the write energy are over their rows at the start sizes, and stay in signoff/pending with these figures. The generator loses 4 writes at 2 GHz at ss, where the specification does not ask for 2 GHz. The faster, leaner generator and bit of the next step are to close these rows.
 
+Two figures that signoff does not re-simulate have a second check in tests/test_word.py. The line energy is held between two hand figures, as above. The least pulse is compared with the Liberty's least P pulse of enlat_bit, which the characteriser finds by a bisection of its own with PN moving with P. At tt P is high for 119 ps at the bench's least pulse (the 79 ps overlap plus PN's lag), and the Liberty gives 110 ps at bit 7's P slew of 81 ps, which the test accepts within a third (signoff run of commit f17ef47 and lib/enlat_tt.lib).
+
 The inputs are ideal, so the energy that CLK, WE, D and DN draw from their drivers is not counted (change review C12, a pending row).

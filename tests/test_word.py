@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enlat import word
+from enlat import liberty, word
 
 VDD = 1.2
 HALF = VDD / 2
@@ -317,3 +317,48 @@ def test_line_energy_against_hand_calculation(tmp_path):
     least, most = (capacitance * VDD ** 2 / word.BITS for capacitance in hand_bounds())
     assert least < share < most
     assert share / 2 < least and share * 2 > most
+
+
+# LEAST PULSE AGAINST THE LIBERTY'S PULSE WIDTH
+
+def test_least_pulse_against_the_liberty_pulse_width(tmp_path):
+    for cell in ("enlat_bit", "enlat_pgen"):
+        assert Path(f"build/extracted/{cell}.spice").is_file(), "run make first"
+
+    # the bench's 1 GHz run, for the shape at bit 7, then its least-pulse bisection
+    text = "\n".join(Path("benches/word.sp").read_text().split("\n")[1:])
+    control = text.index(".control")
+    first_run = text.index("destroy all", control) + len("destroy all")
+    least_part = text.index("* LEAST PULSE", first_run)
+    models = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    (tmp_path / "deck.sp").write_text(
+        "least pulse\n"
+        f".lib {models} mos_tt\n.param vdd={VDD}\n.temp 25\n"
+        f".include {Path('build/extracted/enlat_bit.spice').resolve()}\n"
+        f".include {Path('build/extracted/enlat_pgen.spice').resolve()}\n"
+        + text[:first_run] + "\n" + text[least_part:])
+    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    with open(tmp_path / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=600, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout[-2000:]
+    shape, edges = word.read_shape(tmp_path / "word_shape.txt")
+    assert shape == "measured"
+    least = max(word.least_pulse(word.read_least(tmp_path / "word_least.txt")).values())
+
+    # The bisection moves P's and PN's trailing edges together, so P itself is
+    # high for the least overlap plus what P's width at bit 7 exceeds the overlap by.
+    lead = max(edges["p_rise"], edges["pn_fall"])
+    end = min(edges["p_fall"], edges["pn_rise"])
+    bench_ps = (least + (edges["p_fall"] - edges["p_rise"]) - (end - lead)) * 1e12
+
+    # The characteriser found the least P pulse apart, with PN moving with P and
+    # 0.5 fF on Q. Taken at bit 7's P slew, it must agree within a third.
+    slew_ns = (edges["p_up"] + edges["p_down"]) / 2 * 0.6 * 1e9
+    text = Path("lib/enlat_tt.lib").read_text()
+    group = liberty.timing(text, "enlat_bit", "P", "P", "min_pulse_width")
+    index = [float(value) for value in re.search(r'index_1\s*\(\s*"([^"]*)"', group)[1].split(",")]
+    widths = liberty.values(group, "rise_constraint")
+    liberty_ps = float(np.interp(slew_ns, index, widths)) * 1000
+    assert liberty_ps == pytest.approx(bench_ps, rel=0.35)
