@@ -11,6 +11,7 @@ import argparse
 import json
 import os
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -110,9 +111,14 @@ class Job:
         self.name, self.deck, self.count, self.searches = name, deck, count, searches
 
 
+# every corner and cell runs its tables at once, and these slots keep ngspice to one process a core
+SLOTS = threading.BoundedSemaphore(1)
+
+
 def run_job(job, folder):
     folder = spice.prepare(folder)
-    log = spice.run(folder, job.deck)
+    with SLOTS:
+        log = spice.run(folder, job.deck)
     if job.searches is not None:
         return folder, parse_searches(log, job.searches, folder / "run.log")
     if job.count == 0:
@@ -463,7 +469,7 @@ def to_tables(entries):
             for edge, points in entries.items()}
 
 
-def refine(sweeps, done, points, values, slews, loads, folder, workers, vdd):
+def refine(sweeps, done, points, values, slews, loads, folder, vdd):
     """Tables of each sweep, with a second run for the rows and columns added at bends."""
     entries = {sweep.name: sweep.measure(done[sweep.name][0], points, vdd) for sweep in sweeps}
     extra, jobs = {}, []
@@ -476,7 +482,7 @@ def refine(sweeps, done, points, values, slews, loads, folder, workers, vdd):
                  if point["slew"] in new_slews or float(point["cl"].rstrip("p")) in new_loads]
         extra[sweep.name] = added
         jobs.append(sweep.job(added, "_bends"))
-    second = run_all(jobs, folder, workers) if jobs else {}
+    second = run_all(jobs, folder) if jobs else {}
     for name, added in extra.items():
         sweep = next(sweep for sweep in sweeps if sweep.name == name)
         for edge, found in sweep.measure(second[name + "_bends"][0], added, vdd).items():
@@ -517,8 +523,8 @@ def area(lef):
     raise SpiceError(f"{lef}: no SIZE line")
 
 
-def run_all(jobs, folder, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+def run_all(jobs, folder):
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {job.name: pool.submit(run_job, job, Path(folder) / job.name) for job in jobs}
         return {name: future.result() for name, future in futures.items()}
 
@@ -529,20 +535,21 @@ def constraint(found, kind, edge, slews):
                        for i in range(len(slews))]}
 
 
-def characterise_bit(corner, build, workers):
+def characterise_bit(corner, build):
     vdd = corner["vdd"]
     netlist = Path(build) / "extracted" / "enlat_bit.spice"
     if not netlist.is_file():
         raise SpiceError(f"no {netlist}: run make extract")
     sweeps = bit_sweeps(corner, netlist)
     points = sweep_points("dv", (1, 0), SLEWS, BIT_LOADS)
-    jobs = [sweep.job(points) for sweep in sweeps] + bit_search_job(corner, netlist, CONSTRAINT_SLEWS) + [
+    # the bisections take longest, so they queue first
+    jobs = bit_search_job(corner, netlist, CONSTRAINT_SLEWS) + [sweep.job(points) for sweep in sweeps] + [
         bit_pin_job(corner, netlist), leakage_job("enlat_bit", corner, netlist, BIT_LEAKAGE)]
     folder = Path(build) / "characterise" / corner["name"] / "enlat_bit"
-    done = run_all(jobs, folder, workers)
+    done = run_all(jobs, folder)
 
     result = {"cell": "enlat_bit", "area": area(Path(build) / "lef" / "enlat_bit.lef")}
-    result.update(refine(sweeps, done, points, (1, 0), SLEWS, BIT_LOADS, folder, workers, vdd))
+    result.update(refine(sweeps, done, points, (1, 0), SLEWS, BIT_LOADS, folder, vdd))
     searched = {}
     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "width"):
         searched.update(done[name][1])
@@ -571,7 +578,7 @@ def characterise_bit(corner, build, workers):
     return result
 
 
-def characterise_rport(corner, build, workers):
+def characterise_rport(corner, build):
     vdd = corner["vdd"]
     netlist = Path(build) / "extracted" / "enlat_rport.spice"
     if not netlist.is_file():
@@ -580,10 +587,10 @@ def characterise_rport(corner, build, workers):
     points = sweep_points("av", (0, 1), SLEWS, RBL_LOADS)
     folder = Path(build) / "characterise" / corner["name"] / "enlat_rport"
     done = run_all([sweep.job(points) for sweep in sweeps] + rport_pin_jobs(corner, netlist)
-                   + [leakage_job("enlat_rport", corner, netlist, RPORT_LEAKAGE)], folder, workers)
+                   + [leakage_job("enlat_rport", corner, netlist, RPORT_LEAKAGE)], folder)
 
     result = {"cell": "enlat_rport", "area": area(Path(build) / "lef" / "enlat_rport.lef")}
-    result.update(refine(sweeps, done, points, (0, 1), SLEWS, RBL_LOADS, folder, workers, vdd))
+    result.update(refine(sweeps, done, points, (0, 1), SLEWS, RBL_LOADS, folder, vdd))
 
     time, wave = spice.read_wave(done["pins"][0] / "point_0.txt", ["v(rbl)", "i(vdd)", "i(va)", "i(vrbl)"])
     result["leakage"] = parse_leakage(done["leakage"][1], RPORT_LEAKAGE, vdd, done["leakage"][0])
@@ -607,14 +614,24 @@ def characterise_rport(corner, build, workers):
     return result
 
 
-def characterise(corner, build="build", workers=None):
+def characterise(chosen, build="build", workers=None):
+    """Both cells at every chosen corner, all at once; one JSON file per corner."""
+    global SLOTS
     # the cores this process may use, which taskset and CI runners can make fewer than the machine's
-    workers = workers or len(os.sched_getaffinity(0))
-    cells = [characterise_bit(corner, build, workers), characterise_rport(corner, build, workers)]
-    data = {"corner": corner, "thresholds": {"lower": LOWER * 100, "upper": UPPER * 100}, "cells": cells}
-    out = Path(build) / "characterise" / f"{corner['name']}.json"
-    out.write_text(json.dumps(data, indent=1))
-    return out
+    SLOTS = threading.BoundedSemaphore(workers or len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=2 * len(chosen)) as pool:
+        futures = {(corner["name"], cell): pool.submit(function, corner, build)
+                   for corner in chosen for cell, function in (("bit", characterise_bit),
+                                                               ("rport", characterise_rport))}
+        results = {key: future.result() for key, future in futures.items()}
+    written = []
+    for corner in chosen:
+        cells = [results[(corner["name"], "bit")], results[(corner["name"], "rport")]]
+        data = {"corner": corner, "thresholds": {"lower": LOWER * 100, "upper": UPPER * 100}, "cells": cells}
+        out = Path(build) / "characterise" / f"{corner['name']}.json"
+        out.write_text(json.dumps(data, indent=1))
+        written.append(out)
+    return written
 
 
 def main(argv=None):
@@ -625,10 +642,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         known = corners()
-        for name in args.corner or ["tt", "ss"]:
-            if name not in known:
-                raise SpiceError(f"no corner {name} in {LIMITS}")
-            print(f"characterised {characterise(known[name], args.out, args.jobs)}")
+        names = args.corner or ["tt", "ss"]
+        missing = [name for name in names if name not in known]
+        if missing:
+            raise SpiceError(f"no corner {', '.join(missing)} in {LIMITS}")
+        for out in characterise([known[name] for name in names], args.out, args.jobs):
+            print(f"characterised {out}")
     except (SpiceError, OSError) as error:
         print(f"enlat.characterise: {error}", file=sys.stderr)
         return 1

@@ -313,3 +313,29 @@ def test_an_entry_of_a_table_with_too_few_values_fails():
 def test_a_table_without_values_fails():
     with pytest.raises(liberty.LibertyError, match="no values"):
         liberty.values("cell_rise (delay_5x5) { index_1 (\"1\"); }", "cell_rise")
+
+
+# RUNS
+
+def test_a_run_without_ngspice_fails(tmp_path):
+    folder = spice.prepare(tmp_path / "run")
+    with pytest.raises(SpiceError, match="not on PATH"):
+        spice.run(folder, "title\n.end\n", ngspice="nokit-ngspice")
+
+
+def test_a_run_folder_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        spice.prepare(tmp_path / "run")
+
+
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    folder = spice.prepare(tmp_path / "run")
+    with pytest.raises(SpiceError, match="see"):
+        spice.run(folder, "broken deck\nxnokit a b nokit_cell\n.control\nrun\n.endc\n.end\n")
+
+
+def test_a_job_whose_points_wrote_nothing_fails(tmp_path):
+    job = characterise.Job("p_q", "empty deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n", count=2)
+    with pytest.raises(SpiceError, match=r"points \[0, 1\] wrote no data"):
+        characterise.run_job(job, tmp_path / "p_q")
