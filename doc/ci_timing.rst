@@ -1,7 +1,7 @@
 CI timing
 =========
 
-Every step of .ci/run was timed with the shell's ``time`` on 2026-12-19, at the commit that retired the width stand-in check, each run in a fresh clone with an empty HOME, on this machine (8 cores of an Intel Xeon at 2.00 GHz, 24 GiB). The two-core run was the same script under ``taskset -c 0,1``. Times are wall-clock seconds. These figures replace the architecture's estimate for the steps that exist now.
+Every step of .ci/run was timed with the shell's ``time`` on 2026-12-20, at commit 19c9f3c, each run in a fresh clone under /work with an empty HOME, on this machine (8 cores of an Intel Xeon at 2.00 GHz, 24 GiB). The two-core run was the same script under ``taskset -c 0,1``. Times are wall-clock seconds. These figures replace the architecture's estimate for the steps that exist now.
 
 .. list-table::
    :header-rows: 1
@@ -10,19 +10,21 @@ Every step of .ci/run was timed with the shell's ``time`` on 2026-12-19, at the 
      - 8 cores (s)
      - 2 cores (s)
    * - install (pip, requirements.txt)
-     - 2.9
-     - 2.4
-   * - make (four cells through Magic, GDS and LEF)
      - 2.7
-     - 2.8
-   * - make check (46 tests)
-     - 3.5
-     - 3.4
+     - 3.1
+   * - make (four cells through Magic, GDS and LEF, extraction, characterisation at tt and ss, Liberty and Verilog)
+     - 251
+     - 853
+   * - make check (169 tests)
+     - 57
+     - 72
    * - signoff run signoff/enlat.toml
-     - 18.1
-     - 36.9
+     - 182
+     - 289
    * - whole .ci/run
-     - 27.4
-     - 45.5
+     - 493
+     - 1216
 
-Most of the sign-off time is KLayout's DRC deck, in the drc and abutment checks, which use every core they are given. The width goals are now judged inside the sign-off step, by its goals check, so there is no separate width step. Characterisation, the word bench, the block and the faults are not built yet, so their lines of the estimate still stand: about 16, 6 and 24 minutes on two cores. The whole run is far inside the 60 minutes on two cores.
+Characterisation is most of ``make``. It takes about 22 minutes of one core, and it runs one ngspice process a core, with the two corners and both cells at once. On eight cores the longest table, a setup or hold bisection of nine points, sets the wall time. In the sign-off the word bench runs once at each of tt, ss and ff in the spec and logic checks and once more in the faults check, for generator_never_pulses. ``make check`` simulates parts of the word bench and the two hand-written decks that check the Liberty.
+
+The block and the slice bench are not built yet, so their lines of the estimate still stand, about 6 minutes for the block on two cores. The whole run on two cores, about 20 minutes, leaves room within the 60 minutes.
