@@ -171,3 +171,37 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
      - The new generator might not fit 20 sites.
      - low
      - Closed. It is 17 sites.
+
+Fault hunt in the characteriser and the views
+---------------------------------------------
+
+The characteriser, the Liberty and Verilog writers and the word bench's post script were read by a reviewer with no part in them, from the requirements of the views, the code and the committed files, with ngspice runs of its own on the extracted cells. It stopped at five faults. Each came with a failing case in tests/test_review_views.py, and each case passes since the fault was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - V1
+     - An arc point took the supply current of its last 0.3 ns as leakage without checking that the output had settled. At ss RBL on 120 fF was still charging there, and the RBL rise energy at that load came out as low as -1.9 fJ.
+     - high
+     - The leakage taken off is the cell's mean leakage from its operating points, the load's share is the charge that the output put on it, and a point whose output is not within 2% of its rail at the end fails.
+   * - V2
+     - The disable delay counted its 10% from RBL's level at RWL's 50% point, where a slow RWL has already let RBL drift. At a 0.6 ns slew into 5 fF it gave 107 to 114 ps for about 40 ps.
+     - medium
+     - The driven level is read before RWL starts to fall. Under a slow RWL the delay can now be negative, which the note on the views states.
+   * - V3
+     - Waveform files were read by column position, so a deck that wrote its columns in another order would be read with them swapped.
+     - medium
+     - The header must name time and the columns asked for, in that order.
+   * - V4
+     - The read port's Verilog gave RWL to RBL only the enable delays, so the turn-off to z took them too.
+     - low
+     - Six delays, with the disable entries toward z.
+   * - V5
+     - The Liberty reader took a table whose rows run along index_2 without complaint.
+     - low
+     - Each row of values must match index_2 and the rows index_1.

@@ -33,6 +33,7 @@ PIN_SLEW = 0.04                          # ns, for capacitance and pin energy
 PULL = "100k"                            # pulls a disabled RBL to the other rail
 RELEASE = 0.1                            # share of the supply a released RBL moves to count as off
 BEND = 0.05                              # a point this far off its neighbours' chord is a bend
+SETTLED = 0.02                           # share of the supply an arc's output may lack at the end
 SEARCH_STEPS = 14                        # bisection steps, 0.06 ps resolution on 1 ns
 SEARCH_RANGE = {"setup": (-0.3, 1.2), "hold": (-0.6, 0.4), "width": (0.0, 1.0)}   # ns
 FLAT_TOP = 0.3                           # ns of P held high in setup and hold runs
@@ -372,11 +373,12 @@ def rport_pin_jobs(corner, netlist):
 
 # MEASUREMENTS
 
-def arc_point(path, probes, vdd, edge_in, edge_out, load_pf, start=0.9e-9):
+def arc_point(path, probes, vdd, edge_in, edge_out, load_pf, leak_pw, start=0.9e-9):
     """Delay and output slew in ns and internal energy in pJ of one table point.
 
-    The internal energy is the supply's, less the leakage over the window (read
-    over its last 0.3 ns) and less C V^2 of the load when the output rises.
+    The internal energy is the supply's, less leak_pw over the window and less
+    the charge that a rising output put on the load, times VDD. The output must
+    have come within SETTLED of its rail by the end, or the energy is not whole.
     """
     time, wave = spice.read_wave(path, probes)
     source, output, current = (wave[name] for name in probes)
@@ -384,21 +386,28 @@ def arc_point(path, probes, vdd, edge_in, edge_out, load_pf, start=0.9e-9):
     t_out, slew = spice.edge_times(time, output, vdd, edge_out, start)
     if t_out <= t_in:
         raise SpiceError(f"{path}: output at {t_out:.4g} s before its input at {t_in:.4g} s")
+    first = float(numpy.interp(start, time, output))
+    last = float(output[-1])
+    if abs(last - (vdd if edge_out == "rise" else 0.0)) > SETTLED * vdd:
+        raise SpiceError(f"{path}: the output is still moving at {last:.4g} V when the run ends")
     stop = time[-1]
-    leak = spice.energy(time, current, vdd, stop - 0.3e-9, stop) / 0.3e-9
-    drawn = spice.energy(time, current, vdd, start, stop) - leak * (stop - start)
+    drawn = spice.energy(time, current, vdd, start, stop) - leak_pw * 1e-12 * (stop - start)
     if edge_out == "rise":
-        drawn -= load_pf * 1e-12 * vdd * vdd
+        drawn -= load_pf * 1e-12 * (last - first) * vdd
     return (t_out - t_in) * 1e9, slew * 1e9, drawn * 1e12
 
 
 def release_point(path, vdd, edge_out, start=0.9e-9):
-    """RWL at 50% to RBL leaving its driven level by RELEASE of the supply, in ns."""
+    """RWL at 50% to RBL leaving its driven level by RELEASE of the supply, in ns.
+
+    The driven level is RBL's at start, before RWL begins to fall.
+    """
     time, wave = spice.read_wave(path, ["v(rwl)", "v(rbl)", "i(vdd)"])
     t_in = spice.crossing(time, wave["v(rwl)"], 0.5 * vdd, "fall", start)
-    driven = float(numpy.interp(t_in, time, wave["v(rbl)"]))
+    driven = float(numpy.interp(start, time, wave["v(rbl)"]))
     level = driven + RELEASE * vdd if edge_out == "rise" else driven - RELEASE * vdd
-    return (spice.crossing(time, wave["v(rbl)"], level, edge_out, t_in) - t_in) * 1e9
+    # under a slow RWL the port lets go before RWL is half way, and the delay is negative
+    return (spice.crossing(time, wave["v(rbl)"], level, edge_out, start) - t_in) * 1e9
 
 
 class Sweep:
@@ -412,7 +421,7 @@ class Sweep:
         deck = "\n".join(self.lines + sweep_control(points, self.probes, self.stop))
         return Job(self.name + suffix, deck, len(points))
 
-    def measure(self, folder, points, vdd):
+    def measure(self, folder, points, vdd, leak_pw):
         """{output edge: {(slew, load): {delay, slew, energy}}} of the points in folder."""
         found = {}
         for index, point in enumerate(points):
@@ -424,7 +433,7 @@ class Sweep:
                 # as in the kit's three-state cells, a released output's transition is given as its delay
                 entry = {"delay": delay, "slew": delay}
             else:
-                delay, slew, drawn = arc_point(path, self.probes, vdd, edge_in, edge_out, load)
+                delay, slew, drawn = arc_point(path, self.probes, vdd, edge_in, edge_out, load, leak_pw)
                 entry = {"delay": delay, "slew": slew, "energy": drawn}
             found.setdefault(edge_out, {})[(point["slew"], load)] = entry
         return found
@@ -469,9 +478,9 @@ def to_tables(entries):
             for edge, points in entries.items()}
 
 
-def refine(sweeps, done, points, values, slews, loads, folder, vdd):
+def refine(sweeps, done, points, values, slews, loads, folder, vdd, leak_pw):
     """Tables of each sweep, with a second run for the rows and columns added at bends."""
-    entries = {sweep.name: sweep.measure(done[sweep.name][0], points, vdd) for sweep in sweeps}
+    entries = {sweep.name: sweep.measure(done[sweep.name][0], points, vdd, leak_pw) for sweep in sweeps}
     extra, jobs = {}, []
     for sweep in sweeps:
         new_slews, new_loads = bends(entries[sweep.name])
@@ -485,7 +494,7 @@ def refine(sweeps, done, points, values, slews, loads, folder, vdd):
     second = run_all(jobs, folder) if jobs else {}
     for name, added in extra.items():
         sweep = next(sweep for sweep in sweeps if sweep.name == name)
-        for edge, found in sweep.measure(second[name + "_bends"][0], added, vdd).items():
+        for edge, found in sweep.measure(second[name + "_bends"][0], added, vdd, leak_pw).items():
             entries[name][edge].update(found)
     return {name: to_tables(found) for name, found in entries.items()}
 
@@ -548,8 +557,10 @@ def characterise_bit(corner, build):
     folder = Path(build) / "characterise" / corner["name"] / "enlat_bit"
     done = run_all(jobs, folder)
 
-    result = {"cell": "enlat_bit", "area": area(Path(build) / "lef" / "enlat_bit.lef")}
-    result.update(refine(sweeps, done, points, (1, 0), SLEWS, BIT_LOADS, folder, vdd))
+    result = {"cell": "enlat_bit", "area": area(Path(build) / "lef" / "enlat_bit.lef"),
+              "leakage": parse_leakage(done["leakage"][1], BIT_LEAKAGE, vdd, done["leakage"][0])}
+    mean = sum(result["leakage"].values()) / len(result["leakage"])
+    result.update(refine(sweeps, done, points, (1, 0), SLEWS, BIT_LOADS, folder, vdd, mean))
     searched = {}
     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "width"):
         searched.update(done[name][1])
@@ -561,7 +572,6 @@ def characterise_bit(corner, build):
 
     time, wave = spice.read_wave(done["pins"][0] / "point_0.txt",
                                  ["v(q)", "i(vdd)", "i(vp)", "i(vpn)", "i(vd)", "i(vdn)"])
-    result["leakage"] = parse_leakage(done["leakage"][1], BIT_LEAKAGE, vdd, done["leakage"][0])
     quiet = result["leakage"]["!P&!D&!Q"]
     caps = {}
     for pin, source, first in (("D", "i(vd)", 1e-9), ("DN", "i(vdn)", 1e-9),
@@ -589,11 +599,12 @@ def characterise_rport(corner, build):
     done = run_all([sweep.job(points) for sweep in sweeps] + rport_pin_jobs(corner, netlist)
                    + [leakage_job("enlat_rport", corner, netlist, RPORT_LEAKAGE)], folder)
 
-    result = {"cell": "enlat_rport", "area": area(Path(build) / "lef" / "enlat_rport.lef")}
-    result.update(refine(sweeps, done, points, (0, 1), SLEWS, RBL_LOADS, folder, vdd))
+    result = {"cell": "enlat_rport", "area": area(Path(build) / "lef" / "enlat_rport.lef"),
+              "leakage": parse_leakage(done["leakage"][1], RPORT_LEAKAGE, vdd, done["leakage"][0])}
+    mean = sum(result["leakage"].values()) / len(result["leakage"])
+    result.update(refine(sweeps, done, points, (0, 1), SLEWS, RBL_LOADS, folder, vdd, mean))
 
     time, wave = spice.read_wave(done["pins"][0] / "point_0.txt", ["v(rbl)", "i(vdd)", "i(va)", "i(vrbl)"])
-    result["leakage"] = parse_leakage(done["leakage"][1], RPORT_LEAKAGE, vdd, done["leakage"][0])
     quiet = result["leakage"]["!RWL&!A&!RBL"]
     caps = {"A": {"rise": capacitance(time, wave["i(va)"], vdd, 0.95e-9, 1.9e-9, True),
                   "fall": capacitance(time, wave["i(va)"], vdd, 1.95e-9, 2.9e-9, False)},

@@ -236,6 +236,10 @@ def entry(body, kind, first, second=None):
         raise LibertyError(f"{kind} has no index_2 point {second}")
     if len(flat) != len(rows) * len(columns):
         raise LibertyError(f"{kind} has {len(flat)} values for {len(rows)} by {len(columns)}")
+    block = re.search(r"values\s*\((.*?)\)\s*;", inner, re.S).group(1)
+    lines = re.findall(r'"([^"]*)"', block)
+    if len(lines) != len(rows) or any(len(line.split(",")) != len(columns) for line in lines):
+        raise LibertyError(f"{kind} has rows that do not match {len(rows)} index_1 by {len(columns)} index_2 points")
     return flat[rows.index(first) * len(columns) + columns.index(second)]
 
 

@@ -58,8 +58,9 @@ def run(folder, deck, ngspice="ngspice", limit=1800):
 def read_wave(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time and each named column as arrays; a missing file, a short
-    header, a NaN or a time that goes backwards raises SpiceError.
+    Returns the time and each named column as arrays; a missing file, a header
+    other than time and the columns in that order, a NaN or a time that goes
+    backwards raises SpiceError.
     """
     path = Path(path)
     try:
@@ -67,8 +68,8 @@ def read_wave(path, columns):
     except FileNotFoundError:
         raise SpiceError(f"no {path}") from None
     header = lines[0].split() if lines else []
-    if len(header) != len(columns) + 1 or header[0] != "time":
-        raise SpiceError(f"{path}: header {header} is not time and {len(columns)} vectors")
+    if header != ["time"] + list(columns):
+        raise SpiceError(f"{path}: header {header} is not time and {' '.join(columns)}")
     rows = [line.split() for line in lines[1:] if line.strip()]
     if len(rows) < 3:
         raise SpiceError(f"{path}: {len(rows)} samples")

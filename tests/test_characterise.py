@@ -104,7 +104,7 @@ def arc_case(tmp_path, q_edge, delay=50e-12, leak=1e-9):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_arc_point_delay_slew_and_energy(tmp_path, edge):
     path = arc_case(tmp_path, edge)
-    delay, slew, energy = characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", edge, 0.0)
+    delay, slew, energy = characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", edge, 0.0, 1200.0)
     assert delay == pytest.approx(0.05, abs=1e-4)
     assert slew == pytest.approx(0.06, abs=1e-4)
     assert energy == pytest.approx(0.002, rel=1e-2)
@@ -112,21 +112,34 @@ def test_arc_point_delay_slew_and_energy(tmp_path, edge):
 
 def test_arc_point_takes_the_load_charge_off_a_rising_output_only(tmp_path):
     rise = characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD,
-                                  "rise", "rise", 0.001)[2]
+                                  "rise", "rise", 0.001, 1200.0)[2]
     fall = characterise.arc_point(arc_case(tmp_path, "fall"), ["v(p)", "v(q)", "i(vdd)"], VDD,
-                                  "rise", "fall", 0.001)[2]
+                                  "rise", "fall", 0.001, 1200.0)[2]
     assert fall - rise == pytest.approx(0.001 * VDD * VDD, rel=1e-3)
 
 
 def test_arc_point_with_the_wrong_output_edge_fails(tmp_path):
     with pytest.raises(SpiceError, match="no fall"):
-        characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "fall", 0.0)
+        characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "fall", 0.0, 0.0)
 
 
 def test_arc_point_with_an_output_ahead_of_its_input_fails(tmp_path):
     with pytest.raises(SpiceError, match="before its input"):
         characterise.arc_point(arc_case(tmp_path, "rise", delay=-0.06e-9), ["v(p)", "v(q)", "i(vdd)"],
-                               VDD, "rise", "rise", 0.0)
+                               VDD, "rise", "rise", 0.0, 0.0)
+
+
+@pytest.mark.parametrize("end, settled", [(0.979 * VDD, False), (0.981 * VDD, True)])
+def test_arc_point_needs_the_output_within_two_percent_of_its_rail(tmp_path, end, settled):
+    path = arc_case(tmp_path, "rise")
+    time, wave = spice.read_wave(path, ["v(p)", "v(q)", "i(vdd)"])
+    output = numpy.minimum(wave["v(q)"], end)
+    write_wave(path, time, wave["v(p)"], output, wave["i(vdd)"])
+    if settled:
+        characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "rise", 0.001, 1200.0)
+    else:
+        with pytest.raises(SpiceError, match="still moving"):
+            characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "rise", 0.001, 1200.0)
 
 
 def test_tables_keep_slew_rows_and_load_columns(tmp_path):
@@ -138,7 +151,7 @@ def test_tables_keep_slew_rows_and_load_columns(tmp_path):
         folder.mkdir()
         arc_case(folder, "rise", delay=delay).rename(tmp_path / f"point_{index}.txt")
     sweep = characterise.Sweep("p_q", [], ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise")}, 3.0)
-    table = characterise.to_tables(sweep.measure(tmp_path, points, VDD))["rise"]["delay"]
+    table = characterise.to_tables(sweep.measure(tmp_path, points, VDD, 0.0))["rise"]["delay"]
     assert table["index_1"] == [0.01, 0.04] and table["index_2"] == [0.001, 0.002]
     assert numpy.allclose(table["values"], [[0.020, 0.025], [0.030, 0.035]], atol=1e-4)
 
@@ -339,3 +352,17 @@ def test_a_job_whose_points_wrote_nothing_fails(tmp_path):
     job = characterise.Job("p_q", "empty deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n", count=2)
     with pytest.raises(SpiceError, match=r"points \[0, 1\] wrote no data"):
         characterise.run_job(job, tmp_path / "p_q")
+
+
+def test_release_before_rwl_is_half_way_is_a_negative_delay(tmp_path):
+    time = numpy.linspace(0, 6e-9, 6001)
+    rwl = VDD * numpy.clip((2e-9 - time) / 1e-9, 0, 1)
+    # RBL leaves 0 V at 1.2 ns at 0.4 V/ns, so it is 0.12 V up at 1.5 ns, before RWL's 50% point at 1.5 ns
+    rbl = numpy.clip((time - 1.2e-9) * 0.4e9, 0, VDD)
+    write_wave(tmp_path / "point_0.txt", time, rwl, rbl, numpy.full_like(time, -1e-11),
+               names=("v(rwl)", "v(rbl)", "i(vdd)"))
+    assert characterise.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(0.0, abs=0.002)
+    rbl = numpy.clip((time - 1.0e-9) * 0.4e9, 0, VDD)
+    write_wave(tmp_path / "point_0.txt", time, rwl, rbl, numpy.full_like(time, -1e-11),
+               names=("v(rwl)", "v(rbl)", "i(vdd)"))
+    assert characterise.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(-0.2, abs=0.002)

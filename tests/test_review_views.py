@@ -31,8 +31,6 @@ def index(body, kind, name):
 
 # UNSETTLED OUTPUTS
 
-@pytest.mark.xfail(strict=True, reason="arc_point reads leakage from the run's last 0.3 ns without checking that "
-                                       "the output has settled, so a load still charging there is taken off as leakage")
 def test_arc_point_refuses_an_output_still_moving_at_the_end(tmp_path):
     time = numpy.linspace(0, 8e-9, 16001)
     source = VDD * numpy.clip((time - 1e-9) / 0.05e-9, 0, 1)
@@ -45,12 +43,9 @@ def test_arc_point_refuses_an_output_still_moving_at_the_end(tmp_path):
     path = tmp_path / "point_0.txt"
     write_wave(path, time, [source, output, current], names)
     with pytest.raises(SpiceError):
-        characterise.arc_point(path, names, VDD, "rise", "rise", 0.1)
+        characterise.arc_point(path, names, VDD, "rise", "rise", 0.1, 12.0)
 
 
-@pytest.mark.xfail(strict=True, reason="at ss RBL on 120 fF is still charging when the 8 ns run ends, and the "
-                                       "charging current taken off as leakage drives the 120 fF column of the "
-                                       "RBL rise energy down to -1.9 fJ")
 @pytest.mark.parametrize("related", ["A", "RWL"])
 def test_committed_rbl_rise_energy_at_the_largest_load(related):
     text = (ROOT / "lib" / "enlat_ss.lib").read_text()
@@ -66,8 +61,6 @@ def test_committed_rbl_rise_energy_at_the_largest_load(related):
 
 # DISABLE DELAY
 
-@pytest.mark.xfail(strict=True, reason="release_point takes RBL's level at RWL's 50% point as the driven level, "
-                                       "so with a slow RWL the 10% move is counted from where RBL has already drifted")
 def test_release_counts_from_the_driven_level(tmp_path):
     time = numpy.linspace(0, 6e-9, 6001)
     rwl = VDD * numpy.clip((2e-9 - time) / 1e-9, 0, 1)
@@ -82,8 +75,6 @@ def test_release_counts_from_the_driven_level(tmp_path):
 
 # WAVE FILE HEADERS
 
-@pytest.mark.xfail(strict=True, reason="read_wave checks the count of header names but not the names, "
-                                       "so columns written in another order are read as the ones asked for")
 def test_read_wave_refuses_columns_in_another_order(tmp_path):
     path = tmp_path / "point_0.txt"
     path.write_text("time v(q) v(p) i(vdd)\n0 0 0 0\n1e-9 0 1.2 0\n2e-9 1.2 1.2 0\n3e-9 1.2 1.2 0\n")
@@ -101,8 +92,6 @@ def test_read_wave_takes_columns_in_the_order_written(tmp_path):
 
 # LIBERTY READER
 
-@pytest.mark.xfail(strict=True, reason="liberty.entry checks only the count of values, so a table whose rows "
-                                       "run along index_2 instead of index_1 is read without complaint")
 def test_entry_refuses_rows_that_do_not_match_index_1():
     # transposed two by three
     body = ('cell_rise (delay_template) { index_1 ("0.01, 0.04"); index_2 ("0.001, 0.002, 0.004"); '
@@ -162,8 +151,6 @@ def library_data():
             "cells": [bit, rport]}
 
 
-@pytest.mark.xfail(strict=True, reason="the read port's Verilog gives RWL to RBL only the enable delays, so "
-                                       "RBL's turn-off to z takes the enable entries and the disable arc is unused")
 def test_rport_verilog_turns_off_with_the_disable_entries():
     text = liberty.library(library_data())
     group = liberty.timing(text, "enlat_rport", "RBL", "RWL", "three_state_disable")
@@ -192,10 +179,15 @@ def test_committed_verilog_values_are_the_entries_they_claim():
     expected.append((bit, f"$setuphold(negedge P, D, {checks[0]:.4f}, {checks[1]:.4f});"))
     width = liberty.entry(liberty.timing(text, "enlat_bit", "P", "P", "min_pulse_width"), "rise_constraint", constraint)
     expected.append((bit, f"$width(posedge P, {width:.4f});"))
-    for related, kind in (("A", "combinational"), ("RWL", "three_state_enable")):
+    entries = {}
+    for related, kind in (("A", "combinational"), ("RWL", "three_state_enable"), ("RWL", "three_state_disable")):
         group = liberty.timing(text, "enlat_rport", "RBL", related, kind)
-        values = [liberty.entry(group, table, slew, verilog.LOADS["enlat_rport"])
-                  for table in ("cell_rise", "cell_fall")]
-        expected.append((rport, f"({related} => RBL) = ({values[0]:.4f}, {values[1]:.4f});"))
+        entries[kind] = [liberty.entry(group, table, slew, verilog.LOADS["enlat_rport"])
+                         for table in ("cell_rise", "cell_fall")]
+    rise, fall = entries["combinational"]
+    expected.append((rport, f"(A => RBL) = ({rise:.4f}, {fall:.4f});"))
+    (on_rise, on_fall), (off_rise, off_fall) = entries["three_state_enable"], entries["three_state_disable"]
+    expected.append((rport, f"(RWL => RBL) = ({on_rise:.4f}, {on_fall:.4f}, {off_rise:.4f}, "
+                            f"{on_rise:.4f}, {off_fall:.4f}, {on_fall:.4f});"))
     for model, line in expected:
         assert line in model

@@ -11,7 +11,8 @@ module enlat_rport (A, RWL, RWLN, RBL);
 
   specify
     (A => RBL) = (0.1596, 0.1075);
-    (RWL => RBL) = (0.1398, 0.0950);
+    // 0-1, 1-0, 0-z, z-1, 1-z, z-0: a released RBL that was low is the disable table's rise
+    (RWL => RBL) = (0.1398, 0.0950, 0.1852, 0.1398, 0.1859, 0.0950);
   endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ rpull RBL 0 100k
 .control
 tran 0.5p 8n 0 2p
 meas tran t_off when v(rwl)=0.6 fall=1
-meas tran driven find v(rbl) at=t_off
+meas tran driven find v(rbl) at=0.9n
 let level = driven - 0.12
 meas tran t_released when v(rbl)=$&level fall=1
 let release_ps = (t_released - t_off) * 1e12
