@@ -283,28 +283,30 @@ def hand_bounds():
     return lines + 8 * wiring, lines + 8 * (wiring + gates)
 
 
-def test_line_energy_against_hand_calculation(tmp_path):
+def run_bench_part(folder, title, more=""):
+    """The bench's 1 GHz run at tt on the extracted cells, then the deck text `more`, in folder."""
     for cell in ("enlat_bit", "enlat_pgen"):
-        assert Path(f"build/extracted/{cell}.spice").is_file(), "run make and make extract first"
-
-    # the bench's own 1 GHz run, on its own
-    deck = Path("benches/word.sp").read_text().split("\n")[1:]
-    text = "\n".join(deck)
+        assert Path(f"build/extracted/{cell}.spice").is_file(), "run make first"
+    text = "\n".join(Path("benches/word.sp").read_text().split("\n")[1:])
     control = text.index(".control")
-    first_run = text.index("destroy all", control)
+    first_run = text.index("destroy all", control) + len("destroy all")
     models = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    (tmp_path / "deck.sp").write_text(
-        "word line energy\n"
+    (folder / "deck.sp").write_text(
+        f"{title}\n"
         f".lib {models} mos_tt\n.param vdd={VDD}\n.temp 25\n"
         f".include {Path('build/extracted/enlat_bit.spice').resolve()}\n"
         f".include {Path('build/extracted/enlat_pgen.spice').resolve()}\n"
-        + text[:first_run] + "\n.endc\n.end\n")
-    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    with open(tmp_path / ".spiceinit", "a") as init:
+        + text[:first_run] + "\n" + (more or ".endc\n.end\n"))
+    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
         init.write("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=600, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout[-2000:]
+
+
+def test_line_energy_against_hand_calculation(tmp_path):
+    run_bench_part(tmp_path, "word line energy")
 
     waves = word.read_waves(tmp_path / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
     edges, period = word.clock_edges(waves, VDD)
@@ -322,27 +324,9 @@ def test_line_energy_against_hand_calculation(tmp_path):
 # LEAST PULSE AGAINST THE LIBERTY'S PULSE WIDTH
 
 def test_least_pulse_against_the_liberty_pulse_width(tmp_path):
-    for cell in ("enlat_bit", "enlat_pgen"):
-        assert Path(f"build/extracted/{cell}.spice").is_file(), "run make first"
-
     # the bench's 1 GHz run, for the shape at bit 7, then its least-pulse bisection
     text = "\n".join(Path("benches/word.sp").read_text().split("\n")[1:])
-    control = text.index(".control")
-    first_run = text.index("destroy all", control) + len("destroy all")
-    least_part = text.index("* LEAST PULSE", first_run)
-    models = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    (tmp_path / "deck.sp").write_text(
-        "least pulse\n"
-        f".lib {models} mos_tt\n.param vdd={VDD}\n.temp 25\n"
-        f".include {Path('build/extracted/enlat_bit.spice').resolve()}\n"
-        f".include {Path('build/extracted/enlat_pgen.spice').resolve()}\n"
-        + text[:first_run] + "\n" + text[least_part:])
-    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    with open(tmp_path / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=600, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout[-2000:]
+    run_bench_part(tmp_path, "least pulse", text[text.index("* LEAST PULSE"):])
     shape, edges = word.read_shape(tmp_path / "word_shape.txt")
     assert shape == "measured"
     least = max(word.least_pulse(word.read_least(tmp_path / "word_least.txt")).values())
