@@ -544,11 +544,16 @@ def constraint(found, kind, edge, slews):
                        for i in range(len(slews))]}
 
 
-def characterise_bit(corner, build):
-    vdd = corner["vdd"]
-    netlist = Path(build) / "extracted" / "enlat_bit.spice"
+def extracted(build, cell):
+    netlist = Path(build) / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise SpiceError(f"no {netlist}: run make extract")
+    return netlist
+
+
+def characterise_bit(corner, build):
+    vdd = corner["vdd"]
+    netlist = extracted(build, "enlat_bit")
     sweeps = bit_sweeps(corner, netlist)
     points = sweep_points("dv", (1, 0), SLEWS, BIT_LOADS)
     # the bisections take longest, so they queue first
@@ -590,9 +595,7 @@ def characterise_bit(corner, build):
 
 def characterise_rport(corner, build):
     vdd = corner["vdd"]
-    netlist = Path(build) / "extracted" / "enlat_rport.spice"
-    if not netlist.is_file():
-        raise SpiceError(f"no {netlist}: run make extract")
+    netlist = extracted(build, "enlat_rport")
     sweeps = rport_sweeps(corner, netlist)
     points = sweep_points("av", (0, 1), SLEWS, RBL_LOADS)
     folder = Path(build) / "characterise" / corner["name"] / "enlat_rport"

@@ -10,6 +10,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+from .spice import SpiceError
+
 # CONDITIONS
 VDD = 1.2
 SLEW = 30e-12
@@ -31,7 +34,6 @@ DECKS = Path("runs/kit_comparison")
 OUT = Path("build/kit_comparison")
 EXTRACTED = Path("build/extracted")
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 ENERGY_NAMES = ("supply_charge", "clock_charge", "data_charge", "clk_q_rise", "clk_q_fall",
                 "q_before") + tuple(f"q_cycle_{cycle:02d}" for cycle in range(CYCLES))
@@ -202,36 +204,17 @@ def bisect(passes_at, failing, passing, steps=STEPS):
 
 # NGSPICE RUNS
 def simulate(deck, folder, wrapper, params, names, ngspice="ngspice"):
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / SPICEINIT).is_file():
-        raise RunError("PDK_ROOT does not hold ihp-sg13g2")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    spiceinit = (Path(root) / SPICEINIT).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "corner.inc").write_text(f".lib cornerMOSlv.lib mos_tt\n.param vdd={VDD}\n.temp 25\n")
-    (folder / "params.inc").write_text(
-        "".join(f".param {name}={value:.9g}\n" for name, value in params.items()))
-    (folder / "extracted").symlink_to(EXTRACTED.resolve())
-    shutil.copyfile(DECKS / wrapper, folder / "dut.inc")
-    shutil.copyfile(DECKS / deck, folder / deck)
-
-    log = folder / "run.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment,
-                                    stdout=handle, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise RunError(f"{ngspice} is not on PATH") from None
-    text = log.read_text(errors="replace")
-    if result.returncode:
-        raise RunError(f"{log}: ngspice ended with status {result.returncode}")
-    return parse_figures(text, names, where=str(log))
+        folder = spice.prepare(folder)
+        (folder / "corner.inc").write_text(f".lib cornerMOSlv.lib mos_tt\n.param vdd={VDD}\n.temp 25\n")
+        (folder / "params.inc").write_text(
+            "".join(f".param {name}={value:.9g}\n" for name, value in params.items()))
+        (folder / "extracted").symlink_to(EXTRACTED.resolve())
+        shutil.copyfile(DECKS / wrapper, folder / "dut.inc")
+        text = spice.run(folder, (DECKS / deck).read_text(), ngspice)
+    except SpiceError as error:
+        raise RunError(str(error)) from None
+    return parse_figures(text, names, where=str(folder / "run.log"))
 
 
 def energy_run(cell, load_ff, ngspice="ngspice"):

@@ -45,7 +45,7 @@ def run(folder, deck, ngspice="ngspice", limit=1800):
         raise SpiceError(f"ngspice did not finish; see {log}") from None
     text = log.read_text(errors="replace")
     if result.returncode:
-        raise SpiceError(f"ngspice exited with {result.returncode}; see {log}")
+        raise SpiceError(f"ngspice ended with status {result.returncode}; see {log}")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or " error" in lowered or "failed" in lowered:
