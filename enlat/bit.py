@@ -1,10 +1,10 @@
-"""enlat_bit: pulsed latch with conditional push-pull write, twelve transistors."""
+"""enlat_bit: pulsed latch, a clocked inverter writes DN onto Q and a clocked keeper holds it."""
 
 from . import draw, rules
 from .rules import RULES
 
 NAME = "enlat_bit"
-PORTS = "D DN P PN Q VDD VSS"
+PORTS = "DN P PN Q VDD VSS"
 SITES = 7
 
 # GATE COLUMNS, nm from the left end of the diffusion
@@ -45,22 +45,21 @@ MIDDLE = 1060                   # gate-contact band between the diffusions
 LEVEL = {"Q": 140, "D": 360, "DN": 360, "QN": 620}
 
 
+KEYS = ("wn_write", "wp_write", "wn_keep", "wp_keep", "wn_inv", "wp_inv")
+
+
 def widths(sizes):
     section = sizes.get("bit")
     if not isinstance(section, dict):
         raise rules.SizeError("sizes: no [bit] section")
     values = {}
-    for key in ("wn_stack", "wn_pair", "wp_stack", "wp_pair"):
+    for key in KEYS:
         if key not in section:
             raise rules.SizeError(f"sizes: bit.{key} is missing")
         values[key] = rules.width(f"bit.{key}", section[key])
-    wn = max(values["wn_stack"], values["wn_pair"])
-    wp = max(values["wp_stack"], values["wp_pair"])
-    widest_n = "bit.wn_stack" if values["wn_stack"] >= values["wn_pair"] else "bit.wn_pair"
-    widest_p = "bit.wp_stack" if values["wp_stack"] >= values["wp_pair"] else "bit.wp_pair"
-    rules.budget(widest_n, wn / 1000, N_TOP_MAX - N_BOTTOM, "NW.d")
-    rules.budget(widest_p, wp / 1000, P_TOP - N_BOTTOM - MIDDLE - wn,
-                 f"Gat.b and M1.b, with {widest_n} = {wn / 1000:g} um")
+    unknown = sorted(set(section) - set(KEYS))
+    if unknown:
+        raise rules.SizeError(f"sizes: bit has unknown sizes {', '.join(unknown)}")
     return values
 
 
@@ -74,18 +73,18 @@ def schematic(sizes):
     length = "l=0.13u"
     return "\n".join([
         f".subckt {NAME} {PORTS}",
-        f"XMN1 Q QN VSS VSS {nmos} w={w['wn_pair']} {length}",
-        f"XMN2 QN Q VSS VSS {nmos} w={w['wn_pair']} {length}",
-        f"XMP1 Q QN VDD VDD {pmos} w={w['wp_pair']} {length}",
-        f"XMP2 QN Q VDD VDD {pmos} w={w['wp_pair']} {length}",
-        f"XMN3 QN P na VSS {nmos} w={w['wn_stack']} {length}",
-        f"XMN4 na D VSS VSS {nmos} w={w['wn_stack']} {length}",
-        f"XMN5 Q P nb VSS {nmos} w={w['wn_stack']} {length}",
-        f"XMN6 nb DN VSS VSS {nmos} w={w['wn_stack']} {length}",
-        f"XMP3 QN PN pa VDD {pmos} w={w['wp_stack']} {length}",
-        f"XMP4 pa D VDD VDD {pmos} w={w['wp_stack']} {length}",
-        f"XMP5 Q PN pb VDD {pmos} w={w['wp_stack']} {length}",
-        f"XMP6 pb DN VDD VDD {pmos} w={w['wp_stack']} {length}",
+        # write: a clocked inverter from DN onto Q, on while P and PN are active
+        f"XMN1 Q P n1 VSS {nmos} w={w['wn_write']} {length}",
+        f"XMN2 n1 DN VSS VSS {nmos} w={w['wn_write']} {length}",
+        f"XMP1 Q PN p1 VDD {pmos} w={w['wp_write']} {length}",
+        f"XMP2 p1 DN VDD VDD {pmos} w={w['wp_write']} {length}",
+        # keeper: a clocked inverter from QN onto Q, off during the pulse
+        f"XMN3 Q PN n2 VSS {nmos} w={w['wn_keep']} {length}",
+        f"XMN4 n2 QN VSS VSS {nmos} w={w['wn_keep']} {length}",
+        f"XMP3 Q P p2 VDD {pmos} w={w['wp_keep']} {length}",
+        f"XMP4 p2 QN VDD VDD {pmos} w={w['wp_keep']} {length}",
+        f"XMN5 QN Q VSS VSS {nmos} w={w['wn_inv']} {length}",
+        f"XMP5 QN Q VDD VDD {pmos} w={w['wp_inv']} {length}",
         f".ends {NAME}",
     ]) + "\n"
 

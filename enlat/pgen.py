@@ -49,8 +49,8 @@ STRIP_END = RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"]    # Activ beyond a
 STRIP_GAP = 2 * (HALF_CUT + RULES["Cnt.c"]) + RULES["Act.b"]    # between end contacts of two strips
 GAP = rules.CONTACTED_GAP
 LOW_OFFSET = PAD + RULES["Gat.b"] - TO_GATE                    # low contact left of its column
-KEYS = ("nand2_wn", "nand2_wp", "chain_stages", "chain_wn", "chain_wp", "chain_l",
-        "nand3_wn", "nand3_wp", "end_wp", "p_wn", "p_wp", "mid_wn", "mid_wp", "pn_wn", "pn_wp")
+KEYS = ("gate_wn", "gate_wp", "enable_wn", "enable_wp", "en_wn", "en_wp", "en_l", "clk_wp",
+        "pulse_wn", "pulse_wp", "p_wn", "p_wp", "pn_wn", "pn_wp")
 
 
 def read(sizes):
@@ -64,49 +64,10 @@ def read(sizes):
     unknown = sorted(set(section) - set(KEYS))
     if unknown:
         raise rules.SizeError(f"[pgen] has unknown sizes {', '.join(unknown)}")
-
-    stages = section["chain_stages"]
-    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2:
-        raise rules.SizeError(f"pgen.chain_stages = {stages!r}: not a whole number of "
-                              f"inverters, two or more")
-    if stages % 2:
-        raise rules.SizeError(f"pgen.chain_stages = {stages} is odd; the NAND3 needs the "
-                              f"delayed CLK inverted once, as x1 is, so the chain must not "
-                              f"invert (even chain)")
-
-    size = {"chain_stages": stages, "chain_l": rules.length("pgen.chain_l", section["chain_l"])}
-    nmos_room = NMOS_TOP - NMOS_BOTTOM
-    pmos_room = PMOS_TOP - PMOS_BOTTOM
-    rooms = {
-        "nand2_wn": (NMOS_TOP - LOW_NMOS, "CLK and x1 contacts under the NAND2, Cnt.e"),
-        "nand2_wp": (WE_LANE[0] - RULES["Gat.d"] - PMOS_BOTTOM, "WE poly over the NAND2, Gat.d"),
-        "chain_wn": (NMOS_TOP - LOW_NMOS, "link contacts under the chain, Cnt.e"),
-        "chain_wp": (TOP_PAD_BOTTOM - RULES["Gat.b"] - RULES["Gat.c"] - PMOS_BOTTOM,
-                     "ddb contact over the chain, Gat.b"),
-        "nand3_wn": (nmos_room, "NMOS half, pSD.j"),
-        "nand3_wp": (WE_LANE[0] - RULES["Gat.b"] - RULES["Gat.c"] - PMOS_BOTTOM,
-                     "WE poly over the NAND3, Gat.b"),
-        "end_wp": (DDB_LANE[0] - RULES["Gat.d"] - PMOS_BOTTOM, "ddb poly over the NAND3, Gat.d"),
-        "p_wn": (nmos_room, "NMOS half, pSD.j"),
-        "p_wp": (pmos_room, "PMOS half, pSD.i"),
-        "mid_wn": (nmos_room, "NMOS half, pSD.j"),
-        "mid_wp": (pmos_room, "PMOS half, pSD.i"),
-        "pn_wn": (nmos_room, "NMOS half, pSD.j"),
-        "pn_wp": (pmos_room, "PMOS half, pSD.i"),
-    }
-    for key, (room, rule) in rooms.items():
-        size[key] = rules.width(f"pgen.{key}", section[key])
-        rules.budget(f"pgen.{key}", section[key], room, rule)
-
-    limit = MAX_SITES * rules.SITE
-    shortest = span(size, length=RULES["Gat.a"])
-    if shortest > limit:
-        raise rules.SizeError(f"pgen.chain_stages = {stages} does not fit the cell: even at the "
-                              f"least chain_l it needs {shortest / 1000:g} um of "
-                              f"{limit / 1000:g} um (pgen_width_um goal, {MAX_SITES} sites)")
-    room = (limit - span(size, length=0)) / stages
-    rules.budget("pgen.chain_l", section["chain_l"], room,
-                 f"pgen_width_um goal, {MAX_SITES} sites with chain_stages = {stages}")
+    size = {"en_l": rules.length("pgen.en_l", section["en_l"])}
+    for key in KEYS:
+        if key != "en_l":
+            size[key] = rules.width(f"pgen.{key}", section[key])
     return size
 
 
@@ -185,33 +146,33 @@ def schematic(sizes):
         devices.append(f"{prefix}{count} {drain} {gate} {source} {bulk} sg13_lv_{kind}mos "
                        f"w={width / 1000:g}u l={length / 1000:g}u")
 
-    # nand of CLK and WE
-    device("n", "x1", "CLK", "nand2_mid", size["nand2_wn"])
-    device("n", "nand2_mid", "WE", "VSS", size["nand2_wn"])
-    device("p", "x1", "CLK", "VDD", size["nand2_wp"])
-    device("p", "x1", "WE", "VDD", size["nand2_wp"])
+    # x1, CLK and WE
+    device("n", "x1", "CLK", "x1_mid", size["gate_wn"])
+    device("n", "x1_mid", "WE", "VSS", size["gate_wn"])
+    device("p", "x1", "CLK", "VDD", size["gate_wp"])
+    device("p", "x1", "WE", "VDD", size["gate_wp"])
 
-    # delay chain
-    for pair in chain_pairs(size["chain_stages"]):
-        for source, drain in zip(pair, pair[1:]):
-            device("n", drain, source, "VSS", size["chain_wn"], size["chain_l"])
-            device("p", drain, source, "VDD", size["chain_wp"], size["chain_l"])
+    # en, WE and not CLK, delayed by two gates
+    device("n", "enb", "x1", "enb_mid", size["enable_wn"])
+    device("n", "enb_mid", "WE", "VSS", size["enable_wn"])
+    device("p", "enb", "x1", "VDD", size["enable_wp"])
+    device("p", "enb", "WE", "VDD", size["enable_wp"])
+    device("n", "en", "enb", "VSS", size["en_wn"], size["en_l"])
+    device("p", "en", "enb", "VDD", size["en_wp"], size["en_l"])
 
-    # pulse, CLK next to the output
-    device("n", "pn0", "CLK", "nand3_upper", size["nand3_wn"])
-    device("n", "nand3_upper", "WE", "nand3_lower", size["nand3_wn"])
-    device("n", "nand3_lower", "ddb", "VSS", size["nand3_wn"])
-    device("p", "pn0", "CLK", "VDD", size["nand3_wp"])
-    device("p", "pn0", "WE", "VDD", size["nand3_wp"])
-    device("p", "pn0", "ddb", "VDD", size["end_wp"])
-
-    # outputs, P and PN two fingers each
+    # P, CLK next to the output
+    device("n", "pn0", "CLK", "pn0_mid", size["pulse_wn"])
+    device("n", "pn0_mid", "en", "VSS", size["pulse_wn"])
+    device("p", "pn0", "CLK", "VDD", size["clk_wp"])
+    device("p", "pn0", "en", "VDD", size["pulse_wp"])
     device("n", "P", "pn0", "VSS", 2 * size["p_wn"])
     device("p", "P", "pn0", "VDD", 2 * size["p_wp"])
-    device("n", "m", "pn0", "VSS", size["mid_wn"])
-    device("p", "m", "pn0", "VDD", size["mid_wp"])
-    device("n", "PN", "m", "VSS", 2 * size["pn_wn"])
-    device("p", "PN", "m", "VDD", 2 * size["pn_wp"])
+
+    # PN, one gate from CLK
+    device("n", "PN", "CLK", "pn_mid", 2 * size["pn_wn"])
+    device("n", "pn_mid", "en", "VSS", 2 * size["pn_wn"])
+    device("p", "PN", "CLK", "VDD", size["clk_wp"])
+    device("p", "PN", "en", "VDD", size["pn_wp"])
 
     return f".subckt {NAME} {PORTS}\n" + "\n".join(devices) + f"\n.ends {NAME}\n"
 
