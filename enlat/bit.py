@@ -8,42 +8,45 @@ PORTS = "DN P PN Q VDD VSS"
 SITES = 7
 
 # GATE COLUMNS, nm from the left end of the diffusion
-#   PMOS  VDD |D| pa |PN| QN |Q| VDD |QN| Q |PN| pb |DN| VDD
-#   NMOS  VSS |D| na |P|  QN |Q| VSS |QN| Q |P|  nb |DN| VSS
+#   PMOS  VDD |DN| p1 |PN| Q |P | p2 |QN| VDD |Q| QN
+#   NMOS  VSS |DN| n1 |P | Q |PN| n2 |QN| VSS |Q| QN
+# The second and third columns are split in the band between the strips. The
+# PN halves are joined by a poly jog in the band, the P halves by Metal2.
+# The series gaps are wider than the rules need, so that the band contacts
+# of the split columns keep their spacing to the Q strap and to each other.
 GATE = RULES["Gat.a"]
+CUT = RULES["Cnt.a"]
 C_START = RULES["Cnt.c"]
-G1 = rules.END
-G2 = G1 + GATE + rules.SERIES_GAP
-C_QN = G2 + GATE + RULES["Cnt.f"]
-G3 = C_QN + RULES["Cnt.a"] + RULES["Cnt.f"]
-C_MID = G3 + GATE + RULES["Cnt.f"]
-G4 = C_MID + RULES["Cnt.a"] + RULES["Cnt.f"]
-C_Q = G4 + GATE + RULES["Cnt.f"]
-G5 = C_Q + RULES["Cnt.a"] + RULES["Cnt.f"]
-G6 = G5 + GATE + rules.SERIES_GAP
-C_END = G6 + GATE + RULES["Cnt.f"]
-STRIP = C_END + RULES["Cnt.a"] + RULES["Cnt.c"]
-PAD = 2 * RULES["Cnt.d"] + RULES["Cnt.a"]
+G1 = C_START + CUT + RULES["Cnt.f"]
+SERIES_GAP = 380
+G2 = G1 + GATE + SERIES_GAP
+C_Q = G2 + GATE + RULES["Cnt.f"]
+G3 = C_Q + CUT + RULES["Cnt.f"]
+G4 = G3 + GATE + SERIES_GAP
+C_MID = G4 + GATE + RULES["Cnt.f"]
+G5 = C_MID + CUT + RULES["Cnt.f"]
+C_END = G5 + GATE + RULES["Cnt.f"]
+STRIP = C_END + CUT + RULES["Cnt.c"]
 
-# ROW FRAME, nm
-# The P gates are joined by a poly runner under the NMOS strip and contacted
-# there, the PN gates likewise over the PMOS strip. The runners stay 0.07 um
-# off the tie Activ that a neighbouring row puts over our rails (Gat.d).
-P_RUNNER = (220, 350)
-PN_RUNNER = (3430, 3560)
-P_CUT = 400                     # M1.b above the VSS rail
-PN_CUT = 3220                   # M1.b below the VDD rail
-PIN_SPAN = (C_START + RULES["Cnt.a"] + RULES["M1.b"], C_MID - RULES["M1.b"])
-PIN_REACH = 20                  # P and PN pins past their cut, toward the band
-N_BOTTOM = 740                  # QN and Q straps' end caps M1.b above the P pin
-P_TOP = 3040                    # and below the PN pin
-N_TOP_MAX = 1440                # NW.d from the NWell edge at 1.75 um
-MIDDLE = 1060                   # gate-contact band between the diffusions
-
-# Gate pads in the band, bottom edges in nm above the NMOS diffusion. Q sits
-# low and QN high so that the storage nodes cross in two Metal1 levels.
-LEVEL = {"Q": 140, "D": 360, "DN": 360, "QN": 620}
-
+# VERTICAL PLAN, nm in the cell
+# The NMOS hang from N_TOP and the PMOS stand on P_BOTTOM, so that the band
+# between them is the same everywhere. Band rows, above N_TOP: P and QN pads
+# low, the PN jog, the Q track, then the second P pad and DN high.
+N_TOP = 1100
+P_BOTTOM = N_TOP + 1275
+LOW_CUT = N_TOP + 170               # P pad of the second column, QN pad and track
+JOG = (N_TOP + 580, N_TOP + 710)
+Q_TRACK = N_TOP + 560               # Q track and the Q pad of the fifth column
+HIGH_CUT = N_TOP + 975              # P pad of the third column, DN pad
+PN_CUT = 3220                       # M1.b below the VDD rail
+TIE_EDGE = 150                      # tie Activ that a neighbouring row puts over our rails
+N_ROOM = N_TOP - TIE_EDGE - RULES["Gat.d"] - RULES["Gat.c"]
+P_ROOM = PN_CUT - RULES["Cnt.e"] - P_BOTTOM
+PAD = CUT + 2 * RULES["Cnt.d"]
+VIA = 190                           # Via1 cut, which Magic draws 5 nm inside its via1 box
+VIA_BOX = 200
+VIA_REACH = VIA_BOX // 2 + 5         # Metal1 10 nm around the cut (V1.c)
+PAD_REACH = 320                     # 0.09 um2 with the via's end caps (M1.d)
 
 KEYS = ("wn_write", "wp_write", "wn_keep", "wp_keep", "wn_inv", "wp_inv")
 
@@ -60,6 +63,11 @@ def widths(sizes):
     unknown = sorted(set(section) - set(KEYS))
     if unknown:
         raise rules.SizeError(f"sizes: bit has unknown sizes {', '.join(unknown)}")
+    for key in ("wn_write", "wn_keep", "wn_inv"):
+        rules.budget(f"bit.{key}", section[key], N_ROOM,
+                     "Gat.c and Gat.d to the tie Activ of the row below")
+    for key in ("wp_write", "wp_keep", "wp_inv"):
+        rules.budget(f"bit.{key}", section[key], P_ROOM, "Cnt.e to the PN contact")
     return values
 
 
@@ -89,15 +97,28 @@ def schematic(sizes):
     ]) + "\n"
 
 
-def strip(cell, kind, x0, bottom, stack, pair):
-    """Diffusion of one strip, stepped to the pair's width between QN and Q."""
-    # the step sits on the contact edge away from the wider gates (Act.c)
-    left = C_QN + RULES["Cnt.a"] if stack >= pair else C_QN
-    right = C_Q if stack >= pair else C_Q + RULES["Cnt.a"]
-    cell.rect(kind, x0, bottom, x0 + left, bottom + stack)
-    cell.rect(kind, x0 + left, bottom, x0 + right, bottom + pair)
-    cell.rect(kind, x0 + right, bottom, x0 + STRIP, bottom + stack)
-    return (bottom, bottom + stack), (bottom, bottom + pair), (bottom, bottom + min(stack, pair))
+def sections(w):
+    """Diffusion of each strip as (left, right, width), stepped at contact edges.
+
+    A contact column belongs to the wider of the two sections beside it, and
+    the step sits on its edge toward the narrower one (Act.c).
+    """
+    parts = {}
+    for kind, write, keep, inverter in (("n", w["wn_write"], w["wn_keep"], w["wn_inv"]),
+                                        ("p", w["wp_write"], w["wp_keep"], w["wp_inv"])):
+        edges = [0]
+        for column, left_width, right_width in ((C_Q, write, keep), (C_MID, keep, inverter)):
+            edges.append(column + CUT if left_width >= right_width else column)
+        edges.append(STRIP)
+        parts[kind] = list(zip(edges, edges[1:], (write, keep, inverter)))
+    return parts
+
+
+def width_at(parts, x):
+    for left, right, width in parts:
+        if left <= x < right:
+            return width
+    raise ValueError(f"{x} nm is off the strip")
 
 
 def layout(sizes):
@@ -105,80 +126,110 @@ def layout(sizes):
     cell = draw.Layout(NAME, SITES)
     x0 = (cell.width - STRIP) // 2
     x0 -= x0 % rules.GRID
-    n_top = N_BOTTOM + max(w["wn_stack"], w["wn_pair"])
-    p_bottom = n_top + MIDDLE
+    parts = sections(w)
 
     def x(offset):
         return x0 + offset
 
     # DIFFUSION
-    n_stack, n_pair, n_both = strip(cell, "ndiff", x0, N_BOTTOM, w["wn_stack"], w["wn_pair"])
-    p_stack, p_pair, p_both = strip(cell, "pdiff", x0, p_bottom, w["wp_stack"], w["wp_pair"])
-    p_top = max(p_stack[1], p_pair[1])
+    for left, right, width in parts["n"]:
+        cell.rect("ndiff", x(left), N_TOP - width, x(right), N_TOP)
+    for left, right, width in parts["p"]:
+        cell.rect("pdiff", x(left), P_BOTTOM, x(right), P_BOTTOM + width)
 
-    # POLY: shared columns, split pulse columns and their runners
-    cap = RULES["Gat.c"]
-    for gate in (G1, G3, G4, G6):
-        cell.rect("poly", x(gate), N_BOTTOM - cap, x(gate + GATE), p_top + cap)
-    for gate in (G2, G5):
-        cell.rect("poly", x(gate), P_RUNNER[0], x(gate + GATE), n_top + cap)
-        cell.rect("poly", x(gate), p_bottom - cap, x(gate + GATE), PN_RUNNER[1])
-    cell.rect("poly", x(G2), P_RUNNER[0], x(G5 + GATE), P_RUNNER[1])
-    cell.rect("poly", x(G2), PN_RUNNER[0], x(G5 + GATE), PN_RUNNER[1])
+    def n_bottom(gate):
+        return N_TOP - width_at(parts["n"], gate) - RULES["Gat.c"]
+
+    def p_top(gate):
+        return P_BOTTOM + width_at(parts["p"], gate) + RULES["Gat.c"]
+
+    # POLY: whole columns
+    for gate in (G1, G4, G5):
+        cell.rect("poly", x(gate), n_bottom(gate), x(gate + GATE), p_top(gate))
+
+    # POLY: the split columns, P below on the second and above on the third
     enclosure = RULES["Cnt.d"]
-    cuts = {
-        "P": cell.cut("pc", x(G2) + enclosure, P_CUT),
-        "PN": cell.cut("pc", x(G2) + enclosure, PN_CUT),
-    }
-    for name in ("P", "PN"):
-        left, bottom, right, top = cuts[name]
-        cell.rect("poly", left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
+    low_pad = (LOW_CUT - enclosure, LOW_CUT + CUT + enclosure)
+    high_pad = (HIGH_CUT - enclosure, HIGH_CUT + CUT + enclosure)
+    cell.rect("poly", x(G2), n_bottom(G2), x(G2 + GATE), low_pad[1])
+    cell.rect("poly", x(G2), JOG[0], x(G2 + GATE), PN_CUT + CUT + enclosure)
+    cell.rect("poly", x(G2), JOG[0], x(G3 + GATE), JOG[1])
+    cell.rect("poly", x(G3), n_bottom(G3), x(G3 + GATE), JOG[1])
+    cell.rect("poly", x(G3), high_pad[0], x(G3 + GATE), p_top(G3))
 
-    # pads in the band reach away from the neighbouring column (Gat.b)
-    centre = (RULES["Cnt.a"] - GATE) // 2
-    lefts = {"Q": G3, "QN": G4 + GATE - PAD, "D": G1 - centre - enclosure,
-             "DN": G6 - centre - enclosure}
-    for name, left in lefts.items():
-        bottom = n_top + LEVEL[name]
-        cell.rect("poly", x(left), bottom, x(left) + PAD, bottom + PAD)
-        cuts[name] = cell.cut("pc", x(left) + enclosure, bottom + enclosure)
+    # POLY CONTACTS
+    # Each pad sits to the side that keeps its Metal1 clear of the Q strap or
+    # of the next column's pad. Around a via the Metal1 reaches VIA_REACH from
+    # the via's centre.
+    centre = {
+        "P_low": C_Q - RULES["M1.b"] - VIA_REACH,
+        "P_high": C_Q + CUT + RULES["M1.b"] + VIA_REACH,
+        "QN": G4 - 20,
+        "Q": C_END - RULES["M1.b"] - CUT // 2,
+        "DN": G1 + GATE // 2,
+        "PN": G2 + GATE // 2,
+    }
+    rows = {"P_low": LOW_CUT, "QN": LOW_CUT, "Q": Q_TRACK, "P_high": HIGH_CUT, "DN": HIGH_CUT,
+            "PN": PN_CUT}
+    cuts = {}
+    for name, middle in centre.items():
+        left = x(middle) - CUT // 2
+        bottom = rows[name]
+        cell.rect("poly", left - enclosure, bottom - enclosure, left + CUT + enclosure,
+                  bottom + CUT + enclosure)
+        cuts[name] = cell.cut("pc", left, bottom)
 
     # DIFFUSION CONTACTS
     reach = {}
-    for column, span in ((C_START, n_stack), (C_QN, n_both), (C_MID, n_pair), (C_Q, n_both),
-                         (C_END, n_stack)):
-        reach[("n", column)] = cell.column("ndc", x(column), *span)
-    for column, span in ((C_START, p_stack), (C_QN, p_both), (C_MID, p_pair), (C_Q, p_both),
-                         (C_END, p_stack)):
-        reach[("p", column)] = cell.column("pdc", x(column), *span)
+    # a column at a step takes the narrower width, so its cuts keep Cnt.c to the notch
+    for column in (C_START, C_Q, C_MID, C_END):
+        beside = (max(column - 1, 0), min(column + CUT, STRIP - 1))
+        n_width = min(width_at(parts["n"], side) for side in beside)
+        p_width = min(width_at(parts["p"], side) for side in beside)
+        reach["n", column] = cell.column("ndc", x(column), N_TOP - n_width, N_TOP)
+        reach["p", column] = cell.column("pdc", x(column), P_BOTTOM, P_BOTTOM + p_width)
 
     # METAL1: supplies, with end caps past the last contact (M1.c1)
-    size = RULES["Cnt.a"]
     end = RULES["M1.c1"]
-    for column in (C_START, C_MID, C_END):
-        cell.rect("m1", x(column), 0, x(column) + size, reach[("n", column)][1] + end)
-        cell.rect("m1", x(column), reach[("p", column)][0] - end, x(column) + size, cell.height)
+    for column in (C_START, C_MID):
+        cell.rect("m1", x(column), 0, x(column) + CUT, reach["n", column][1] + end)
+        cell.rect("m1", x(column), reach["p", column][0] - end, x(column) + CUT, cell.height)
 
-    # METAL1: storage nodes, crossed over in two levels
-    cell.rect("m1", x(C_QN), reach[("n", C_QN)][0] - end, x(C_QN) + size, reach[("p", C_QN)][1] + end)
-    q = cell.rect("m1", x(C_Q), reach[("n", C_Q)][0] - end, x(C_Q) + size, reach[("p", C_Q)][1] + end)
-    cell.rect("m1", x(C_QN), cuts["QN"][1], cuts["QN"][2], cuts["QN"][3])
-    cell.rect("m1", cuts["Q"][0], cuts["Q"][1], x(C_Q) + size, cuts["Q"][3])
-    for name in ("Q", "QN"):
-        left, bottom, right, top = cuts[name]
-        cell.rect("m1", left, bottom - end, right, top + end)
+    # METAL1: Q and QN straps through the band
+    q = cell.rect("m1", x(C_Q), reach["n", C_Q][0] - end, x(C_Q) + CUT, reach["p", C_Q][1] + end)
+    cell.rect("m1", x(C_END), reach["n", C_END][0] - end, x(C_END) + CUT,
+              reach["p", C_END][1] + end)
+
+    # Q track to the inverter's gate, ending flush with its contact
+    cell.rect("m1", x(C_Q), Q_TRACK, cuts["Q"][2], Q_TRACK + CUT)
+    cell.rect("m1", cuts["Q"][0], Q_TRACK - end, cuts["Q"][2], Q_TRACK + CUT + end)
+    # QN track from the keeper's gate to the QN strap
+    cell.rect("m1", cuts["QN"][0] - end, LOW_CUT, x(C_END) + CUT, LOW_CUT + CUT)
+
+    # P: two pads joined over the Q strap in Metal2
+    vias = {}
+    for name in ("P_low", "P_high"):
+        box = cuts[name]
+        middle = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+        half = VIA_BOX // 2
+        vias[name] = cell.rect("via1", middle[0] - half, middle[1] - half,
+                               middle[0] + half, middle[1] + half)
+    cap = RULES["M1.c1"] - (VIA_BOX - VIA) // 2
+    low, high = vias["P_low"], vias["P_high"]
+    # the pads reach away from the Q strap for Metal1's least area (M1.d)
+    cell.rect("m1", low[2] + 5 - PAD_REACH, low[1] - cap, low[2] + 5, low[3] + cap)
+    cell.rect("m1", high[0] - 5, high[1] - cap, high[0] - 5 + PAD_REACH, high[3] + cap)
+    p_vertical = cell.rect("m2", low[0], low[1] - cap, low[2], high[3])
+    cell.rect("m2", low[0], high[1], high[2] + cap, high[3])
 
     # METAL1: pins
-    pins = {}
-    pins["P"] = cell.rect("m1", x(PIN_SPAN[0]), cuts["P"][1], x(PIN_SPAN[1]),
-                          cuts["P"][3] + PIN_REACH)
-    pins["PN"] = cell.rect("m1", x(PIN_SPAN[0]), cuts["PN"][1] - PIN_REACH, x(PIN_SPAN[1]),
-                           cuts["PN"][3])
-    for name in ("D", "DN"):
-        left, bottom, right, top = cuts[name]
-        pins[name] = cell.rect("m1", left, bottom - 130, right, top + 310)
-    for name in ("D", "DN", "P", "PN"):
-        cell.port(name, "m1", pins[name], "input")
+    dn = cuts["DN"]
+    dn_pin = cell.rect("m1", dn[0] - 20, HIGH_CUT - 280, dn[2] + 20, dn[3] + end)
+    pn = cuts["PN"]
+    pn_pin = cell.rect("m1", pn[0] - 230, pn[1], pn[2] + 230, pn[3])
+    cell.port("DN", "m1", dn_pin, "input")
+    cell.port("P", "m2", p_vertical, "input")
+    cell.port("PN", "m1", pn_pin, "input")
     cell.port("Q", "m1", q, "output")
 
     draw.frame(cell)
