@@ -15,20 +15,37 @@ The sizes come from sizes/start.toml. Each size is checked against the 5 nm grid
 enlat_bit
 ---------
 
-The bit is two diffusion strips with six gate columns each, 2.96 um long in a cell of 7 sites (3.36 um):
+The bit is a clocked inverter that writes DN onto Q during the pulse, a clocked keeper that holds Q between pulses, and an inverter from Q to QN, ten transistors in all:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - part
+     - NMOS
+     - PMOS
+   * - write
+     - Q, P, n1, DN to VSS
+     - Q, PN, p1, DN to VDD
+   * - keeper
+     - Q, PN, n2, QN to VSS
+     - Q, P, p2, QN to VDD
+   * - inverter
+     - QN, Q to VSS
+     - QN, Q to VDD
+
+The keeper is off while P is high and PN low, so a write never fights it. Q falls through the write NMOS as soon as P rises, and rises through the write PMOS as soon as PN falls, so each direction needs one of the two lines only. The circuit study in the word note explains the choice against the start point's twelve-transistor push-pull bit.
+
+The two strips have five gate columns each, 2.85 um long in a cell of 7 sites (3.36 um):
 
 .. code-block:: text
 
-   PMOS  VDD |D| pa |PN| QN |Q| VDD |QN| Q |PN| pb |DN| VDD
-   NMOS  VSS |D| na |P|  QN |Q| VSS |QN| Q |P|  nb |DN| VSS
+   PMOS  VDD |DN| p1 |PN| Q |P | p2 |QN| VDD |Q| QN
+   NMOS  VSS |DN| n1 |P | Q |PN| n2 |QN| VSS |Q| QN
 
-Each write stack has its pulse transistor next to the storage node and its data transistor at the rail. A bit line that swings under an unwritten word then moves only the stack's inner node. The change review found that with the data transistor at the node, charge sharing pulled QN of an unwritten word from 1.08 V to 0.89 V at ss and 125 C (schematic runs of the review). With this order, 10 ps swings of D and DN under an unwritten bit moved Q by at most 7.3 mV and QN by at most 14 mV at tt, ss and ff (runs/first_cells/report.txt).
+The pulse transistors sit next to Q and the data and QN transistors at the rails, so a bit line that swings under an unwritten word moves only the stacks' inner nodes, as the change review asked (C1). The strips narrow at the Q contact from the write widths to the keeper's, with the step on the contact edge toward the narrower part and the contacts within the narrower width (Act.c, Cnt.c).
 
-The columns D, Q, QN and DN are single poly lines through both strips. The P and PN columns are split: their NMOS gates are joined by a poly runner under the NMOS strip and contacted there, and their PMOS gates by a runner over the PMOS strip. The strips narrow to the pair's width between the QN and Q contacts, with the step on the contact edge away from the wider gates (Act.c).
-
-The D, DN, Q and QN gates are contacted in a 1.06 um band between the strips. Q sits low in the band and QN high, so the storage nodes cross in Metal1 on two levels. The pins are Metal1: P under the NMOS strip, PN over the PMOS strip, D and DN as vertical bars at the cell's ends, and Q on its strap. The NMOS and PMOS widths can add up to 1.24 um, and the NMOS width is bounded at 0.70 um by NW.d.
-
-At the start sizes the extracted bit writes both values with 60 ps pulses from ideal P and PN sources, with P to Q of 60 ps rising and 37 ps falling at tt and 131 ps and 58 ps at ss (runs/first_cells/report.txt, made by `make first-cells`). These short checks are no bench of record; the word bench of the next issue measures the specified figures.
+The DN, QN and Q columns are single poly lines through both strips. The second and third columns are split in the 1.275 um band between the strips. Their PN halves are joined by a poly jog in the band, and the P halves are contacted in the band on either side of the Q strap and joined by a Metal2 bridge over it, which is also the P pin. The other pins are Metal1: DN as a bar on its column's contact in the band, PN on a contact over the PMOS strip, and Q on its strap. QN runs in Metal1 from its pad to the QN strap at the right end, under a Q track that runs from the Q strap to the inverter's gate. The series gaps are 0.38 um, wider than Gat.b needs, so that the band contacts keep their spacing to the Q strap and to each other. Every NMOS width can reach 0.70 um (Gat.c and Gat.d to the tie Activ of the row below) and every PMOS width 0.70 um (Cnt.e to the PN contact).
 
 enlat_rport
 -----------

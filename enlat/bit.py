@@ -31,13 +31,14 @@ STRIP = C_END + CUT + RULES["Cnt.c"]
 # VERTICAL PLAN, nm in the cell
 # The NMOS hang from N_TOP and the PMOS stand on P_BOTTOM, so that the band
 # between them is the same everywhere. Band rows, above N_TOP: P and QN pads
-# low, the PN jog, the Q track, then the second P pad and DN high.
+# low, the PN jog, the Q track, then DN and the second P pad high.
 N_TOP = 1100
 P_BOTTOM = N_TOP + 1275
 LOW_CUT = N_TOP + 170               # P pad of the second column, QN pad and track
 JOG = (N_TOP + 580, N_TOP + 710)
 Q_TRACK = N_TOP + 560               # Q track and the Q pad of the fifth column
-HIGH_CUT = N_TOP + 975              # P pad of the third column, DN pad
+HIGH_CUT = N_TOP + 975              # P pad of the third column
+DN_CUT = N_TOP + 900                # low enough for M1.b to the VDD strap over a narrow PMOS
 PN_CUT = 3220                       # M1.b below the VDD rail
 TIE_EDGE = 150                      # tie Activ that a neighbouring row puts over our rails
 N_ROOM = N_TOP - TIE_EDGE - RULES["Gat.d"] - RULES["Gat.c"]
@@ -169,7 +170,7 @@ def layout(sizes):
         "DN": G1 + GATE // 2,
         "PN": G2 + GATE // 2,
     }
-    rows = {"P_low": LOW_CUT, "QN": LOW_CUT, "Q": Q_TRACK, "P_high": HIGH_CUT, "DN": HIGH_CUT,
+    rows = {"P_low": LOW_CUT, "QN": LOW_CUT, "Q": Q_TRACK, "P_high": HIGH_CUT, "DN": DN_CUT,
             "PN": PN_CUT}
     cuts = {}
     for name, middle in centre.items():
@@ -224,7 +225,7 @@ def layout(sizes):
 
     # METAL1: pins
     dn = cuts["DN"]
-    dn_pin = cell.rect("m1", dn[0] - 20, HIGH_CUT - 280, dn[2] + 20, dn[3] + end)
+    dn_pin = cell.rect("m1", dn[0] - end, dn[1] - 200, dn[2] + end, dn[3])
     pn = cuts["PN"]
     pn_pin = cell.rect("m1", pn[0] - 230, pn[1], pn[2] + 230, pn[3])
     cell.port("DN", "m1", dn_pin, "input")
