@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS = enlat_bit enlat_rport enlat_pgen enlat_tap
 CONFIG = signoff/enlat.toml
 
-.PHONY: all cells views extract lib verilog check signoff first-cells kit-comparison clean
+.PHONY: all cells views extract lib verilog check signoff first-cells kit-comparison study clean
 
 all: cells lib verilog
 
@@ -47,3 +47,7 @@ first-cells: extract
 kit-comparison: extract
 	$(PYTHON) -m enlat.extract --config runs/kit_comparison/kit.toml sg13g2_dlhq_1 sg13g2_dfrbpq_1
 	$(PYTHON) -m enlat.kit_comparison
+
+# circuit study of the word's bit and generator variants, not part of make or CI
+study:
+	$(PYTHON) -m enlat.study --sizes $(SIZES)
