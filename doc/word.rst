@@ -1,0 +1,605 @@
+Word
+====
+
+A word is one enlat_pgen and the enlat_bit cells that share its P and PN lines. The generator turns a rising CLK into a short pulse, P high and PN low, while WE is high, and every bit of the word copies its data while the pulse lasts. This note gives the chosen bit and generator, then the circuit study that chose them.
+
+Bit
+---
+
+enlat_bit is a pulsed latch of ten transistors. While P is high and PN low, a clocked inverter drives Q to the complement of DN. Outside the pulse a clocked keeper, an inverter from QN onto Q, holds Q, and an inverter makes QN from Q. The keeper's clocked devices take the opposite phase of the write's, so the keeper is off for as long as the write is on and the write never fights it. Q falls through the NMOS stack that P opens and rises through the PMOS stack that PN opens, so each edge of Q waits for one line only. In each stack the clocked transistor is next to Q and the data or QN transistor at the rail.
+
+.. list-table:: Ports of enlat_bit
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - port
+     - direction
+     - function
+   * - DN
+     - input
+     - complement of the data to store, from the column
+   * - P
+     - input
+     - write pulse, active high, from the word's generator
+   * - PN
+     - input
+     - write pulse, active low, from the word's generator
+   * - Q
+     - output
+     - stored value, the complement of DN at the end of the last pulse
+   * - VDD, VSS
+     - supply
+     -
+
+.. list-table:: Transistors of enlat_bit at the start sizes (L = 0.13 um)
+   :header-rows: 1
+   :widths: 10 8 10 10 10 12 40
+
+   * - device
+     - type
+     - drain
+     - gate
+     - source
+     - width (um)
+     - role
+   * - MN1
+     - NMOS
+     - Q
+     - P
+     - n1
+     - 0.40
+     - write, pulls Q low while P is high
+   * - MN2
+     - NMOS
+     - n1
+     - DN
+     - VSS
+     - 0.40
+     - write, data
+   * - MP1
+     - PMOS
+     - Q
+     - PN
+     - p1
+     - 0.55
+     - write, pulls Q high while PN is low
+   * - MP2
+     - PMOS
+     - p1
+     - DN
+     - VDD
+     - 0.55
+     - write, data
+   * - MN3
+     - NMOS
+     - Q
+     - PN
+     - n2
+     - 0.30
+     - keeper, off while PN is low
+   * - MN4
+     - NMOS
+     - n2
+     - QN
+     - VSS
+     - 0.30
+     - keeper
+   * - MP3
+     - PMOS
+     - Q
+     - P
+     - p2
+     - 0.30
+     - keeper, off while P is high
+   * - MP4
+     - PMOS
+     - p2
+     - QN
+     - VDD
+     - 0.30
+     - keeper
+   * - MN5
+     - NMOS
+     - QN
+     - Q
+     - VSS
+     - 0.30
+     - inverter from Q to QN
+   * - MP5
+     - PMOS
+     - QN
+     - Q
+     - VDD
+     - 0.30
+     - inverter from Q to QN
+
+The widths are those of sizes/start.toml (wn_write, wp_write, wn_keep, wp_keep, wn_inv and wp_inv), the start of the sizing loop.
+
+Generator
+---------
+
+enlat_pgen prepares an enable, en = WE and not CLK, while CLK is low. At the rising CLK edge the pulse therefore passes one NAND2 of CLK and en to PN, and a NAND2 of CLK and en and an inverter to P. The rising CLK also takes en low through x1, enb and en, three gates later, and that ends the pulse. If CLK falls first, CLK ends it. The length of the en inverter (en_l) sets the pulse width. WE must be high for the two gate delays of enb and en before CLK rises, so that en is ready at the edge.
+
+.. list-table:: Ports of enlat_pgen
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - clock, a pulse follows each rising edge while WE is high
+   * - WE
+     - input
+     - write enable of the word
+   * - P, PN
+     - output
+     - the word's write pulse and its complement, each on one Metal3 line to every bit
+   * - VDD, VSS
+     - supply
+     -
+
+.. list-table:: Stages of enlat_pgen at the start sizes (L = 0.13 um)
+   :header-rows: 1
+   :widths: 12 26 20 42
+
+   * - output
+     - gate
+     - inputs
+     - widths (um)
+   * - x1
+     - NAND2
+     - CLK, WE
+     - NMOS 0.30, PMOS 0.30
+   * - enb
+     - NAND2
+     - x1, WE
+     - NMOS 0.30, PMOS 0.30
+   * - en
+     - inverter, L = en_l
+     - enb
+     - NMOS 0.30, PMOS 0.40
+   * - pn0
+     - NAND2, CLK next to the output
+     - CLK, en
+     - NMOS 0.80, PMOS 0.30 (CLK) and 0.40 (en)
+   * - P
+     - inverter, two fingers
+     - pn0
+     - NMOS 2 x 0.30, PMOS 2 x 1.24
+   * - PN
+     - NAND2, two fingers, CLK next to the output
+     - CLK, en
+     - NMOS 2 x 0.80, PMOS 0.30 (CLK) and 0.60 (en)
+
+Circuit study
+-------------
+
+The study runs each pair of bit and generator in the word bench (Word bench, Set-up) and measures it with the bench's own post script. ``make study`` (python3 -m enlat.study) runs every variant at tt and ss, and the chosen pair also at ff, three ngspice runs at once, and writes runs/study/word.csv. The variants are these:
+
+* A, the start point: the 12-transistor push-pull bit (0.55 um write stacks, 0.3 um cross-coupled pair) and the NAND3 generator, whose PN is two inverters after the NAND3.
+* B, PN from a NAND3 of its own beside the P path, with the bit of A.
+* C, the prepared enable with a NAND2 to P and another to PN, with the bit of A.
+* D, an eight-transistor bit without the PMOS stacks or PN (0.55 um NMOS stacks), and the generator of A without its PN path, PN tied low.
+* E, a clocked-feedback bit that writes QN from D (0.40 um NMOS and 0.55 um PMOS write stacks) and drives Q from QN by an output inverter, with the generator of F.
+* F, the chosen pair described above, at the start sizes.
+
+Before the layouts exist, each variant runs as a schematic with estimated parasitics. Every device gets pre_layout=0 and a diffusion of 0.25 um beside its gate (ad = as = w x 0.25 um, pd = ps = w + 0.5 um). Each net gets the wiring capacitance to VSS that the start point's extracted layout has on the net of the same name, and 0.5 fF where the start point has no such net. The study's row A against the quoted extracted row A calibrates this estimate. CLK to Q agrees within 2 ps on the worse edge at both corners, the falling edge reads 6 to 8 ps slow, and the write energy agrees within 0.1 fJ. The pulse reads 6 to 13 ps short, so the estimate reads pulse_margin about 0.1 low. The row F extracted runs the same deck on the extracted netlists in build/extracted, once the drawn cells are extracted.
+
+A few figures are the study's own:
+
+* The generator share is the generator's part of e_write over the same 16 cycles. The generator draws its supply through a 0 V source from the word's supply, so the word's supply still carries the whole word. The generator's supply also charges the P and PN lines and the gates on them, so the share holds the line energy.
+* The pulse end is the later of P falling below 50% and PN rising above 50% at bit 7 on write 9, less the time at which CLK falls on that write. It is negative when the pulse ends before CLK falls. D and DN begin to change at the CLK fall.
+* The CLK pin capacitance is the charge that the CLK source delivers to the generator alone, with WE high and the outputs open, from 100 ps before one 30 ps rising edge until 770 ps after it, over the supply voltage.
+* The transistor count counts parallel fingers once.
+* The run is the commit of the tree that the study ran on, marked +dirty if the tree had changes. Run 771cc27+dirty is commit 771cc27 with the bit instances of the word bench already in the new port order (DN P PN Q), which the bench's committed text did not have yet. The start point's extracted rows are quoted from the Word bench note (Figures of the start point), the signoff run of commit f17ef47.
+
+For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets the complement of its DN net as D. Variant D has no PN line, and the bench's pulse shape and least-pulse search need PN crossings, so D runs only the 1 GHz writes. A dash marks a figure that was not measured.
+
+.. list-table:: Timing and energy at bit 7 (1 GHz, 50% activity)
+   :header-rows: 1
+   :widths: 8 7 12 14 9 10 9 12 13
+
+   * - variant
+     - corner
+     - source
+     - CLK to Q, rise / fall (ps)
+     - e_write (fJ)
+     - generator share
+     - CLK pin (fF)
+     - transistors, bit / generator
+     - run
+   * - A
+     - tt
+     - schematic
+     - 212.7 / 189.7
+     - 17.90
+     - 0.686
+     - 2.61
+     - 12 / 20
+     - 771cc27+dirty
+   * - A
+     - ss
+     - schematic
+     - 335.4 / 296.9
+     - 14.37
+     - 0.689
+     - 2.56
+     - 12 / 20
+     - 771cc27+dirty
+   * - A
+     - tt
+     - extracted, quoted
+     - 213 / 184
+     - 17.8
+     - –
+     - –
+     - 12 / 20
+     - f17ef47
+   * - A
+     - ss
+     - extracted, quoted
+     - 337 / 289
+     - 14.3
+     - –
+     - –
+     - 12 / 20
+     - f17ef47
+   * - B
+     - tt
+     - schematic
+     - 180.7 / 161.8
+     - 19.44
+     - 0.689
+     - 4.51
+     - 12 / 22
+     - 771cc27+dirty
+   * - B
+     - ss
+     - schematic
+     - 284.2 / 255.9
+     - 15.28
+     - 0.688
+     - 4.44
+     - 12 / 22
+     - 771cc27+dirty
+   * - C
+     - tt
+     - schematic
+     - 163.9 / 148.8
+     - 19.39
+     - 0.690
+     - 4.21
+     - 12 / 24
+     - 771cc27+dirty
+   * - C
+     - ss
+     - schematic
+     - 257.9 / 235.7
+     - 15.36
+     - 0.685
+     - 4.13
+     - 12 / 24
+     - 771cc27+dirty
+   * - D
+     - tt
+     - schematic
+     - –
+     - 14.14
+     - 0.543
+     - 2.61
+     - 8 / 16
+     - 771cc27+dirty
+   * - D
+     - ss
+     - schematic
+     - –
+     - 11.55
+     - 0.535
+     - 2.56
+     - 8 / 16
+     - 771cc27+dirty
+   * - E
+     - tt
+     - schematic
+     - 173.8 / 162.4
+     - 14.90
+     - 0.770
+     - 3.84
+     - 10 / 20
+     - 771cc27+dirty
+   * - E
+     - ss
+     - schematic
+     - 278.5 / 263.0
+     - 11.89
+     - 0.767
+     - 3.77
+     - 10 / 20
+     - 771cc27+dirty
+   * - F
+     - tt
+     - schematic
+     - 130.2 / 137.6
+     - 14.77
+     - 0.777
+     - 3.84
+     - 10 / 20
+     - 771cc27+dirty
+   * - F
+     - ss
+     - schematic
+     - 207.2 / 221.3
+     - 11.79
+     - 0.773
+     - 3.77
+     - 10 / 20
+     - 771cc27+dirty
+   * - F
+     - ff
+     - schematic
+     - 89.1 / 93.7
+     - 18.12
+     - 0.776
+     - 3.90
+     - 10 / 20
+     - 771cc27+dirty
+   * - F
+     - tt
+     - extracted
+     - pending
+     - pending
+     - pending
+     - pending
+     - 10 / 20
+     - pending
+   * - F
+     - ss
+     - extracted
+     - pending
+     - pending
+     - pending
+     - pending
+     - 10 / 20
+     - pending
+   * - F
+     - ff
+     - extracted
+     - pending
+     - pending
+     - pending
+     - pending
+     - 10 / 20
+     - pending
+
+.. list-table:: Pulse at bit 7 and writes
+   :header-rows: 1
+   :widths: 8 7 12 14 10 12 14 9 13
+
+   * - variant
+     - corner
+     - source
+     - pulse width / least pulse (ps)
+     - pulse_margin
+     - pulse end after CLK falls (ps)
+     - missed writes, 1 GHz / 100 MHz / 2 GHz
+     - unwanted pulses
+     - run
+   * - A
+     - tt
+     - schematic
+     - 118.3 / 81.9
+     - 1.446
+     - -201.6
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - A
+     - ss
+     - schematic
+     - 202.4 / 133.6
+     - 1.515
+     - -19.2
+     - 0 / 0 / 4
+     - 0
+     - 771cc27+dirty
+   * - A
+     - tt
+     - extracted, quoted
+     - 124 / 79
+     - 1.57
+     - –
+     - 0 / 0 / 0
+     - 0
+     - f17ef47
+   * - A
+     - ss
+     - extracted, quoted
+     - 215 / 133
+     - 1.62
+     - –
+     - 0 / 0 / 4
+     - 0
+     - f17ef47
+   * - B
+     - tt
+     - schematic
+     - 200.7 / 125.3
+     - 1.602
+     - -199.0
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - B
+     - ss
+     - schematic
+     - 331.5 / 195.5
+     - 1.695
+     - -17.0
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - C
+     - tt
+     - schematic
+     - 265.7 / 99.8
+     - 2.663
+     - -110.0
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - C
+     - ss
+     - schematic
+     - 410.8 / 135.8
+     - 3.025
+     - 113.0
+     - 0 / 0 / 4
+     - 0
+     - 771cc27+dirty
+   * - D
+     - tt
+     - schematic
+     - –
+     - –
+     - –
+     - 18 / – / –
+     - –
+     - 771cc27+dirty
+   * - D
+     - ss
+     - schematic
+     - –
+     - –
+     - –
+     - 18 / – / –
+     - –
+     - 771cc27+dirty
+   * - E
+     - tt
+     - schematic
+     - 199.9 / 106.2
+     - 1.883
+     - -190.6
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - E
+     - ss
+     - schematic
+     - 326.0 / 169.0
+     - 1.929
+     - 2.7
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - F
+     - tt
+     - schematic
+     - 199.7 / 129.4
+     - 1.544
+     - -190.5
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - F
+     - ss
+     - schematic
+     - 325.8 / 205.0
+     - 1.589
+     - 2.8
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - F
+     - ff
+     - schematic
+     - 125.7 / 78.4
+     - 1.603
+     - -295.5
+     - 0 / 0 / 0
+     - 0
+     - 771cc27+dirty
+   * - F
+     - tt
+     - extracted
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - F
+     - ss
+     - extracted
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - F
+     - ff
+     - extracted
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+
+The choice
+----------
+
+The specification asks for CLK to Q of at most 150 ps at tt and 320 ps at ss, e_write of at most 15 fJ at tt, pulse_margin of at least 1.3 and no missed writes. F is the only variant that meets every one of these rows in the study. It gives 138 ps at tt and 221 ps at ss, 14.8 fJ at tt and a margin of 1.54 to 1.60, with no missed write at 1 GHz, 100 MHz or 2 GHz and no unwanted pulse at tt, ss and ff.
+
+Two properties of the bit make the difference. The write has no fight, because the keeper is off during the pulse, and in the screening a flip cost about 6 fJ from the supply at tt. The study agrees. The bits' own part of e_write, (1 - share) x e_write, is 3.3 fJ a bit and cycle for F and 5.6 fJ for A, or about 6.6 fJ and 11 fJ a flip at 50% activity. And each direction of Q depends on one line only, Q falling with P and rising with PN, so the prepared enable's single NAND2 to PN speeds the rising edge directly. The generator's share of e_write is larger for F (0.78) than for A (0.69), because the bits take less while the generator's own part stays about the same (11.5 fJ for F, 12.3 fJ for A, a bit and cycle).
+
+What limits the other variants:
+
+* The 12-transistor bit of A fights its own cross-coupled pair when it writes. In the screening each flip cost about 10 to 12 fJ from the supply, and Q needed 70 to 95 ps after P reached bit 7, whatever the generator. The generator adds its own lag, since PN comes three stages after CLK and so about 40 ps after P. A misses CLK to Q at tt (213 ps) and ss (335 ps) and e_write at tt (17.9 fJ).
+* In B, a NAND3 of its own takes the lag out of PN and brings CLK to Q down to 181 ps at tt and 284 ps at ss. The bit's fight remains, so tt is still over its limit, and e_write rises to 19.4 fJ, with a larger PN gate and a pulse of 201 ps against A's 118 ps.
+* In C, the prepared enable brings CLK to Q down to 164 ps at tt, still over the limit, with the same bit's fight, and e_write is 19.4 fJ. Its enable path of five gates makes the pulse 266 ps long at tt and 411 ps at ss, where the pulse outlasts CLK by 113 ps and 4 writes are lost at 2 GHz (2 GHz is not asked for at ss).
+* The eight-transistor bit of D drops the PN line and its energy, but its rising Q waits for QN and the pair, which took about 200 to 250 ps at tt in the screening, and with a weak pair it does not write. At the study's sizes (0.3 um pair) bit 0 and bit 7 lose 18 of their 32 writes at 1 GHz at tt and at ss.
+* The bit of E writes QN and drives Q through an output inverter, which adds a stage to Q. With the generator of F, CLK to Q is 174 ps at tt and 279 ps at ss, 36 ps and 57 ps behind F, and tt is over its limit.
+
+The study also shows two thin points of F, which the extracted cells must settle. At tt, e_write is 0.2 fJ under its limit on estimated wiring. At ss the pulse at bit 7 ends 3 ps after CLK falls, when D and DN have begun to change, although the bench loses no write (E, with the same generator, shows the same). The start point's pulse ends 19 ps before CLK falls at ss in the same estimate.
+
+Extracted figures of the chosen pair
+------------------------------------
+
+The rows F extracted in the tables above are pending. Their figures come from the signoff run of the drawn cells at tt, ss and ff (clk_q_ps, e_write_fj, pulse_margin and the missed writes), and from ``make study`` after ``make extract`` for the generator share, the pulse end and the CLK pin capacitance.
+
+.. list-table:: Chosen pair, extracted, against the specification
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - clk_q_ps, worse edge (rise, fall)
+     - pending: signoff run
+     - pending: signoff run
+     - pending: signoff run
+   * - e_write_fj
+     - pending: signoff run
+     - pending: signoff run
+     - pending: signoff run
+   * - pulse_margin
+     - pending: signoff run
+     - pending: signoff run
+     - pending: signoff run
+   * - missed_writes, at 100 MHz, at 2 GHz
+     - pending: signoff run
+     - pending: signoff run
+     - pending: signoff run
+   * - unwanted_pulses
+     - pending: signoff run
+     - pending: signoff run
+     - pending: signoff run
+   * - pulse end after CLK falls (ps)
+     - pending: make study
+     - pending: make study
+     - pending: make study
