@@ -26,13 +26,15 @@ vclk clk 0 pulse(0 {vdd} {t0-15p} 30p 30p {per/2-30p} {per})
 vwe we 0 pwl(0 0 {t0/4} 0 {t0/4+30p} {we_on*vdd})
 
 * DATA
-* D and DN ramp over 110 ps (66 ps from 20% to 80%), the transition that the
-* kit's typical Liberty gives sg13g2_buf_2 into the 27 fF of a bit line,
-* because the write driver that will drive them is not drawn yet.
+* data_a and data_b change at CLK fall and ramp over 110 ps (66 ps from 20%
+* to 80%), the transition that the kit's typical Liberty gives sg13g2_buf_2
+* into the 27 fF of a bit line, because the write driver that will drive the
+* DN lines is not drawn yet.
 * Writes 0 and 1 set the starting state. Over writes 2 to 17, data_a is
 * 1 1 0 1 1 1 0 0 1 0 0 1 1 1 0 0, which changes exactly 8 times in 16
-* writes, and data_b is its complement. Even bits take data_a as D and odd
-* bits data_b, so every bit has 50% activity and neighbours differ.
+* writes, and data_b is its complement. A bit stores the complement of its
+* DN, so even bits take data_b as DN and store data_a, and odd bits take
+* data_a and store data_b. Every bit has 50% activity and neighbours differ.
 .func change(k) {t0+(k-0.5)*per}
 vdata_a data_a 0 pwl(0 0
 + {change(2)} 0 {change(2)+tdata} {vdd}
@@ -83,14 +85,14 @@ xwire_pn7 pn6 pn7 m3_wire
 
 * WORD
 xgen clk we pg png vdd_word 0 enlat_pgen
-xbit0 data_a data_b p0 pn0 q0 vdd_word 0 enlat_bit
-xbit1 data_b data_a p1 pn1 q1 vdd_word 0 enlat_bit
-xbit2 data_a data_b p2 pn2 q2 vdd_word 0 enlat_bit
-xbit3 data_b data_a p3 pn3 q3 vdd_word 0 enlat_bit
-xbit4 data_a data_b p4 pn4 q4 vdd_word 0 enlat_bit
-xbit5 data_b data_a p5 pn5 q5 vdd_word 0 enlat_bit
-xbit6 data_a data_b p6 pn6 q6 vdd_word 0 enlat_bit
-xbit7 data_b data_a p7 pn7 q7 vdd_word 0 enlat_bit
+xbit0 data_b p0 pn0 q0 vdd_word 0 enlat_bit
+xbit1 data_a p1 pn1 q1 vdd_word 0 enlat_bit
+xbit2 data_b p2 pn2 q2 vdd_word 0 enlat_bit
+xbit3 data_a p3 pn3 q3 vdd_word 0 enlat_bit
+xbit4 data_b p4 pn4 q4 vdd_word 0 enlat_bit
+xbit5 data_a p5 pn5 q5 vdd_word 0 enlat_bit
+xbit6 data_b p6 pn6 q6 vdd_word 0 enlat_bit
+xbit7 data_a p7 pn7 q7 vdd_word 0 enlat_bit
 cq0 q0 0 2f
 cq1 q1 0 2f
 cq2 q2 0 2f
@@ -119,9 +121,8 @@ vpnx pnx 0 pwl(0 {vdd} {xn_fall-x_tnf/2} {vdd}
 + {min(xn_fall+x_tnf/2, xn_apex)} {(1-xn_top)*vdd}
 + {max(xn_rise-x_tnr/2, xn_apex+0.01p)} {(1-xn_top)*vdd}
 + {xn_rise+x_tnr/2} {vdd})
-vdx data_x 0 {x_data*vdd}
 vdnx datan_x 0 {(1-x_data)*vdd}
-xbitx data_x datan_x px pnx qx vdd_aux 0 enlat_bit
+xbitx datan_x px pnx qx vdd_aux 0 enlat_bit
 cqx qx 0 2f
 
 .ic v(q0)=0 v(q1)={vdd} v(q2)=0 v(q3)={vdd} v(q4)=0 v(q5)={vdd} v(q6)=0 v(q7)={vdd}

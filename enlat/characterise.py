@@ -158,23 +158,21 @@ def parse_searches(log, names, where="the log"):
 # ENLAT_BIT
 
 def bit_sweeps(corner, netlist):
-    """P rising to Q, and D to Q while P is high, both directions."""
+    """P rising to Q, and DN to Q while P is high, both directions; dv is the level Q goes to."""
     params = {"slew": 0.04, "cl": "2f", "dv": 1}
-    # P is high until 0.3 ns to write !dv, D moves to dv at 0.5 ns, P rises at 1 ns
+    # P is high until 0.3 ns to write !dv, DN moves to !dv at 0.5 ns, P rises at 1 ns
     enable = header("enlat_bit", corner, netlist, params) + [
-        "vd D 0 pwl(0 {(1-dv)*vdd} 0.5n {(1-dv)*vdd} 0.52n {dv*vdd})",
         "vdn DN 0 pwl(0 {dv*vdd} 0.5n {dv*vdd} 0.52n {(1-dv)*vdd})",
         f"vp P 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0 1n 0 {{1n+slew*{RAMP}*1e-9}} {{vdd}})",
         f"vpn PN 0 pwl(0 0 0.3n 0 0.32n {{vdd}} 1n {{vdd}} {{1n+slew*{RAMP}*1e-9}} 0)",
-        "xdut D DN P PN Q VDD VSS enlat_bit", "cl Q 0 {cl}"]
+        "xdut DN P PN Q VDD VSS enlat_bit", "cl Q 0 {cl}"]
     data = header("enlat_bit", corner, netlist, params) + [
-        f"vd D 0 pwl(0 {{(1-dv)*vdd}} 1n {{(1-dv)*vdd}} {{1n+slew*{RAMP}*1e-9}} {{dv*vdd}})",
         f"vdn DN 0 pwl(0 {{dv*vdd}} 1n {{dv*vdd}} {{1n+slew*{RAMP}*1e-9}} {{(1-dv)*vdd}})",
         "vp P 0 {vdd}", "vpn PN 0 0",
-        "xdut D DN P PN Q VDD VSS enlat_bit", "cl Q 0 {cl}"]
+        "xdut DN P PN Q VDD VSS enlat_bit", "cl Q 0 {cl}"]
     stop = 1.0 + max(SLEWS) * RAMP + 2.0
     return [Sweep("p_q", enable, ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("rise", "fall")}, stop),
-            Sweep("d_q", data, ["v(d)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("fall", "fall")}, stop)]
+            Sweep("dn_q", data, ["v(dn)", "v(q)", "i(vdd)"], "dv", {1: ("fall", "rise"), 0: ("rise", "fall")}, stop)]
 
 
 def step(center, slew):
@@ -183,23 +181,22 @@ def step(center, slew):
 
 
 def bit_search_job(corner, netlist, slews):
-    """Setup and hold of D against P falling, and the least P pulse that writes, by bisection.
+    """Setup and hold of DN against P falling, and the least P pulse that writes, by bisection.
 
-    P and D are B-sources built from straight ramps, so that each edge keeps its
-    50% point where it is set however short the pulse. P first sets Q to d0 until
-    0.2 ns, then rises at 1.5 ns and falls wp later. D moves from d0 to d1 tsu
-    before P falls and to d2 th after it.
+    P and DN are B-sources built from straight ramps, so that each edge keeps its
+    50% point where it is set however short the pulse. P first sets Q to !n0
+    until 0.2 ns, then rises at 1.5 ns and falls wp later. DN moves from n0 to n1
+    tsu before P falls and to n2 th after it. Tables are named by DN's edge.
     """
-    params = {"sd": 0.04, "sp": 0.04, "d0": 0, "d1": 1, "d2": 1, "tsu": 1.4e-9, "th": 2e-9, "wp": 0.4e-9}
+    params = {"sd": 0.04, "sp": 0.04, "n0": 0, "n1": 1, "n2": 1, "tsu": 1.4e-9, "th": 2e-9, "wp": 0.4e-9}
     fall = "1.5e-9+wp"
     p_wave = (f"{{vdd}} * (1 - {step('0.2e-9', 0.01)}"
               f" + min({step('1.5e-9', '{sp}')}, 1 - {step('{' + fall + '}', '{sp}')}))")
-    d_wave = (f"{{vdd}} * ({{d0}} + ({{d1}}-{{d0}}) * {step('{' + fall + '-tsu}', '{sd}')}"
-              f" + ({{d2}}-{{d1}}) * {step('{' + fall + '+th}', '{sd}')})")
+    dn_wave = (f"{{vdd}} * ({{n0}} + ({{n1}}-{{n0}}) * {step('{' + fall + '-tsu}', '{sd}')}"
+               f" + ({{n2}}-{{n1}}) * {step('{' + fall + '+th}', '{sd}')})")
     lines = header("enlat_bit", corner, netlist, params) + [
-        f"bp P 0 v = {p_wave}", "bpn PN 0 v = {vdd} - v(P)",
-        f"bd D 0 v = {d_wave}", "bdn DN 0 v = {vdd} - v(D)",
-        "xdut D DN P PN Q VDD VSS enlat_bit", f"cl Q 0 {BIT_LOADS[0]}p"]
+        f"bp P 0 v = {p_wave}", "bpn PN 0 v = {vdd} - v(P)", f"bdn DN 0 v = {dn_wave}",
+        "xdut DN P PN Q VDD VSS enlat_bit", f"cl Q 0 {BIT_LOADS[0]}p"]
     tables = {}
     for value in (1, 0):
         edge = "rise" if value else "fall"
@@ -207,20 +204,20 @@ def bit_search_job(corner, netlist, slews):
             for j, sp in enumerate(slews):
                 # a slow P needs its whole ramp on top of the flat top to write at ss
                 wp = (FLAT_TOP + sp * RAMP) * 1e-9
-                # setup: Q goes from !value to value only if D came early enough
-                point = {"sd": sd, "sp": sp, "wp": wp, "d0": 1 - value, "d1": value, "d2": value, "th": 2e-9}
+                # setup: Q goes from value to !value only if DN came early enough
+                point = {"sd": sd, "sp": sp, "wp": wp, "n0": 1 - value, "n1": value, "n2": value, "th": 2e-9}
                 tables.setdefault(f"setup_{edge}", []).append(
-                    (f"setup_{edge}_{i}_{j}", point, "tsu", SEARCH_RANGE["setup"], bool(value)))
-                # hold: D written as !value, then moves to value; Q must stay !value
-                point = {"sd": sd, "sp": sp, "wp": wp, "d0": value, "d1": 1 - value, "d2": value,
+                    (f"setup_{edge}_{i}_{j}", point, "tsu", SEARCH_RANGE["setup"], not value))
+                # hold: DN written as !value, then moves to value; Q must stay value
+                point = {"sd": sd, "sp": sp, "wp": wp, "n0": value, "n1": 1 - value, "n2": value,
                          "tsu": wp + 1.0e-9}
                 tables.setdefault(f"hold_{edge}", []).append(
-                    (f"hold_{edge}_{i}_{j}", point, "th", SEARCH_RANGE["hold"], not value))
+                    (f"hold_{edge}_{i}_{j}", point, "th", SEARCH_RANGE["hold"], bool(value)))
         for j, sp in enumerate(slews):
-            point = {"sd": 0.04, "sp": sp, "d0": 1 - value, "d1": value, "d2": value,
+            point = {"sd": 0.04, "sp": sp, "n0": 1 - value, "n1": value, "n2": value,
                      "tsu": 1.0e-9, "th": 2e-9}
             tables.setdefault("width", []).append(
-                (f"width_{edge}_{j}", point, "wp", SEARCH_RANGE["width"], bool(value)))
+                (f"width_{edge}_{j}", point, "wp", SEARCH_RANGE["width"], not value))
     return [Job(name, "\n".join(lines + search_control(searches, corner["vdd"], "q", 4.5)),
                 searches=[search[0] for search in searches])
             for name, searches in tables.items()]
@@ -229,15 +226,15 @@ def bit_search_job(corner, netlist, slews):
 def bit_pin_job(corner, netlist):
     """Pin capacitance and energy with Q unchanged.
 
-    P sets Q to 0, D toggles at 1 and 2 ns while P is low, and P pulses from 3 to
-    4 ns while D equals Q.
+    P sets Q to 0, DN toggles at 1 and 2 ns while P is low, and P pulses from 3
+    to 4 ns while DN is !Q.
     """
     p_events = [(0, 1), (0.3e-9, 0), (3e-9, 1), (4e-9, 0)]
-    d_events = [(0, 0), (1e-9, 1), (2e-9, 0)]
+    dn_events = [(0, 1), (1e-9, 0), (2e-9, 1)]
     lines = (header("enlat_bit", corner, netlist, {})
-             + _pin_sources("P", p_events) + _pin_sources("D", d_events)
-             + ["xdut D DN P PN Q VDD VSS enlat_bit", "cl Q 0 2f"])
-    probes = ["v(q)", "i(vdd)", "i(vp)", "i(vpn)", "i(vd)", "i(vdn)"]
+             + _pin_sources("P", p_events) + _pin_sources("DN", dn_events, single=True)
+             + ["xdut DN P PN Q VDD VSS enlat_bit", "cl Q 0 2f"])
+    probes = ["v(q)", "i(vdd)", "i(vp)", "i(vpn)", "i(vdn)"]
     return Job("pins", "\n".join(lines + sweep_control([{}], probes, 6)), 1)
 
 
@@ -259,7 +256,7 @@ def _pin_sources(name, events, single=False):
     return [f"v{low} {name} 0 {points(0)}", f"v{low}n {name}N 0 {points(1)}"]
 
 
-BIT_LEAKAGE = ["!P&!D&!Q", "!P&D&!Q", "!P&!D&Q", "!P&D&Q", "P&!D&!Q", "P&D&Q"]
+BIT_LEAKAGE = ["!P&!DN&!Q", "!P&DN&!Q", "!P&!DN&Q", "!P&DN&Q", "P&DN&!Q", "P&!DN&Q"]
 RPORT_LEAKAGE = ["!RWL&!A&!RBL", "!RWL&!A&RBL", "!RWL&A&!RBL", "!RWL&A&RBL", "RWL&!A", "RWL&A"]
 
 
@@ -277,10 +274,10 @@ def levels(when):
 def leakage_job(cell, corner, netlist, states):
     """Supply current of each state from an operating point, with the stored nodes set."""
     if cell == "enlat_bit":
-        params = {"p": 0, "d": 0, "q": 0}
+        params = {"p": 0, "dn": 0, "q": 0}
         lines = header(cell, corner, netlist, params) + [
-            "vp P 0 {p*vdd}", "vpn PN 0 {(1-p)*vdd}", "vd D 0 {d*vdd}", "vdn DN 0 {(1-d)*vdd}",
-            "xdut D DN P PN Q VDD VSS enlat_bit", ".nodeset v(Q)={q*vdd} v(xdut.qn)={(1-q)*vdd}"]
+            "vp P 0 {p*vdd}", "vpn PN 0 {(1-p)*vdd}", "vdn DN 0 {dn*vdd}",
+            "xdut DN P PN Q VDD VSS enlat_bit", ".nodeset v(Q)={q*vdd} v(xdut.qn)={(1-q)*vdd}"]
     else:
         # a disabled port sees RBL held by a source; an enabled one drives it alone
         params = {"rwl": 0, "a": 0, "rbl": 0, "held": 1}
@@ -576,20 +573,21 @@ def characterise_bit(corner, build):
                                   for j in range(len(CONSTRAINT_SLEWS))]}
 
     time, wave = spice.read_wave(done["pins"][0] / "point_0.txt",
-                                 ["v(q)", "i(vdd)", "i(vp)", "i(vpn)", "i(vd)", "i(vdn)"])
-    quiet = result["leakage"]["!P&!D&!Q"]
+                                 ["v(q)", "i(vdd)", "i(vp)", "i(vpn)", "i(vdn)"])
+    quiet = result["leakage"]["!P&DN&!Q"]
     caps = {}
-    for pin, source, first in (("D", "i(vd)", 1e-9), ("DN", "i(vdn)", 1e-9),
-                               ("P", "i(vp)", 3e-9), ("PN", "i(vpn)", 3e-9)):
-        rises_first = pin in ("D", "P")
+    for pin, source, first in (("DN", "i(vdn)", 1e-9), ("P", "i(vp)", 3e-9), ("PN", "i(vpn)", 3e-9)):
+        rises_first = pin == "P"
         one = capacitance(time, wave[source], vdd, first - 0.05e-9, first + 0.9e-9, rises_first)
         two = capacitance(time, wave[source], vdd, first + 0.95e-9, first + 1.9e-9, not rises_first)
         caps[pin] = {"rise": one if rises_first else two, "fall": two if rises_first else one}
     result["capacitance"] = caps
-    result["pin_energy"] = {
-        pin: {"rise": pin_energy(time, wave["i(vdd)"], vdd, first - 0.05e-9, quiet),
-              "fall": pin_energy(time, wave["i(vdd)"], vdd, first + 0.95e-9, quiet)}
-        for pin, first in (("D", 1e-9), ("P", 3e-9))}
+    energies = {}
+    for pin, first in (("DN", 1e-9), ("P", 3e-9)):
+        one = pin_energy(time, wave["i(vdd)"], vdd, first - 0.05e-9, quiet)
+        two = pin_energy(time, wave["i(vdd)"], vdd, first + 0.95e-9, quiet)
+        energies[pin] = {"rise": one, "fall": two} if pin == "P" else {"rise": two, "fall": one}
+    result["pin_energy"] = energies
     return result
 
 

@@ -104,16 +104,15 @@ def bit(cell):
     width = ["      timing () {", '        related_pin : "P";', "        timing_type : min_pulse_width;"]
     width += table("rise_constraint", "width_template", cell["width"], 8) + ["      }"]
     lines = ["  cell (enlat_bit) {", f"    area : {cell['area']:.6g};"] + leakage(cell)
-    lines += ["    latch (IQ, IQN) {", '      enable : "P";', '      data_in : "D";', "    }"]
-    lines += input_pin("D", cell, constraint("P", "setup_falling", cell["setup"])
+    lines += ["    latch (IQ, IQN) {", '      enable : "P";', '      data_in : "!DN";', "    }"]
+    lines += input_pin("DN", cell, constraint("P", "setup_falling", cell["setup"])
                        + constraint("P", "hold_falling", cell["hold"]))
-    lines += input_pin("DN", cell)
     lines += input_pin("P", cell, width, clock=True)
     lines += input_pin("PN", cell)
     lines += ["    pin (Q) {", "      direction : output;", '      function : "IQ";']
     lines += arc("P", "rising_edge", "non_unate", cell["p_q"])
-    lines += arc("D", "combinational", "positive_unate", cell["d_q"])
-    lines += arc_power("P", cell["p_q"]) + arc_power("D", cell["d_q"])
+    lines += arc("DN", "combinational", "negative_unate", cell["dn_q"])
+    lines += arc_power("P", cell["p_q"]) + arc_power("DN", cell["dn_q"])
     return lines + ["    }", "  }"]
 
 

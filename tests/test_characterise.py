@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -226,8 +228,8 @@ def test_search_output_that_can_not_be_trusted_fails(log, message):
 
 def test_leakage_of_each_state():
     log = "leak 0 5e-11\nleak 1 7.5e-11\n"
-    found = characterise.parse_leakage(log, ["!P&!D&!Q", "!P&D&!Q"], VDD)
-    assert found == {"!P&!D&!Q": pytest.approx(60.0), "!P&D&!Q": pytest.approx(90.0)}
+    found = characterise.parse_leakage(log, ["!P&!DN&!Q", "!P&DN&!Q"], VDD)
+    assert found == {"!P&!DN&!Q": pytest.approx(60.0), "!P&DN&!Q": pytest.approx(90.0)}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -239,7 +241,7 @@ def test_leakage_of_each_state():
 ])
 def test_leakage_output_that_can_not_be_trusted_fails(log, message):
     with pytest.raises(SpiceError, match=message):
-        characterise.parse_leakage(log, ["!P&!D&!Q", "!P&D&!Q"], VDD)
+        characterise.parse_leakage(log, ["!P&!DN&!Q", "!P&DN&!Q"], VDD)
 
 
 def test_states_are_products_of_distinct_pins():
@@ -248,6 +250,70 @@ def test_states_are_products_of_distinct_pins():
         characterise.levels("A&!A")
     with pytest.raises(SpiceError):
         characterise.levels("A|B")
+
+
+# BIT DECKS
+
+CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+
+
+def bit_decks(tmp_path):
+    netlist = tmp_path / "enlat_bit.spice"
+    decks = {sweep.name: "\n".join(sweep.lines) for sweep in characterise.bit_sweeps(CORNER, netlist)}
+    for job in characterise.bit_search_job(CORNER, netlist, characterise.CONSTRAINT_SLEWS):
+        decks[job.name] = job.deck
+    decks["pins"] = characterise.bit_pin_job(CORNER, netlist).deck
+    decks["leakage"] = characterise.leakage_job("enlat_bit", CORNER, netlist, characterise.BIT_LEAKAGE).deck
+    return decks
+
+
+def test_every_bit_deck_drives_dn_and_no_d(tmp_path):
+    decks = bit_decks(tmp_path)
+    assert len(decks) == 9
+    for name, deck in decks.items():
+        lines = deck.lower().splitlines()
+        assert "xdut dn p pn q vdd vss enlat_bit" in lines, name
+        assert not [line for line in lines if line.split()[1:2] == ["d"]], name
+
+
+def test_dn_to_q_is_negative_unate_and_p_to_q_follows_the_data(tmp_path):
+    sweeps = {sweep.name: sweep for sweep in characterise.bit_sweeps(CORNER, tmp_path / "bit.spice")}
+    assert set(sweeps) == {"p_q", "dn_q"}
+    for value, dn, q in ((1, "fall", "rise"), (0, "rise", "fall")):
+        assert sweeps["dn_q"].edges[value] == (dn, q)
+        assert sweeps["p_q"].edges[value] == ("rise", q)
+
+
+def test_each_search_judges_q_against_the_dn_it_wrote(tmp_path, monkeypatch):
+    found = []
+    real = characterise.search_control
+
+    def record(searches, vdd, node, time):
+        found.extend(searches)
+        return real(searches, vdd, node, time)
+
+    monkeypatch.setattr(characterise, "search_control", record)
+    characterise.bit_search_job(CORNER, tmp_path / "bit.spice", characterise.CONSTRAINT_SLEWS)
+    kinds = {}
+    for name, point, param, _, written_high in found:
+        kind, edge = name.split("_")[:2]
+        kinds[(kind, edge)] = kinds.get((kind, edge), 0) + 1
+        # Q ends as the complement of the DN that the pulse saw
+        assert written_high == (point["n1"] == 0), name
+        moved = {"setup": (point["n0"], point["n1"]), "hold": (point["n1"], point["n2"])}.get(kind)
+        if moved:
+            assert moved == ((0, 1) if edge == "rise" else (1, 0)), name
+        assert param == {"setup": "tsu", "hold": "th", "width": "wp"}[kind]
+    count = len(characterise.CONSTRAINT_SLEWS)
+    assert kinds == {("setup", "rise"): count ** 2, ("setup", "fall"): count ** 2, ("hold", "rise"): count ** 2,
+                     ("hold", "fall"): count ** 2, ("width", "rise"): count, ("width", "fall"): count}
+
+
+def test_bit_leakage_states_with_p_high_hold_q_at_not_dn():
+    states = [characterise.levels(when) for when in characterise.BIT_LEAKAGE]
+    assert all(set(state) == {"P", "DN", "Q"} for state in states)
+    assert len({tuple(sorted(state.items())) for state in states}) == len(states)
+    assert all(state["Q"] != state["DN"] for state in states if state["P"])
 
 
 # LIBERTY AND VERILOG
@@ -262,14 +328,14 @@ def small_library():
     square = {"index_1": [0.01, 0.1, 0.4], "index_2": [0.01, 0.1, 0.4],
               "values": [[0.1, 0.2, 0.3], [0.4, 0.5, 0.6], [0.7, 0.8, 0.9]]}
     caps = {"rise": 0.0015, "fall": 0.0017}
-    bit = {"cell": "enlat_bit", "area": 12.7, "p_q": arcs, "d_q": arcs,
+    bit = {"cell": "enlat_bit", "area": 12.7, "p_q": arcs, "dn_q": arcs,
            "setup": {"rise": square, "fall": dict(square, values=[[value + 0.05 for value in row]
                                                                     for row in square["values"]])},
            "hold": {"rise": square, "fall": square},
            "width": {"index_1": [0.01, 0.1, 0.4], "values": [0.05, 0.13, 0.35]},
-           "leakage": {"!P&!D&!Q": 50.0, "!P&D&Q": 70.0},
-           "capacitance": {pin: caps for pin in ("D", "DN", "P", "PN")},
-           "pin_energy": {"D": {"rise": 0.0003, "fall": 0.0001}}}
+           "leakage": {"!P&DN&!Q": 50.0, "!P&!DN&Q": 70.0},
+           "capacitance": {pin: caps for pin in ("DN", "P", "PN")},
+           "pin_energy": {"DN": {"rise": 0.0003, "fall": 0.0001}}}
     rport = {"cell": "enlat_rport", "area": 5.4, "a_rbl": arcs, "rwl_rbl": arcs, "rwl_rbl_off": arcs,
              "leakage": {"RWL&A": 40.0}, "capacitance": {pin: caps for pin in ("A", "RWL", "RWLN", "RBL")}}
     return {"corner": {"name": "tt", "vdd": 1.2, "temp": 25}, "thresholds": {"lower": 20, "upper": 80},
@@ -287,11 +353,29 @@ def test_liberty_round_trip_of_the_values_verilog_uses():
 def test_verilog_takes_the_worse_of_rise_and_fall_in_both_orders():
     data = small_library()
     text = liberty.library(data)
-    assert verilog.check(text, "enlat_bit", "D", "P", "setup_falling") == pytest.approx(0.55)
+    assert verilog.check(text, "enlat_bit", "DN", "P", "setup_falling") == pytest.approx(0.55)
     setup = data["cells"][0]["setup"]
     setup["rise"], setup["fall"] = setup["fall"], setup["rise"]
     text = liberty.library(data)
-    assert verilog.check(text, "enlat_bit", "D", "P", "setup_falling") == pytest.approx(0.55)
+    assert verilog.check(text, "enlat_bit", "DN", "P", "setup_falling") == pytest.approx(0.55)
+
+
+def test_liberty_latch_takes_the_complement_of_dn():
+    text = liberty.library(small_library())
+    body = liberty.cell_text(text, "enlat_bit")
+    assert re.search(r'data_in\s*:\s*"!DN"', body) and re.search(r'enable\s*:\s*"P"', body)
+    assert not liberty.groups(body, r"pin\s*\(\s*D\s*\)")
+    arc = liberty.timing(text, "enlat_bit", "Q", "DN", "combinational")
+    assert re.search(r"timing_sense\s*:\s*negative_unate\s*;", arc)
+    for kind in ("setup_falling", "hold_falling"):
+        liberty.timing(text, "enlat_bit", "DN", "P", kind)
+
+
+def test_liberty_of_a_bit_without_its_dn_arc_fails():
+    data = small_library()
+    del data["cells"][0]["dn_q"]
+    with pytest.raises(KeyError):
+        liberty.library(data)
 
 
 def test_verilog_keeps_rise_and_fall_apart():

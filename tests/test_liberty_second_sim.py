@@ -33,7 +33,7 @@ def simulate(folder, cell, deck, names):
 @pytest.fixture(scope="module")
 def second_sim(tmp_path_factory):
     return simulate(tmp_path_factory.mktemp("bit") / "run", "enlat_bit", "bit_second_sim.sp",
-                    ("leak_p_nd_nq_pw", "internal_q_rise_fj", "p_to_q_ps"))
+                    ("leak_p_dn_nq_pw", "internal_q_rise_fj", "p_to_q_ps"))
 
 
 @pytest.fixture(scope="module")
@@ -66,7 +66,7 @@ def test_leakage_of_a_state_agrees_with_a_second_simulation(second_sim, committe
     for group in liberty.groups(body, r"leakage_power\s*\(\s*\)"):
         when = re.search(r'when\s*:\s*"([^"]+)"', group).group(1)
         states[when] = float(re.search(r"value\s*:\s*(\S+);", group).group(1))
-    assert states["P&!D&!Q"] == pytest.approx(second_sim["leak_p_nd_nq_pw"], rel=0.1)
+    assert states["P&DN&!Q"] == pytest.approx(second_sim["leak_p_dn_nq_pw"], rel=0.1)
 
 
 def pin_power(text, cell, pin, kind):

@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -139,11 +140,11 @@ def arcs(rise, fall):
 
 def library_data():
     capacitance = {"rise": 0.0015, "fall": 0.0016}
-    bit = {"cell": "enlat_bit", "area": 12.7, "p_q": arcs(0.08, 0.06), "d_q": arcs(0.09, 0.07),
+    bit = {"cell": "enlat_bit", "area": 12.7, "p_q": arcs(0.08, 0.06), "dn_q": arcs(0.09, 0.07),
            "setup": {"rise": square([[0.1] * 3] * 3), "fall": square([[0.12] * 3] * 3)},
            "hold": {"rise": square([[-0.1] * 3] * 3), "fall": square([[-0.11] * 3] * 3)},
            "width": {"index_1": [0.01, 0.1, 0.4], "values": [0.05, 0.13, 0.33]},
-           "leakage": {"!P&!D&!Q": 50.0}, "capacitance": {pin: capacitance for pin in ("D", "DN", "P", "PN")}}
+           "leakage": {"!P&DN&!Q": 50.0}, "capacitance": {pin: capacitance for pin in ("DN", "P", "PN")}}
     rport = {"cell": "enlat_rport", "area": 5.4, "a_rbl": arcs(0.16, 0.11), "rwl_rbl": arcs(0.14, 0.09),
              "rwl_rbl_off": arcs(0.2, 0.25), "leakage": {"RWL&A": 40.0},
              "capacitance": {pin: capacitance for pin in ("A", "RWL", "RWLN", "RBL")}}
@@ -166,17 +167,17 @@ def test_committed_verilog_values_are_the_entries_they_claim():
     rport = (ROOT / "verilog" / "enlat_rport.v").read_text()
     slew, constraint = verilog.SLEW, verilog.CONSTRAINT_SLEW
     expected = []
-    for related, kind in (("P", "rising_edge"), ("D", "combinational")):
+    for related, kind in (("P", "rising_edge"), ("DN", "combinational")):
         group = liberty.timing(text, "enlat_bit", "Q", related, kind)
         values = [liberty.entry(group, table, slew, verilog.LOADS["enlat_bit"])
                   for table in ("cell_rise", "cell_fall")]
         expected.append((bit, f"({related} => Q) = ({values[0]:.4f}, {values[1]:.4f});"))
     checks = []
     for kind in ("setup_falling", "hold_falling"):
-        group = liberty.timing(text, "enlat_bit", "D", "P", kind)
+        group = liberty.timing(text, "enlat_bit", "DN", "P", kind)
         checks.append(max(liberty.entry(group, table, constraint, constraint)
                           for table in ("rise_constraint", "fall_constraint")))
-    expected.append((bit, f"$setuphold(negedge P, D, {checks[0]:.4f}, {checks[1]:.4f});"))
+    expected.append((bit, f"$setuphold(negedge P, DN, {checks[0]:.4f}, {checks[1]:.4f});"))
     width = liberty.entry(liberty.timing(text, "enlat_bit", "P", "P", "min_pulse_width"), "rise_constraint", constraint)
     expected.append((bit, f"$width(posedge P, {width:.4f});"))
     entries = {}
@@ -191,3 +192,25 @@ def test_committed_verilog_values_are_the_entries_they_claim():
                             f"{on_rise:.4f}, {off_fall:.4f}, {on_fall:.4f});"))
     for model, line in expected:
         assert line in model
+
+
+def test_bit_verilog_writes_not_dn_and_gives_x_when_p_equals_pn(tmp_path):
+    (tmp_path / "enlat_bit.v").write_text(verilog.bit(liberty.library(library_data()), "lib/enlat_tt.lib"))
+    # each step sets DN, P and PN, waits 1 ns and prints Q
+    steps = [("0", "1", "0"), ("1", "1", "0"), ("0", "0", "1"), ("1", "0", "1"), ("0", "1", "0"),
+             ("0", "0", "1"), ("1", "1", "1"), ("1", "0", "1"), ("1", "1", "0"), ("0", "0", "0"),
+             ("1", "1", "0"), ("x", "1", "0")]
+    body = "\n".join(f"    DN = 1'b{dn}; P = 1'b{p}; PN = 1'b{pn}; #1 $display(\"%b\", Q);"
+                     for dn, p, pn in steps)
+    (tmp_path / "bench.v").write_text(
+        "`timescale 1ns / 1ps\nmodule bench;\n  reg DN, P, PN;\n  wire Q;\n"
+        "  enlat_bit dut (.DN(DN), .P(P), .PN(PN), .Q(Q));\n"
+        f"  initial begin\n{body}\n    $finish;\n  end\nendmodule\n")
+    built = subprocess.run(["iverilog", "-o", "bench.vvp", "bench.v", "enlat_bit.v"], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    printed = [line.strip() for line in ran.stdout.splitlines() if line.strip() in ("0", "1", "x", "z")]
+    # transparent, held through DN moving, lost to P equal to PN, written again
+    assert printed == ["1", "0", "0", "0", "1", "1", "x", "x", "0", "x", "0", "x"]

@@ -15,23 +15,24 @@ def sizes_with(section, key, value):
 
 # GRID
 def test_size_on_the_5nm_grid_passes():
-    assert rules.nm("bit.wn_stack", 0.555) == 555
+    assert rules.nm("bit.wn_write", 0.555) == 555
 
 
 @pytest.mark.parametrize("value", [0.552, 0.5551, 0.3049])
 def test_size_off_the_5nm_grid_stops(value):
-    with pytest.raises(rules.SizeError, match=r"bit\.wn_stack .*5 nm.*Offgrid"):
-        bit.schematic(sizes_with("bit", "wn_stack", value))
+    with pytest.raises(rules.SizeError, match=r"bit\.wn_write .*5 nm.*Offgrid"):
+        bit.schematic(sizes_with("bit", "wn_write", value))
 
 
 # LEAST WIDTH AND LENGTH
 def test_least_contacted_width_passes():
-    assert rules.width("bit.wn_pair", 0.30) == 300
+    assert rules.width("bit.wn_keep", 0.30) == 300
+    assert bit.widths(sizes_with("bit", "wn_keep", 0.30))["wn_keep"] == 300
 
 
 def test_width_just_below_a_contact_stops():
-    with pytest.raises(rules.SizeError, match=r"bit\.wn_pair .*Cnt\.c"):
-        bit.schematic(sizes_with("bit", "wn_pair", 0.295))
+    with pytest.raises(rules.SizeError, match=r"bit\.wn_keep .*Cnt\.c"):
+        bit.schematic(sizes_with("bit", "wn_keep", 0.295))
 
 
 def test_width_just_below_activ_minimum_stops():
@@ -71,7 +72,7 @@ def test_bit_nmos_just_past_the_nwell_stops():
 # GARBLED INPUT
 def test_garbled_sizes_file_stops(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text("[bit]\nwn_stack = = 0.5\n")
+    path.write_text("[bit]\nwn_write = = 0.5\n")
     with pytest.raises(rules.SizeError, match="not a TOML file"):
         build.load_sizes(path)
 
@@ -83,21 +84,28 @@ def test_missing_sizes_file_stops(tmp_path):
 
 def test_missing_size_stops():
     sizes = copy.deepcopy(START)
-    del sizes["bit"]["wp_pair"]
-    with pytest.raises(rules.SizeError, match=r"bit\.wp_pair is missing"):
+    del sizes["bit"]["wp_write"]
+    with pytest.raises(rules.SizeError, match=r"bit\.wp_write is missing"):
         bit.schematic(sizes)
+
+
+def test_unknown_size_stops():
+    # a key of the previous bit, which would otherwise be read as a size and ignored
+    with pytest.raises(rules.SizeError, match="bit has unknown sizes wn_stack"):
+        bit.schematic(sizes_with("bit", "wn_stack", 0.55))
 
 
 def test_size_that_is_text_stops():
     with pytest.raises(rules.SizeError, match="not a number"):
-        bit.schematic(sizes_with("bit", "wp_pair", "0.3u"))
+        bit.schematic(sizes_with("bit", "wp_write", "0.3u"))
 
 
 def test_build_reports_a_bad_size_and_exits(tmp_path, capsys):
     path = tmp_path / "sizes.toml"
-    path.write_text("[bit]\nwn_stack = 0.551\nwn_pair = 0.3\nwp_stack = 0.55\nwp_pair = 0.3\n")
+    path.write_text("[bit]\nwn_write = 0.551\nwp_write = 0.55\nwn_keep = 0.3\nwp_keep = 0.3\n"
+                    "wn_inv = 0.3\nwp_inv = 0.3\n")
     assert build.main(["--sizes", str(path), "--out", str(tmp_path / "out"), "enlat_bit"]) == 2
-    assert "bit.wn_stack" in capsys.readouterr().err
+    assert "bit.wn_write" in capsys.readouterr().err
 
 
 def test_rport_widths_at_the_frame_pass():

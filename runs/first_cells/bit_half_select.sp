@@ -1,14 +1,13 @@
-enlat_bit under an unwritten word: D and DN swing with 10 ps edges, P low
+enlat_bit under an unwritten word: DN swings with 10 ps edges, P low
 .include corner.inc
 .include extracted/enlat_bit.spice
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vd D 0 pwl(0 0 0.5n 0 0.51n {vdd} 1.5n {vdd} 1.51n 0 2.5n 0 2.51n {vdd})
 vdn DN 0 pwl(0 {vdd} 0.5n {vdd} 0.51n 0 1.5n 0 1.51n {vdd} 2.5n {vdd} 2.51n 0)
 vp P 0 0
 vpn PN 0 {vdd}
 cq Q 0 1f
-xbit D DN P PN Q VDD VSS enlat_bit
+xbit DN P PN Q VDD VSS enlat_bit
 .ic v(Q)=0 v(xbit.qn)={vdd}
 .tran 1p 3n
 .meas tran bit_half_select_q_max max v(Q)

@@ -3,12 +3,11 @@ enlat_bit write check: a 1 then a 0 with 60 ps pulses from ideal sources
 .include extracted/enlat_bit.spice
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vd D 0 pwl(0 0 0.5n 0 0.52n {vdd} 2.5n {vdd} 2.52n 0)
 vdn DN 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0 2.5n 0 2.52n {vdd})
 vp P 0 pwl(0 0 1n 0 1.02n {vdd} 1.08n {vdd} 1.1n 0 3n 0 3.02n {vdd} 3.08n {vdd} 3.1n 0)
 vpn PN 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.08n 0 1.1n {vdd} 3n {vdd} 3.02n 0 3.08n 0 3.1n {vdd})
 cq Q 0 1f
-xbit D DN P PN Q VDD VSS enlat_bit
+xbit DN P PN Q VDD VSS enlat_bit
 .ic v(Q)=0 v(xbit.qn)={vdd}
 .tran 1p 4n
 .meas tran bit_q_after_write1 find v(Q) at=1.9n
