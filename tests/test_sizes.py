@@ -48,25 +48,14 @@ def test_length_just_below_minimum_stops():
 
 
 # TOO LARGE FOR THE CELL
-def test_bit_widths_at_the_budget_pass():
-    room = bit.P_TOP - bit.N_BOTTOM - bit.MIDDLE
-    sizes = sizes_with("bit", "wn_stack", 0.55)
-    sizes["bit"]["wp_stack"] = (room - 550) / 1000
-    assert len(bit.schematic(sizes).splitlines()) == 14
-
-
-def test_bit_pmos_just_past_the_budget_stops():
-    room = bit.P_TOP - bit.N_BOTTOM - bit.MIDDLE
-    sizes = sizes_with("bit", "wn_stack", 0.55)
-    sizes["bit"]["wp_stack"] = (room - 550 + 5) / 1000
-    with pytest.raises(rules.SizeError, match=r"bit\.wp_stack .*does not fit.*Gat\.b"):
-        bit.layout(sizes)
-
-
-def test_bit_nmos_just_past_the_nwell_stops():
-    room = bit.N_TOP_MAX - bit.N_BOTTOM
-    with pytest.raises(rules.SizeError, match=r"bit\.wn_pair .*does not fit.*NW\.d"):
-        bit.schematic(sizes_with("bit", "wn_pair", (room + 5) / 1000))
+@pytest.mark.parametrize("key, room, rule", [
+    *((key, bit.N_ROOM, r"Gat\.c and Gat\.d") for key in ("wn_write", "wn_keep", "wn_inv")),
+    *((key, bit.P_ROOM, r"Cnt\.e") for key in ("wp_write", "wp_keep", "wp_inv")),
+])
+def test_bit_width_just_past_its_room_stops(key, room, rule):
+    assert bit.widths(sizes_with("bit", key, room / 1000))[key] == room
+    with pytest.raises(rules.SizeError, match=rf"bit\.{key} .*does not fit.*{rule}"):
+        bit.layout(sizes_with("bit", key, (room + rules.GRID) / 1000))
 
 
 # GARBLED INPUT
