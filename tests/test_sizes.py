@@ -41,9 +41,9 @@ def test_width_just_below_activ_minimum_stops():
 
 
 def test_length_just_below_minimum_stops():
-    with pytest.raises(rules.SizeError, match=r"pgen\.chain_l .*Gat\.a"):
-        rules.length("pgen.chain_l", 0.125)
-    assert rules.length("pgen.chain_l", 0.13) == 130
+    with pytest.raises(rules.SizeError, match=r"pgen\.en_l .*Gat\.a"):
+        rules.length("pgen.en_l", 0.125)
+    assert rules.length("pgen.en_l", 0.13) == 130
 
 
 # TOO LARGE FOR THE CELL
@@ -115,47 +115,44 @@ def test_rport_width_just_past_the_frame_stops(key, value, rule):
 
 
 # PULSE GENERATOR
-def test_pgen_odd_chain_stops():
-    from enlat import pgen
-    with pytest.raises(rules.SizeError, match=r"pgen\.chain_stages = 3 is odd"):
-        pgen.schematic(sizes_with("pgen", "chain_stages", 3))
-
-
-def test_pgen_chain_too_long_for_twenty_sites_stops():
-    from enlat import pgen
-    with pytest.raises(rules.SizeError, match=r"pgen\.chain_stages = 4 does not fit.*20 sites"):
-        pgen.layout(sizes_with("pgen", "chain_stages", 4))
-
-
-def test_pgen_chain_length_just_past_twenty_sites_stops():
-    from enlat import pgen
-    size = pgen.read(START)
-    room = (pgen.MAX_SITES * rules.SITE - pgen.span(size, length=0)) / size["chain_stages"]
-    fits = int(room) - int(room) % rules.GRID
-    sizes = sizes_with("pgen", "chain_l", fits / 1000)
-    assert pgen.read(sizes)["chain_l"] == fits
-    assert pgen.sites(sizes) == pgen.MAX_SITES
-    with pytest.raises(rules.SizeError, match=r"pgen\.chain_l .*does not fit.*20 sites"):
-        pgen.layout(sizes_with("pgen", "chain_l", (fits + rules.GRID) / 1000))
-
-
 @pytest.mark.parametrize("key, fits, rule", [
-    ("nand2_wn", 0.65, "Cnt.e"),
-    ("nand2_wp", 0.79, "Gat.d"),
-    ("chain_wn", 0.65, "Cnt.e"),
-    ("chain_wp", 0.64, "Gat.b"),
-    ("nand3_wn", 0.96, "pSD.j"),
-    ("nand3_wp", 0.50, "Gat.b"),
-    ("end_wp", 1.10, "Gat.d"),
+    ("gate_wn", 0.65, "Cnt.e"),
+    ("gate_wp", 0.81, "Gat.b"),
+    ("enable_wn", 0.67, "Gat.b"),
+    ("enable_wp", 0.81, "Gat.b"),
+    ("en_wn", 0.96, "pSD.j"),
+    ("en_wp", 0.64, "Gat.b"),
+    ("clk_wp", 0.81, "Gat.b"),
+    ("pulse_wn", 0.96, "pSD.j"),
+    ("pulse_wp", 1.10, "Gat.d"),
     ("p_wn", 0.96, "pSD.j"),
     ("p_wp", 1.24, "pSD.i"),
-    ("mid_wn", 0.96, "pSD.j"),
-    ("mid_wp", 1.24, "pSD.i"),
     ("pn_wn", 0.96, "pSD.j"),
-    ("pn_wp", 1.24, "pSD.i"),
+    ("pn_wp", 1.10, "Gat.d"),
 ])
 def test_pgen_width_just_past_its_room_stops(key, fits, rule):
     from enlat import pgen
     assert pgen.read(sizes_with("pgen", key, fits))[key] == round(fits * 1000)
     with pytest.raises(rules.SizeError, match=rf"pgen\.{key} .*does not fit.*{rule}"):
         pgen.layout(sizes_with("pgen", key, round(fits + 0.005, 3)))
+
+
+def test_pgen_en_length_just_past_twenty_sites_stops():
+    from enlat import pgen
+    assert pgen.sites(sizes_with("pgen", "en_l", 1.03)) == pgen.MAX_SITES
+    with pytest.raises(rules.SizeError, match=r"pgen\.en_l .*does not fit.*20 sites"):
+        pgen.layout(sizes_with("pgen", "en_l", 1.035))
+
+
+def test_pgen_missing_size_stops():
+    from enlat import pgen
+    sizes = copy.deepcopy(START)
+    del sizes["pgen"]["en_l"]
+    with pytest.raises(rules.SizeError, match=r"\[pgen\] lacks en_l"):
+        pgen.schematic(sizes)
+
+
+def test_pgen_unknown_size_stops():
+    from enlat import pgen
+    with pytest.raises(rules.SizeError, match=r"\[pgen\] has unknown sizes chain_l"):
+        pgen.schematic(sizes_with("pgen", "chain_l", 0.13))
