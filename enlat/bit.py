@@ -19,12 +19,13 @@ CUT = RULES["Cnt.a"]
 C_START = RULES["Cnt.c"]
 G1 = C_START + CUT + RULES["Cnt.f"]
 SERIES_GAP = 380
+STEP_GAP = RULES["Cnt.c"] + RULES["Gat.d"]      # contact to gate where the strip may step
 G2 = G1 + GATE + SERIES_GAP
-C_Q = G2 + GATE + RULES["Cnt.f"]
-G3 = C_Q + CUT + RULES["Cnt.f"]
+C_Q = G2 + GATE + STEP_GAP
+G3 = C_Q + CUT + STEP_GAP
 G4 = G3 + GATE + SERIES_GAP
-C_MID = G4 + GATE + RULES["Cnt.f"]
-G5 = C_MID + CUT + RULES["Cnt.f"]
+C_MID = G4 + GATE + STEP_GAP
+G5 = C_MID + CUT + STEP_GAP
 C_END = G5 + GATE + RULES["Cnt.f"]
 STRIP = C_END + CUT + RULES["Cnt.c"]
 
@@ -50,6 +51,7 @@ VIA_REACH = VIA_BOX // 2 + 5         # Metal1 10 nm around the cut (V1.c)
 PAD_REACH = 320                     # 0.09 um2 with the via's end caps (M1.d)
 
 KEYS = ("wn_write", "wp_write", "wn_keep", "wp_keep", "wn_inv", "wp_inv")
+KEEPER = ("wn_keep", "wp_keep")     # no contact of their own, so below a contact's width
 
 
 def widths(sizes):
@@ -60,7 +62,7 @@ def widths(sizes):
     for key in KEYS:
         if key not in section:
             raise rules.SizeError(f"sizes: bit.{key} is missing")
-        values[key] = rules.width(f"bit.{key}", section[key])
+        values[key] = rules.width(f"bit.{key}", section[key], contacted=key not in KEEPER)
     unknown = sorted(set(section) - set(KEYS))
     if unknown:
         raise rules.SizeError(f"sizes: bit has unknown sizes {', '.join(unknown)}")
@@ -99,17 +101,19 @@ def schematic(sizes):
 
 
 def sections(w):
-    """Diffusion of each strip as (left, right, width), stepped at contact edges.
+    """Diffusion of each strip as (left, right, width), stepped beside contact columns.
 
     A contact column belongs to the wider of the two sections beside it, and
-    the step sits on its edge toward the narrower one (Act.c).
+    the step sits Cnt.c past its edge toward the narrower one and Gat.d short
+    of the narrower gate, so the keeper can be narrower than a contact.
     """
     parts = {}
     for kind, write, keep, inverter in (("n", w["wn_write"], w["wn_keep"], w["wn_inv"]),
                                         ("p", w["wp_write"], w["wp_keep"], w["wp_inv"])):
         edges = [0]
         for column, left_width, right_width in ((C_Q, write, keep), (C_MID, keep, inverter)):
-            edges.append(column + CUT if left_width >= right_width else column)
+            edges.append(column + CUT + RULES["Cnt.c"] if left_width >= right_width
+                         else column - RULES["Cnt.c"])
         edges.append(STRIP)
         parts[kind] = list(zip(edges, edges[1:], (write, keep, inverter)))
     return parts
@@ -182,11 +186,9 @@ def layout(sizes):
 
     # DIFFUSION CONTACTS
     reach = {}
-    # a column at a step takes the narrower width, so its cuts keep Cnt.c to the notch
     for column in (C_START, C_Q, C_MID, C_END):
-        beside = (max(column - 1, 0), min(column + CUT, STRIP - 1))
-        n_width = min(width_at(parts["n"], side) for side in beside)
-        p_width = min(width_at(parts["p"], side) for side in beside)
+        n_width = width_at(parts["n"], column)
+        p_width = width_at(parts["p"], column)
         reach["n", column] = cell.column("ndc", x(column), N_TOP - n_width, N_TOP)
         reach["p", column] = cell.column("pdc", x(column), P_BOTTOM, P_BOTTOM + p_width)
 
