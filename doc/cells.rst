@@ -55,16 +55,14 @@ The read port is one strip of two gates in each half, in 3 sites (1.44 um). Gate
 enlat_pgen
 ----------
 
-The generator is 17 sites (8.16 um) with its own ties:
+The generator is 19 sites (9.12 um) with its own ties:
 
 * x1 = NAND2(CLK, WE), the only gate that CLK toggles while WE is low.
-* an even chain of inverters from x1 gives ddb, the delayed inverted CLK while WE is high and a constant 1 while WE is low.
-* pn0 = NAND3(CLK, WE, ddb) is low only while CLK is high and ddb has not fallen.
-* P = INV(pn0), two fingers, and PN = INV(m) with m = INV(pn0).
+* enb = NAND2(x1, WE) and en = INV(enb), so en is WE and not CLK, two gates late. It is high before the edge and falls two gates after CLK rises, which ends the pulse.
+* pn0 = NAND2(CLK, en), CLK next to the output, and P = INV(pn0) with two fingers.
+* PN = NAND2(CLK, en), two fingers, so PN is one gate from CLK and P two.
 
-CLK and the chain links run in poly under the NMOS strips, WE and ddb in poly over the PMOS strips, because the band between the strips is taken by the drains they would cross. On the extracted cell with 17 fF on P and on PN, CLK to P is 92 ps, CLK to PN 136 ps and the pulse (P above and PN below half the supply) 117 ps at tt, 146 ps, 217 ps and 201 ps at ss, and 64 ps, 93 ps and 71 ps at ff. With WE low, P stays below 2 mV (runs/first_cells/report.txt). An earlier drawing that formed the pulse with a NOR of x1 and the delayed CLK took 176 ps from CLK to P at tt in ngspice runs on its extracted netlist, which were not kept, and was replaced.
-
-CLK to P is the larger part of the 150 ps that the specification allows from CLK to Q at tt, and with the bit's 60 ps from ideal sources the sum is already near that limit. The change review's schematic runs suggest that a NAND2 of CLK and an enable formed before the edge reaches P sooner than the NAND3. It is not drawn yet.
+Each output NAND2 has a small CLK pull-up and a larger en pull-up, because the en pull-up ends the pulse and the CLK pull-up only restores the output after a pulse that CLK cut short. The transistors sit in one row of shared diffusion: the P inverter, the pn0 NAND2 with its en PMOS in the diffusion break beside it, the PN NAND2 with two fingers around PN, the x1 and enb NAND2s with their WE gates beside a shared VSS, and the en inverter at the right end. CLK runs in Metal1 across the band between the strips and in a poly bar under the PN column, x1 in a poly lane under the NMOS, and en in a poly lane over the PMOS. The sizes of the start point and their rooms are in sizes/start.toml and enlat/pgen.py.
 
 enlat_tap
 ---------

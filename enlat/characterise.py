@@ -82,23 +82,30 @@ def search_control(searches, vdd, judge_node, judge_time):
     """Bisection in ngspice: each search names its point, searched param, range and sense.
 
     The two ends are run first and echoed, so that a search that did not bracket
-    its boundary is seen by the caller and not taken as a figure.
+    its boundary is seen by the caller and not taken as a figure. A search with a
+    sixth entry, a time in ns, judges the level from then on instead of at the end.
     """
     lines = [".control", f"save v({judge_node})", "setplot const"]
-    for name, point, param, (low, high), written_high in searches:
+    for search in searches:
+        name, point, param, (low, high), written_high = search[:5]
+        watch = search[5] if len(search) > 5 else None
         lines += [f"alterparam {key} = {value}" for key, value in point.items()]
         test = f"qend > {vdd / 2}" if written_high else f"qend < {vdd / 2}"
+        if watch is None:
+            judge = f"meas tran qend find v({judge_node}) at={judge_time}n"
+        else:
+            # a level that must stand may not cross half the supply even for a moment
+            extreme = "min" if written_high else "max"
+            judge = f"meas tran qend {extreme} v({judge_node}) from={watch:.6g}n to={judge_time}n"
         for end, value in (("low", low), ("high", high)):
             lines += [f"alterparam {param} = {value}e-9", "reset",
-                      f"tran 0.5p {judge_time + 0.1}n 0 2p",
-                      f"meas tran qend find v({judge_node}) at={judge_time}n",
+                      f"tran 0.5p {judge_time + 0.1}n 0 2p", judge,
                       f"if {test}", f"  echo \"end {name} {end} 1\"", "else",
                       f"  echo \"end {name} {end} 0\"", "end", "destroy all"]
         lines += [f"let lo = {low}e-9", f"let hi = {high}e-9", "let step = 0",
                   f"while step < {SEARCH_STEPS}", "  let mid = (lo + hi) / 2",
                   f"  alterparam {param} = $&mid", "  reset",
-                  f"  tran 0.5p {judge_time + 0.1}n 0 2p",
-                  f"  meas tran qend find v({judge_node}) at={judge_time}n",
+                  f"  tran 0.5p {judge_time + 0.1}n 0 2p", f"  {judge}",
                   f"  if {test}", "    let const.hi = const.mid", "  else",
                   "    let const.lo = const.mid", "  end", "  destroy all",
                   "  let step = step + 1", "end", f"echo \"result {name} $&lo $&hi\""]
@@ -212,7 +219,8 @@ def bit_search_job(corner, netlist, slews):
                 point = {"sd": sd, "sp": sp, "wp": wp, "n0": value, "n1": 1 - value, "n2": value,
                          "tsu": wp + 1.0e-9}
                 tables.setdefault(f"hold_{edge}", []).append(
-                    (f"hold_{edge}_{i}_{j}", point, "th", SEARCH_RANGE["hold"], bool(value)))
+                    (f"hold_{edge}_{i}_{j}", point, "th", SEARCH_RANGE["hold"], bool(value),
+                     1.5 + wp * 1e9))
         for j, sp in enumerate(slews):
             point = {"sd": 0.04, "sp": sp, "n0": 1 - value, "n1": value, "n2": value,
                      "tsu": 1.0e-9, "th": 2e-9}

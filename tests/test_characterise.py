@@ -295,8 +295,14 @@ def test_each_search_judges_q_against_the_dn_it_wrote(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "search_control", record)
     characterise.bit_search_job(CORNER, tmp_path / "bit.spice", characterise.CONSTRAINT_SLEWS)
     kinds = {}
-    for name, point, param, _, written_high in found:
+    for search in found:
+        name, point, param, _, written_high = search[:5]
         kind, edge = name.split("_")[:2]
+        # a hold is judged from P's fall on, the others at the end
+        if kind == "hold":
+            assert search[5] == pytest.approx(1.5 + point["wp"] * 1e9), name
+        else:
+            assert len(search) == 5, name
         kinds[(kind, edge)] = kinds.get((kind, edge), 0) + 1
         # Q ends as the complement of the DN that the pulse saw
         assert written_high == (point["n1"] == 0), name
@@ -450,3 +456,20 @@ def test_release_before_rwl_is_half_way_is_a_negative_delay(tmp_path):
     write_wave(tmp_path / "point_0.txt", time, rwl, rbl, numpy.full_like(time, -1e-11),
                names=("v(rwl)", "v(rbl)", "i(vdd)"))
     assert characterise.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(-0.2, abs=0.002)
+
+
+def test_a_watched_search_judges_the_extreme_after_its_start():
+    watched = ("hold_rise_0_0", {"sp": 0.01}, "th", (-0.6, 0.4), True, 1.81)
+    text = "\n".join(characterise.search_control([watched], 1.2, "q", 4.5))
+    assert "meas tran qend min v(q) from=1.81n to=4.5n" in text
+    assert "find v(q)" not in text
+    low = watched[:4] + (False, 1.81)
+    assert "meas tran qend max v(q) from=1.81n to=4.5n" in "\n".join(
+        characterise.search_control([low], 1.2, "q", 4.5))
+
+
+def test_an_unwatched_search_judges_the_end():
+    text = "\n".join(characterise.search_control(
+        [("setup_rise_0_0", {"sp": 0.01}, "tsu", (-0.3, 1.2), True)], 1.2, "q", 4.5))
+    assert "meas tran qend find v(q) at=4.5n" in text
+    assert " min v(q)" not in text and " max v(q)" not in text

@@ -25,20 +25,33 @@ def test_size_off_the_5nm_grid_stops(value):
 
 
 # LEAST WIDTH AND LENGTH
-def test_least_contacted_width_passes():
-    assert rules.width("bit.wn_keep", 0.30) == 300
-    assert bit.widths(sizes_with("bit", "wn_keep", 0.30))["wn_keep"] == 300
+@pytest.mark.parametrize("key", ["wn_write", "wp_write", "wn_inv", "wp_inv"])
+def test_least_contacted_width_passes(key):
+    assert bit.widths(sizes_with("bit", key, 0.30))[key] == 300
 
 
-def test_width_just_below_a_contact_stops():
-    with pytest.raises(rules.SizeError, match=r"bit\.wn_keep .*Cnt\.c"):
-        bit.schematic(sizes_with("bit", "wn_keep", 0.295))
+@pytest.mark.parametrize("key", ["wn_write", "wp_write", "wn_inv", "wp_inv"])
+def test_width_just_below_a_contact_stops(key):
+    with pytest.raises(rules.SizeError, match=rf"bit\.{key} .*Cnt\.c"):
+        bit.schematic(sizes_with("bit", key, 0.295))
+
+
+@pytest.mark.parametrize("key", ["wn_keep", "wp_keep"])
+def test_keeper_at_the_least_activ_width_passes(key):
+    # the keeper has no contact of its own, so it may be narrower than one
+    assert bit.widths(sizes_with("bit", key, 0.15))[key] == 150
+
+
+@pytest.mark.parametrize("key", ["wn_keep", "wp_keep"])
+def test_keeper_just_below_activ_minimum_stops(key):
+    with pytest.raises(rules.SizeError, match=rf"bit\.{key} .*Act\.a"):
+        bit.schematic(sizes_with("bit", key, 0.145))
 
 
 def test_width_just_below_activ_minimum_stops():
-    with pytest.raises(rules.SizeError, match=r"chain\.wn .*Act\.a"):
-        rules.width("chain.wn", 0.145, contacted=False)
-    assert rules.width("chain.wn", 0.15, contacted=False) == 150
+    with pytest.raises(rules.SizeError, match=r"bit\.wn_keep .*Act\.a"):
+        rules.width("bit.wn_keep", 0.145, contacted=False)
+    assert rules.width("bit.wn_keep", 0.15, contacted=False) == 150
 
 
 def test_length_just_below_minimum_stops():
