@@ -18,7 +18,7 @@ module enlat_bit (DN, P, PN, Q);
   specify
     (P => Q) = (0.0687, 0.0575);
     (DN => Q) = (0.0879, 0.0669);
-    $setuphold(negedge P, DN, 0.1457, -0.1225);
+    $setuphold(negedge P, DN, 0.1457, -0.1094);
     $width(posedge P, 0.1251);
   endspecify
 endmodule
