@@ -36,16 +36,18 @@ The bit is a clocked inverter that writes DN onto Q during the pulse, a clocked 
 
 The keeper is off while P is high and PN low, so a write never fights it. Q falls through the write NMOS as soon as P rises, and rises through the write PMOS as soon as PN falls, so each direction needs one of the two lines only. The circuit study in the word note explains the choice against the start point's twelve-transistor push-pull bit.
 
-The two strips have five gate columns each, 2.85 um long in a cell of 7 sites (3.36 um):
+The two strips have five gate columns each, 2.97 um long in a cell of 7 sites (3.36 um):
 
 .. code-block:: text
 
    PMOS  VDD |DN| p1 |PN| Q |P | p2 |QN| VDD |Q| QN
    NMOS  VSS |DN| n1 |P | Q |PN| n2 |QN| VSS |Q| QN
 
-The pulse transistors sit next to Q and the data and QN transistors at the rails, so a bit line that swings under an unwritten word moves only the stacks' inner nodes, as the change review asked (C1). The strips narrow at the Q contact from the write widths to the keeper's, with the step on the contact edge toward the narrower part and the contacts within the narrower width (Act.c, Cnt.c).
+The pulse transistors sit next to Q and the data and QN transistors at the rails, so a bit line that swings under an unwritten word moves only the stacks' inner nodes, as the change review asked (C1). The strips narrow after the Q contact from the write widths to the keeper's, and widen again before the middle supply contact to the inverter's.
 
-The DN, QN and Q columns are single poly lines through both strips. The second and third columns are split in the 1.275 um band between the strips. Their PN halves are joined by a poly jog in the band, and the P halves are contacted in the band on either side of the Q strap and joined by a Metal2 bridge over it, which is also the P pin. The other pins are Metal1: DN as a bar on its column's contact in the band, PN on a contact over the PMOS strip, and Q on its strap. QN runs in Metal1 from its pad to the QN strap at the right end, under a Q track that runs from the Q strap to the inverter's gate. The series gaps are 0.38 um, wider than Gat.b needs, so that the band contacts keep their spacing to the Q strap and to each other. Every NMOS width can reach 0.70 um (Gat.c and Gat.d to the tie Activ of the row below) and every PMOS width 0.70 um (Cnt.e to the PN contact).
+The DN, QN and Q columns are single poly lines through both strips. The second and third columns are split in the 1.275 um band between the strips. Their PN halves are joined by a poly jog in the band, and the P halves are contacted in the band on either side of the Q strap and joined by a Metal2 bridge over it, which is also the P pin. The other pins are Metal1: DN as a bar on its column's contact in the band, PN on a contact over the PMOS strip, and Q on its strap. QN runs in Metal1 from its pad to the QN strap at the right end, under a Q track that runs from the Q strap to the inverter's gate. The series gaps are 0.38 um, wider than Gat.b needs, so that the band contacts keep their spacing to the Q strap and to each other. Every NMOS width can reach 0.70 um (Gat.c and Gat.d to the tie Activ of the row below) and every PMOS width 0.70 um (Cnt.e to the PN contact). The keeper has no contact of its own, so it can be as narrow as 0.15 um (Act.a). Where the strip steps, the contact sits Cnt.c from the step and the next gate Gat.d from it, so the gaps beside the Q and middle supply contacts are 0.14 um.
+
+With ideal P and PN of 150 ps, the extracted bit writes both values at tt, ss and ff, with P to Q of 46 ps rising and 38 ps falling at tt, 71 ps and 62 ps at ss, and 30 ps and 27 ps at ff. A DN that swings under an unwritten bit moves Q by at most 7 mV (runs/first_cells/report.txt). These short checks are no bench of record; the word bench measures the specified figures.
 
 enlat_rport
 -----------
@@ -63,6 +65,8 @@ The generator is 19 sites (9.12 um) with its own ties:
 * PN = NAND2(CLK, en), two fingers, so PN is one gate from CLK and P two.
 
 Each output NAND2 has a small CLK pull-up and a larger en pull-up, because the en pull-up ends the pulse and the CLK pull-up only restores the output after a pulse that CLK cut short. The transistors sit in one row of shared diffusion: the P inverter, the pn0 NAND2 with its en PMOS in the diffusion break beside it, the PN NAND2 with two fingers around PN, the x1 and enb NAND2s with their WE gates beside a shared VSS, and the en inverter at the right end. CLK runs in Metal1 across the band between the strips and in a poly bar under the PN column, x1 in a poly lane under the NMOS, and en in a poly lane over the PMOS. The sizes of the start point and their rooms are in sizes/start.toml and enlat/pgen.py.
+
+On the extracted cell with 17 fF on P and on PN, CLK to P is 72 ps, CLK to PN 47 ps and the pulse (P above and PN below half the supply) 197 ps at tt, 112 ps, 73 ps and 322 ps at ss, and 50 ps, 34 ps and 123 ps at ff. With WE low, P stays below 2.2 mV and PN dips by at most 51 mV, which CLK couples through the PN NAND2's CLK gate (runs/first_cells/report.txt, made by `make first-cells` on 2026-12-20).
 
 enlat_tap
 ---------
