@@ -35,8 +35,9 @@ OUT = Path("build/kit_comparison")
 EXTRACTED = Path("build/extracted")
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
-ENERGY_NAMES = ("supply_charge", "clock_charge", "data_charge", "clk_q_rise", "clk_q_fall",
-                "q_before") + tuple(f"q_cycle_{cycle:02d}" for cycle in range(CYCLES))
+STORED_NAMES = ("q_before",) + tuple(f"q_cycle_{cycle:02d}" for cycle in range(CYCLES))
+ENERGY_NAMES = ("supply_charge", "clock_charge", "data_charge", "clk_q_rise",
+                "clk_q_fall") + STORED_NAMES
 LEAKAGE_NAMES = ("supply_current_1", "supply_current_1_late", "q_held_1",
                  "supply_current_0", "supply_current_0_late", "q_held_0")
 TIMING_NAMES = ("q_before", "wrong_time", "q_min", "q_max", "q_end", "pulse_time")
@@ -46,6 +47,10 @@ TROUBLE = re.compile(r"error|failed|interrupted|aborted|singular|too small", re.
 
 
 class RunError(RuntimeError):
+    pass
+
+
+class LostWrite(RunError):
     pass
 
 
@@ -135,11 +140,11 @@ def stored(voltage, high):
 
 def check_sequence(values):
     if not stored(values["q_before"], START == "1"):
-        raise RunError(f"Q is {values['q_before']:.3f} V before the sequence, not {START}")
+        raise LostWrite(f"Q is {values['q_before']:.3f} V before the sequence, not {START}")
     for cycle, bit in enumerate(PATTERN):
         voltage = values[f"q_cycle_{cycle:02d}"]
         if not stored(voltage, bit == "1"):
-            raise RunError(f"Q is {voltage:.3f} V after cycle {cycle}, where {bit} was written")
+            raise LostWrite(f"Q is {voltage:.3f} V after cycle {cycle}, where {bit} was written")
 
 
 def energy_figures(values, bits):
@@ -169,7 +174,7 @@ def leakage_figures(values, bits):
     figures = {}
     for state in ("1", "0"):
         if not stored(values[f"q_held_{state}"], state == "1"):
-            raise RunError(f"Q is {values[f'q_held_{state}']:.3f} V where {state} is held")
+            raise LostWrite(f"Q is {values[f'q_held_{state}']:.3f} V where {state} is held")
         current = -values[f"supply_current_{state}"]
         late = -values[f"supply_current_{state}_late"]
         if current <= 0 or late <= 0:
@@ -217,10 +222,31 @@ def simulate(deck, folder, wrapper, params, names, ngspice="ngspice"):
     return parse_figures(text, names, where=str(folder / "run.log"))
 
 
+def check_logged_sequence(log):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return
+    values = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            return
+    if all(name in values for name in STORED_NAMES):
+        check_sequence(values)
+
+
 def energy_run(cell, load_ff, ngspice="ngspice"):
     folder = OUT / cell.name / f"energy_{load_ff}ff"
     params = {"slew": SLEW, "cload": load_ff * 1e-15}
-    values = simulate("energy.sp", folder, cell.wrapper, params, ENERGY_NAMES, ngspice)
+    try:
+        values = simulate("energy.sp", folder, cell.wrapper, params, ENERGY_NAMES, ngspice)
+    except RunError:
+        # A lost write leaves the CLK to Q measures without a crossing, and ngspice then
+        # reports an error. The stored values in the log tell that case from a failed run.
+        check_logged_sequence(folder / "run.log")
+        raise
     return energy_figures(values, cell.bits)
 
 
@@ -244,7 +270,8 @@ def timing_run(cell, check, rising, load_ff, offset, folder, reference=None, ngs
               "new": new, "t1": first, "t2": second, "launch": launch, "deadline": deadline}
     values = simulate("timing.sp", folder, cell.wrapper, params, TIMING_NAMES, ngspice)
     if not stored(values["q_before"], not rising):
-        raise RunError(f"{folder}: the first pulse did not store the old value")
+        raise LostWrite(f"{folder}: Q is {values['q_before']:.3f} V after the first pulse, "
+                        f"where {old:.1f} V was written")
     return values
 
 
@@ -256,7 +283,10 @@ def timing_case(cell, check, rising, load_ff, ngspice="ngspice"):
 
     values = timing_run(cell, check, rising, load_ff, offset, folder / "reference", ngspice=ngspice)
     if not stored(values["q_end"], rising):
-        raise RunError(f"{folder}: the reference run did not store the new value")
+        furthest = values["q_max"] if rising else values["q_min"]
+        raise LostWrite(f"{folder}: in the reference run Q goes no further than {furthest:.3f} V "
+                        f"and is {values['q_end']:.3f} V at 4.4 ns, where "
+                        f"{VDD if rising else 0.0:.1f} V was written")
     reference = values["wrong_time"]
 
     def passes_at(offset, label):
@@ -308,7 +338,11 @@ def collect(jobs, ngspice="ngspice"):
             work[pool.submit(leakage_run, cell, ngspice)] = (cell.name, "leakage", None)
         try:
             for future in concurrent.futures.as_completed(work):
-                figures[work[future][0]][work[future][1:]] = future.result()
+                try:
+                    result = future.result()
+                except LostWrite as error:
+                    result = {"lost": str(error)}
+                figures[work[future][0]][work[future][1:]] = result
         except BaseException:
             for future in work:
                 future.cancel()
@@ -316,40 +350,62 @@ def collect(jobs, ngspice="ngspice"):
     return figures
 
 
+def lost_cases(figures):
+    return [(name, key) for name, entries in figures.items()
+            for key, entry in entries.items() if "lost" in entry]
+
+
 def report_lines(figures, area_figures):
     lines = []
     for cell in CELLS:
         name = cell.name
+        own = figures[name]
         for figure, value in area_figures[name].items():
             lines.append(f"{name} {figure} {value:.2f}")
-        for figure, value in figures[name][("leakage", None)].items():
-            lines.append(f"{name} {figure} {value:.3f}")
+        leakage = own[("leakage", None)]
+        if "lost" in leakage:
+            lines.append(f"{name} leakage lost: {leakage['lost']}")
+        else:
+            for figure, value in leakage.items():
+                lines.append(f"{name} {figure} {value:.3f}")
 
         for load_ff in LOADS_FF:
-            energy = figures[name][("energy", load_ff)]
-            for figure in ("clk_q_rise_ps", "clk_q_fall_ps"):
-                lines.append(f"{name} {load_ff}fF {figure} {energy[figure]:.1f}")
-            lines.append(f"{name} {load_ff}fF clk_q_ps {energy['clk_q_ps']:.1f} "
-                         f"({energy['clk_q_worse_edge']})")
-            for figure in ("energy_fj", "clock_pin_fj", "data_pins_fj"):
-                lines.append(f"{name} {load_ff}fF {figure} {energy[figure]:.2f}")
-            lines.append(f"{name} {load_ff}fF energy_with_clock_pin_fj "
-                         f"{energy['energy_fj'] + energy['clock_pin_fj']:.2f}")
+            energy = own[("energy", load_ff)]
+            if "lost" in energy:
+                lines.append(f"{name} {load_ff}fF energy lost: {energy['lost']}")
+            else:
+                for figure in ("clk_q_rise_ps", "clk_q_fall_ps"):
+                    lines.append(f"{name} {load_ff}fF {figure} {energy[figure]:.1f}")
+                lines.append(f"{name} {load_ff}fF clk_q_ps {energy['clk_q_ps']:.1f} "
+                             f"({energy['clk_q_worse_edge']})")
+                for figure in ("energy_fj", "clock_pin_fj", "data_pins_fj"):
+                    lines.append(f"{name} {load_ff}fF {figure} {energy[figure]:.2f}")
+                lines.append(f"{name} {load_ff}fF energy_with_clock_pin_fj "
+                             f"{energy['energy_fj'] + energy['clock_pin_fj']:.2f}")
 
             for check in ("setup", "hold"):
-                rise = figures[name][(f"{check}_rise", load_ff)]
-                fall = figures[name][(f"{check}_fall", load_ff)]
-                edge, value = worse(rise["value_ps"], fall["value_ps"])
-                lines.append(f"{name} {load_ff}fF {check}_rise_ps {rise['value_ps']:.0f}")
-                lines.append(f"{name} {load_ff}fF {check}_fall_ps {fall['value_ps']:.0f}")
+                cases = {edge: own[(f"{check}_{edge}", load_ff)] for edge in ("rise", "fall")}
+                for edge, case in cases.items():
+                    if "lost" in case:
+                        lines.append(f"{name} {load_ff}fF {check}_{edge}_ps lost: {case['lost']}")
+                    else:
+                        lines.append(f"{name} {load_ff}fF {check}_{edge}_ps {case['value_ps']:.0f}")
+                lost = [edge for edge, case in cases.items() if "lost" in case]
+                if lost:
+                    lines.append(f"{name} {load_ff}fF {check}_ps lost ({', '.join(lost)})")
+                    continue
+                edge, value = worse(cases["rise"]["value_ps"], cases["fall"]["value_ps"])
                 lines.append(f"{name} {load_ff}fF {check}_ps {value:.0f} ({edge})")
                 if cell.bits > 1:
-                    pulse = figures[name][(f"{check}_{edge}", load_ff)]["pulse_ps"]
+                    pulse = cases[edge]["pulse_ps"]
                     at_pulse = value + pulse if check == "setup" else value - pulse
                     lines.append(f"{name} {load_ff}fF {check}_at_p_ps {at_pulse:.0f}")
             if cell.bits > 1:
-                pulse = figures[name][("setup_rise", load_ff)]["pulse_ps"]
-                lines.append(f"{name} {load_ff}fF clk_to_p_ps {pulse:.1f}")
+                for edge in ("rise", "fall"):
+                    case = own[(f"setup_{edge}", load_ff)]
+                    if "lost" not in case:
+                        lines.append(f"{name} {load_ff}fF clk_to_p_{edge}_ps "
+                                     f"{case['pulse_ps']:.1f}")
     return lines
 
 
@@ -366,9 +422,11 @@ def ngspice_version(ngspice="ngspice"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enlat.kit_comparison")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--report", default=str(DECKS / "report.txt"))
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     try:
         for cell in ("enlat_bit", "enlat_pgen", "sg13g2_dlhq_1", "sg13g2_dfrbpq_1"):
             if not (EXTRACTED / f"{cell}.spice").is_file():
@@ -389,6 +447,11 @@ def main(argv=None):
     lines += report_lines(figures, area_figures)
     Path(args.report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    lost = lost_cases(figures)
+    if lost:
+        print(f"enlat.kit_comparison: {len(lost)} cases lost a write; see {args.report}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

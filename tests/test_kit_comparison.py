@@ -161,6 +161,51 @@ def test_lost_write_fails():
         kit.energy_figures(values, 8)
 
 
+def test_lost_write_is_told_from_other_failures():
+    values = energy_values()
+    values["q_cycle_00"] = 0.043
+    with pytest.raises(kit.LostWrite, match="after cycle 0, where 1 was written"):
+        kit.energy_figures(values, 8)
+    values = energy_values()
+    values["supply_charge"] = 0.0
+    with pytest.raises(RunError) as error:
+        kit.energy_figures(values, 8)
+    assert not isinstance(error.value, kit.LostWrite)
+
+
+def logged_sequence(lost_cycle=None):
+    text = "q_before = 0.0005\n"
+    for cycle, bit in enumerate(kit.PATTERN):
+        voltage = 1.2 if bit == "1" and cycle != lost_cycle else 0.04
+        text += f"q_cycle_{cycle:02d} = {voltage}\n"
+    return text
+
+
+def test_energy_run_with_a_lost_write_is_a_lost_write(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "OUT", tmp_path / "out")
+    body = ("echo 'Error: measure  clk_q_rise  trig(TARG) : out of interval'\n"
+            f"printf '{logged_sequence(lost_cycle=0)}'\n")
+    with pytest.raises(kit.LostWrite, match="after cycle 0"):
+        kit.energy_run(kit.CELLS[0], 10, fake_ngspice(tmp_path, body))
+
+
+def test_energy_run_that_fails_with_every_write_stored_is_no_lost_write(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "OUT", tmp_path / "out")
+    body = ("echo 'Error: measure  clk_q_rise  trig(TARG) : out of interval'\n"
+            f"printf '{logged_sequence()}'\n")
+    with pytest.raises(RunError, match="ngspice reported") as error:
+        kit.energy_run(kit.CELLS[0], 10, fake_ngspice(tmp_path, body))
+    assert not isinstance(error.value, kit.LostWrite)
+
+
+def test_timing_reference_that_does_not_store_is_a_lost_write(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "OUT", tmp_path / "out")
+    body = ("printf 'q_before = 0.0\\nwrong_time = 1.4e-09\\nq_min = -0.01\\nq_max = 0.531\\n"
+            "q_end = 0.0\\npulse_time = 3.072e-09\\n'\n")
+    with pytest.raises(kit.LostWrite, match="no further than 0.531 V"):
+        kit.timing_case(kit.CELLS[0], "setup", True, 10, fake_ngspice(tmp_path, body))
+
+
 def test_stored_value_just_past_the_margin():
     assert kit.stored(0.1199, False)
     assert not kit.stored(0.1201, False)
@@ -254,7 +299,7 @@ def test_garbled_size_fails():
 
 def test_bit_area_takes_an_eighth_of_the_generator():
     figures = kit.areas()
-    assert figures["enlat_bit"]["area_um2"] == pytest.approx((3.36 + 8.16 / 8) * 3.78)
+    assert figures["enlat_bit"]["area_um2"] == pytest.approx((3.36 + 9.12 / 8) * 3.78)
     assert figures["sg13g2_dlhq_1"]["column_um2"] == pytest.approx((8.16 + 4.8) * 3.78)
 
 
@@ -277,3 +322,34 @@ def test_report_takes_the_worse_edge_of_setup_and_hold_in_both_orders():
     assert "enlat_bit 2fF setup_at_p_ps 79" in lines
     assert "enlat_bit 2fF hold_at_p_ps 111" in lines
     assert "sg13g2_dlhq_1 10fF clk_q_ps 210.0 (rise)" in lines
+    assert "enlat_bit 2fF clk_to_p_rise_ps 99.0" in lines
+    assert not kit.lost_cases(figures)
+
+
+def test_report_names_lost_writes_and_gives_no_worse_edge_for_them():
+    figures = {}
+    for cell in kit.CELLS:
+        entry = {("leakage", None): {"leakage_1_nw": 0.1, "leakage_0_nw": 0.1}}
+        for load_ff in kit.LOADS_FF:
+            entry[("energy", load_ff)] = kit.energy_figures(energy_values(), cell.bits)
+            for check in ("setup", "hold"):
+                entry[(f"{check}_rise", load_ff)] = {"value_ps": 10.0, "pulse_ps": 70.0}
+                entry[(f"{check}_fall", load_ff)] = {"value_ps": 20.0, "pulse_ps": 72.0}
+        figures[cell.name] = entry
+    bit = figures["enlat_bit"]
+    bit[("energy", 10)] = {"lost": "Q is 0.043 V after cycle 0, where 1 was written"}
+    bit[("setup_rise", 10)] = {"lost": "Q goes no further than 0.531 V"}
+    bit[("hold_rise", 10)] = {"lost": "Q goes no further than 0.531 V"}
+    areas = {cell.name: {"area_um2": 1.0} for cell in kit.CELLS}
+    lines = kit.report_lines(figures, areas)
+    assert "enlat_bit 10fF energy lost: Q is 0.043 V after cycle 0, where 1 was written" in lines
+    assert "enlat_bit 10fF setup_rise_ps lost: Q goes no further than 0.531 V" in lines
+    assert "enlat_bit 10fF setup_fall_ps 20" in lines
+    assert "enlat_bit 10fF setup_ps lost (rise)" in lines
+    assert "enlat_bit 10fF hold_ps lost (rise)" in lines
+    assert not any(line.startswith("enlat_bit 10fF clk_q_ps") for line in lines)
+    assert not any(line.startswith("enlat_bit 10fF setup_at_p_ps") for line in lines)
+    assert "enlat_bit 10fF clk_to_p_fall_ps 72.0" in lines
+    assert not any(line.startswith("enlat_bit 10fF clk_to_p_rise_ps") for line in lines)
+    assert "enlat_bit 2fF setup_ps 20 (fall)" in lines
+    assert len(kit.lost_cases(figures)) == 3

@@ -33,7 +33,7 @@ The Liberty is characterised on the cells' extracted netlists (doc/views.rst). e
 | `make verilog` | writes build/verilog/CELL.v, with specify values taken from the tt Liberty |
 | `make check` | runs the tests; this is the project's test command. The word-line energy test and the second simulations of the Liberty run ngspice on the extracted cells, so `make` must run first |
 | `make signoff` | runs `signoff run signoff/enlat.toml` on the built library |
-| `make kit-comparison` | extracts sg13g2_dlhq_1 and sg13g2_dfrbpq_1 and runs our benches on them and on a word of our cells at tt, for the note Kit comparison in doc/. It takes about 9 minutes on 8 cores and is not part of `make` or CI |
+| `make kit-comparison` | extracts sg13g2_dlhq_1 and sg13g2_dfrbpq_1 and runs our benches on them and on a word of our cells at tt, for the note Kit comparison in doc/. It takes about 11 minutes with three ngspice runs at once and is not part of `make` or CI |
 | `make study` | runs every bit and generator variant of the circuit study in the word bench at tt and ss, the chosen pair also at ff, and writes runs/study/word.csv for the note Word in doc/. It takes a few minutes with three ngspice runs at once and is not part of `make` or CI |
 
 A size off the kit's 5 nm grid, below the kit's least width or length, or too large for its cell stops the build with a message that names the size and the kit rule. A Magic or extraction failure stops it and prints the path of the log.
