@@ -45,7 +45,7 @@ The two strips have five gate columns each, 2.97 um long in a cell of 7 sites (3
 
 The pulse transistors sit next to Q and the data and QN transistors at the rails, so a bit line that swings under an unwritten word moves only the stacks' inner nodes, as the change review asked (C1). The strips narrow after the Q contact from the write widths to the keeper's, and widen again before the middle supply contact to the inverter's.
 
-The DN, QN and Q columns are single poly lines through both strips. The second and third columns are split in the 1.275 um band between the strips. Their PN halves are joined by a poly jog in the band, and the P halves are contacted in the band on either side of the Q strap and joined by a Metal2 bridge over it, which is also the P pin. The other pins are Metal1: DN as a bar on its column's contact in the band, PN on a contact over the PMOS strip, and Q on its strap. QN runs in Metal1 from its pad to the QN strap at the right end, under a Q track that runs from the Q strap to the inverter's gate. The series gaps are 0.38 um, wider than Gat.b needs, so that the band contacts keep their spacing to the Q strap and to each other. Every NMOS width can reach 0.70 um (Gat.c and Gat.d to the tie Activ of the row below) and every PMOS width 0.70 um (Cnt.e to the PN contact). The keeper has no contact of its own, so it can be as narrow as 0.15 um (Act.a). Where the strip steps, the contact sits Cnt.c from the step and the next gate Gat.d from it, so the gaps beside the Q and middle supply contacts are 0.14 um.
+The DN, QN and Q columns are single poly lines through both strips. The second and third columns are split in the 1.275 um band between the strips. Their PN halves are joined by a poly jog in the band, and the P halves are contacted in the band on either side of the Q strap and joined by a Metal2 bridge over it, which is also the P pin. The other pins are Metal1: DN as a bar on its column's contact in the band, PN on a contact over the PMOS strip, and Q on its strap. QN runs in Metal1 from its pad to the QN strap at the right end, under a Q track that runs from the Q strap to the inverter's gate. The series gaps are 0.38 um, wider than Gat.b needs, so that the band contacts keep their spacing to the Q strap and to each other. Every NMOS width can reach 0.62 um (pSD.j to the ties of the row below) and every PMOS width 0.70 um (Cnt.e to the PN contact). The keeper has no contact of its own, so it can be as narrow as 0.15 um (Act.a). Where the strip steps, the contact sits Cnt.c from the step and the next gate Gat.d from it, so the gaps beside the Q and middle supply contacts are 0.14 um.
 
 With ideal P and PN of 150 ps, the extracted bit writes both values at tt, ss and ff, with P to Q of 46 ps rising and 38 ps falling at tt, 71 ps and 62 ps at ss, and 30 ps and 27 ps at ff. A DN that swings under an unwritten bit moves Q by at most 7 mV (runs/first_cells/report.txt). These short checks are no bench of record; the word bench measures the specified figures.
 

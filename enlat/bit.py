@@ -41,8 +41,8 @@ Q_TRACK = N_TOP + 560               # Q track and the Q pad of the fifth column
 HIGH_CUT = N_TOP + 975              # P pad of the third column
 DN_CUT = N_TOP + 900                # low enough for M1.b to the VDD strap over a narrow PMOS
 PN_CUT = 3220                       # M1.b below the VDD rail
-TIE_EDGE = 150                      # tie Activ that a neighbouring row puts over our rails
-N_ROOM = N_TOP - TIE_EDGE - RULES["Gat.d"] - RULES["Gat.c"]
+TIE_PSD = 180                       # pSD that a neighbouring row's ties put over our rail
+N_ROOM = N_TOP - TIE_PSD - RULES["pSD.j"]
 P_ROOM = PN_CUT - RULES["Cnt.e"] - P_BOTTOM
 PAD = CUT + 2 * RULES["Cnt.d"]
 VIA = 190                           # Via1 cut, which Magic draws 5 nm inside its via1 box
@@ -67,8 +67,7 @@ def widths(sizes):
     if unknown:
         raise rules.SizeError(f"sizes: bit has unknown sizes {', '.join(unknown)}")
     for key in ("wn_write", "wn_keep", "wn_inv"):
-        rules.budget(f"bit.{key}", section[key], N_ROOM,
-                     "Gat.c and Gat.d to the tie Activ of the row below")
+        rules.budget(f"bit.{key}", section[key], N_ROOM, "pSD.j to the ties of the row below")
     for key in ("wp_write", "wp_keep", "wp_inv"):
         rules.budget(f"bit.{key}", section[key], P_ROOM, "Cnt.e to the PN contact")
     return values

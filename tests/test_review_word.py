@@ -20,7 +20,7 @@ def needs_cells():
     missing = [name for name in ("enlat_bit", "enlat_pgen")
                if not (EXTRACTED / f"{name}.spice").is_file()]
     if missing:
-        pytest.skip(f"build/extracted lacks {', '.join(missing)}: run make extract first")
+        pytest.fail(f"build/extracted lacks {', '.join(missing)}: run make extract first")
 
 
 def header(corner):
@@ -32,14 +32,8 @@ def header(corner):
 
 # PLANTED FAULT
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("W1: generator_never_pulses.patch was written for en_wn = 0.3 um; its "
-            "cells/enlat_pgen.spice hunk fails at 0.6 um, so signoff's faults check errors instead of "
-            "catching the fault"))
 def test_generator_never_pulses_patch_applies():
-    if shutil.which("patch") is None:
-        pytest.skip("no patch on PATH")
+    assert shutil.which("patch"), "no patch on PATH, which signoff's faults check needs too"
     result = subprocess.run(["patch", "--dry-run", "--batch", "-p1", "-i",
                              "tests/faults/generator_never_pulses.patch"],
                             cwd=ROOT, capture_output=True, text=True)
@@ -115,11 +109,6 @@ def test_we_settled_200ps_before_clk_writes_fully_at_ss(tmp_path):
 
 # KIT COMPARISON
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("W4: the kit comparison still quotes the start point (16.56 um2 a bit, 213 ps); the "
-            "19-site generator makes it 17.01 um2, and test_bit_area_takes_an_eighth_of_the_generator "
-            "fails in make check"))
 def test_kit_comparison_area_per_bit_matches_the_lef():
     report = (ROOT / "runs" / "kit_comparison" / "report.txt").read_text()
     quoted = float(re.search(r"^enlat_bit area_um2 ([\d.]+)", report, re.M).group(1))
@@ -129,10 +118,6 @@ def test_kit_comparison_area_per_bit_matches_the_lef():
 
 # NMOS ROOM OF THE BIT
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("W5: N_ROOM allows 0.70 um, but signoff's abutment check fails pSD.j at 0.625 um against "
-            "the substrate tie of the row below"))
 def test_bit_nmos_room_stops_where_abutment_fails():
     start = build.load_sizes(ROOT / "sizes" / "start.toml")
     accepted = []

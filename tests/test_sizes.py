@@ -62,7 +62,7 @@ def test_length_just_below_minimum_stops():
 
 # TOO LARGE FOR THE CELL
 @pytest.mark.parametrize("key, room, rule", [
-    *((key, bit.N_ROOM, r"Gat\.c and Gat\.d") for key in ("wn_write", "wn_keep", "wn_inv")),
+    *((key, bit.N_ROOM, r"pSD\.j") for key in ("wn_write", "wn_keep", "wn_inv")),
     *((key, bit.P_ROOM, r"Cnt\.e") for key in ("wp_write", "wp_keep", "wp_inv")),
 ])
 def test_bit_width_just_past_its_room_stops(key, room, rule):
