@@ -194,11 +194,12 @@ def test_committed_verilog_values_are_the_entries_they_claim():
         assert line in model
 
 
-def test_bit_verilog_writes_not_dn_and_gives_x_when_p_equals_pn(tmp_path):
+def test_bit_verilog_follows_the_stacks_and_gives_x_on_an_unknown_line(tmp_path):
     (tmp_path / "enlat_bit.v").write_text(verilog.bit(liberty.library(library_data()), "lib/enlat_tt.lib"))
     # each step sets DN, P and PN, waits 1 ns and prints Q
     steps = [("0", "1", "0"), ("1", "1", "0"), ("0", "0", "1"), ("1", "0", "1"), ("0", "1", "0"),
-             ("0", "0", "1"), ("1", "1", "1"), ("1", "0", "1"), ("1", "1", "0"), ("0", "0", "0"),
+             ("0", "0", "1"), ("0", "1", "1"), ("1", "1", "1"), ("1", "0", "0"), ("0", "0", "0"),
+             ("0", "1", "1"), ("1", "0", "1"), ("1", "x", "1"), ("0", "0", "1"), ("0", "0", "x"),
              ("1", "1", "0"), ("x", "1", "0")]
     body = "\n".join(f"    DN = 1'b{dn}; P = 1'b{p}; PN = 1'b{pn}; #1 $display(\"%b\", Q);"
                      for dn, p, pn in steps)
@@ -212,5 +213,8 @@ def test_bit_verilog_writes_not_dn_and_gives_x_when_p_equals_pn(tmp_path):
     ran = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
     assert ran.returncode == 0, ran.stderr
     printed = [line.strip() for line in ran.stdout.splitlines() if line.strip() in ("0", "1", "x", "z")]
-    # transparent, held through DN moving, lost to P equal to PN, written again
-    assert printed == ["1", "0", "0", "0", "1", "1", "x", "x", "0", "x", "0", "x"]
+    # transparent and held through DN moving; with P equal to PN only the stack
+    # that DN opens acts (P and PN both high write a 0, both low a 1, else hold);
+    # an X on P or PN that could open a stack against Q, or an X on DN, gives X
+    assert printed == ["1", "0", "0", "0", "1", "1", "1", "0", "0", "1", "1", "1", "x", "x", "x",
+                       "0", "x"]

@@ -6,11 +6,16 @@ module enlat_bit (DN, P, PN, Q);
   output Q;
   reg stored;
 
-  // a pulse writes !DN; P equal to PN is never legal
+  // the write NMOS pulls Q low while P and DN are high, the write PMOS pulls it
+  // high while PN and DN are low, and otherwise the keeper or the node holds it;
+  // a line at X that could open a stack gives X
   always @*
-    if (P === 1'b1 && PN === 1'b0)
-      stored = !DN;
-    else if (!(P === 1'b0 && PN === 1'b1))
+    if (P === 1'b1 && DN === 1'b1)
+      stored = 1'b0;
+    else if (PN === 1'b0 && DN === 1'b0)
+      stored = 1'b1;
+    else if ((P !== 1'b0 && DN !== 1'b0 && stored !== 1'b0) ||
+             (PN !== 1'b1 && DN !== 1'b1 && stored !== 1'b1))
       stored = 1'bx;
 
   assign Q = stored;
