@@ -19,7 +19,7 @@ Findings of the first review
      - A column mask (D = DN = 0 during a pulse) turns on both PMOS push-pull stacks and flips the stored bit once a stack PMOS is about 2.6 times the pair NMOS.
      - high
      - No mask. D and DN are always complementary, the legal inputs are (P ^ PN) & (D ^ DN), and Liberty enables the latch with P.
-     - The legal rule is in signoff/enlat.toml, and signoff's logic check passes on enlat_bit at tt and ss with it, through writes of both values against the stored one. The bit's Verilog gives X on Q when a pulse comes with D equal to DN. The word bench writes against the stored value in half of its cycles, and missed_writes is 0 at tt, ss and ff.
+     - The bit of the word study reads DN alone, so no mask can be expressed, and the legal rule is now P ^ PN. signoff's logic check passes on enlat_bit at tt and ss with it, through writes of both values against the stored one. The word bench writes against the stored value in half of its cycles, and missed_writes is 0 at tt, ss and ff.
    * - R2
      - WE gated in the write driver reaches D and DN about 115 ps after it falls, while bit 7 is still being written.
      - medium
@@ -34,7 +34,7 @@ Findings of the first review
      - Settled levels can't judge a pulse generator, because P settles at 0 in every state.
      - high
      - The generators carry a bench and a reason in the configuration and stay out of the cell Liberty. Own benches check the pulse with WE high and none with WE low.
-     - enlat_pgen carries bench = "word" and the reason in signoff/enlat.toml. The word bench checks the pulse with WE high and none with WE low (unwanted_pulses) at tt, ss and ff, and signoff's faults check catches generator_never_pulses through missed_writes. The bench has no row for the CLK-to-P delay or the WE setup and hold yet.
+     - enlat_pgen carries bench = "word" and the reason in signoff/enlat.toml. The word bench checks the pulse with WE high and none with WE low (unwanted_pulses) at tt, ss and ff, and signoff's faults check catches generator_never_pulses through missed_writes. The bench has no row for the CLK-to-P delay or the WE setup and hold yet, and the WE setup has grown with the new generator (W3 below, pending row word:we_setup_hold).
    * - R5
      - The pulse margin ignores the skew between P and PN, so a 45 ps push-pull window still reports 1.30.
      - medium
@@ -59,7 +59,7 @@ Findings of the first review
      - A generator with a clock-gate latch per word can't be 12 sites and costs three times its energy share.
      - high
      - The WE latch moves ahead of the decoder. enlat_pgen has no latch, at most 20 sites and its own ties.
-     - signoff lef and the goal pgen_width_um cover the width. The word bench gives e_write_fj of 17.8 fJ per bit at tt, above the 15 fJ row, with the P and PN lines taking 7.5 fJ of it. The share of the generator itself is not printed.
+     - signoff lef and the goal pgen_width_um cover the width. The word bench gives e_write_fj of 14.5 fJ per bit at tt with the new bit and generator, under the 15 fJ row. The circuit study (note Word) gives the generator's share, which holds the P and PN lines, as about 0.78.
    * - R10
      - A read of 500 ps fails at tt.
      - high
@@ -126,7 +126,7 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C2
      - PN passes one more stage than P, so it lags and the useful overlap shrinks.
      - medium
-     - Open. At bit 7 of the word bench PN lags P by 42 ps at tt, 66 ps at ss and 27 ps at ff (pn_skew_ps). The pulse width is measured as the overlap, so the margin row sees it. No skew limit is set yet, and it stays a pending row.
+     - Closed by the new bit and generator. PN now comes one gate from CLK and leads P at bit 7 (pn_skew_ps of -28 ps at tt, -42 ps at ss and -18 ps at ff). In the new bit Q falls with P alone and rises with PN alone, and the keeper turns off with the same line that opens each write stack, so a skew in either order opens no fight. The pulse width is still the overlap, and the margin row sees any skew.
    * - C3
      - The Liberty-derived bit model ignores DN and PN, so S4 passes a tiler that swaps DN or PN lines. Data equal to the address leaves DIN[7:4] at 0.
      - high
@@ -154,11 +154,11 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C9
      - Stack gates of 0.55 um put about 3.4 fF per bit on P and PN, so the energy split of the plan leaves less reserve under 15 fJ.
      - medium
-     - Open. The start sizes keep 0.55 um for write speed, which clk_q needs. The word bench measures e_write at 17.8 fJ per bit at tt, a pending row, and the sizing loop trades width for energy.
+     - Closed for the row. The new bit has 0.40 um and 0.55 um write stacks and a 0.22 um keeper, and its write does not fight a cross-coupled pair. e_write is 14.5 fJ at tt. The P and PN lines still take 0.47 of it.
    * - C10
      - A three-high NAND in the CLK to P path makes clk_q hard to meet at tt.
      - medium
-     - Partly done. The drawn NAND3 generator reaches P in 92 ps at tt, against 176 ps for the NOR drawing it replaced. A NAND2 of CLK and an enable is not drawn yet. The word bench gives clk_q_ps of 213 ps at tt and 337 ps at ss, both pending rows.
+     - Closed. The new generator prepares en before the edge, so CLK passes a NAND2 and an inverter to P (72 ps at tt on 17 fF, runs/first_cells/report.txt) and one NAND2 to PN (47 ps). clk_q_ps is 135 ps at tt and 216 ps at ss.
    * - C11
      - The bisections of S1 and S3 at every pin, edge and corner would take about 50 minutes on two cores.
      - high
@@ -166,11 +166,51 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C12
      - CLK drives a NAND2 and a NAND3 in every word, close to the e_idle limit, and an ideal CLK source hides that energy.
      - medium
-     - Open for the word bench: CLK, WE, D and DN driven through kit buffers on the measured supply. A pending row.
+     - Open for the word bench: CLK, WE and DN driven through kit buffers on the measured supply. A pending row. The new generator's CLK pin is larger (W2 below).
    * - C13
      - The new generator might not fit 20 sites.
      - low
      - Closed. It is 17 sites.
+
+Review of the new bit and generator
+-----------------------------------
+
+The ten-transistor bit and the generator with a prepared enable, chosen in the note Word, were reviewed from the requirements and the change alone by a reviewer with no part in them. The review ran the word bench and decks of its own on the extracted cells and stopped at five faults. Each has a case in tests/test_review_word.py. A case whose fault is mended passes as a plain test, and a case whose fault stands is marked as an expected failure with its finding, so that a fix shows as an unexpected pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - W1
+     - The planted fault generator_never_pulses no longer applied. Its patch held a line of cells/enlat_pgen.spice with the en inverter at 0.3 um, and the start sizes had moved it to 0.6 um, so signoff's faults check stopped with an error instead of catching the fault.
+     - high
+     - Mended. The patch was made again against the start sizes, and the case dry-runs it with patch(1) in every test run. Signoff's faults check catches the fault again.
+   * - W2
+     - e_write meets its row only because CLK is ideal. At tt the word draws 14.50 fJ a bit and cycle, and the CLK source gives the generator 5.7 fC on each rising edge, 0.84 fJ a bit, so 15.34 fJ with a driver's share.
+     - high
+     - Open. The row is the word's supply energy, as the architecture defines it, and signoff finds it met. The CLK load belongs to the open item of C12 (word:driven_inputs), whose pending row now carries this figure. The case stays as an expected failure.
+   * - W3
+     - WE must rise about 235 ps before CLK at ss and 148 ps at tt, because en is WE delayed by two gates and rises slowly into its load. With WE 200 ps ahead at ss, CLK to Q of bit 7 grows from 197 ps to 256 ps, and with WE 175 ps ahead no bit is written. No bench measures this setup, and it adds to the low phase of CLK that M2 measures in the slice.
+     - medium
+     - Open. The pending row word:we_setup_hold asks for the WE setup and hold rows that R4 named for the generator's bench. The case stays as an expected failure.
+   * - W4
+     - The kit comparison still quoted the start point, and its area test failed make check, because the generator is now 19 sites.
+     - high
+     - Mended. The comparison was run again (run KC2) and its area test reads the generator's width from the LEF.
+   * - W5
+     - The bit's NMOS room allowed 0.70 um, but signoff's abutment check failed pSD.j at 0.625 um against the ties of the row below, whose pSD reaches 0.18 um into the cell.
+     - medium
+     - Mended. The room is 0.62 um by pSD.j, as in the generator. Every bit width at its room passes drc, lvs and abutment.
+
+The review also found three smaller points, all mended: the note Word gave the old widths of the keeper, the en inverter and the pn0 NAND2; its extracted rows were still empty; and the bit's Verilog model gave X on Q whenever P equaled PN and held it after the pulse, although the real generator passes through both states at every pulse. The model now follows the stacks: Q falls while P and DN are high, rises while PN and DN are low, and holds otherwise.
+
+The review found these sound, in runs of its own on the extracted cells: WE rising 20 to 480 ps after the edge at tt, ss and ff makes no pulse; DN changing at CLK fall with a 30 ps edge loses no write at tt at 2 GHz or at ss at 1 GHz; DN switching with 10 ps edges under an unwritten word, with the read port and RBL switching too, moves Q by at most 36 mV, and charge sharing while PN leads P by at most 60 mV; the generator is ready again about 200 ps after CLK falls at tt; and the committed views equal a rebuild. It did not check routability of the pins, retention at ff and 125 C, mismatch, or CI time.
+
+The kit comparison found one more limit of the new bit. Q is its storage node, and only the write stack that PN opens pulls it high, so a large load on Q can outlast the pulse. In the comparison's bench a 10 fF load on Q lost the write of a 1 (run KC2), while the word bench writes 2 fF at every corner. In the register file Q drives one read port, whose A pin takes 1.8 fF (lib/enlat_tt.lib). The bit's Liberty has delay tables up to 30 fF, measured with P held high, and a least P pulse measured at 0.5 fF, so it does not yet say how large a load the word's pulse can write. That stays open as the pending row enlat_bit:q_load.
 
 Fault hunt in the characteriser and the views
 ---------------------------------------------

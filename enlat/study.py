@@ -333,7 +333,20 @@ def rewrite_bits(body, ports):
         lines.append(line)
     if not count:
         raise StudyError("the bench has no enlat_bit instance")
+    # the bench drives only the nets that its own bits read, so a complement
+    # that no source drives follows its net through an ideal inverter
+    for line in list(lines):
+        words = line.split()
+        if words and words[0].lower().startswith("xbit") and words[-1] == "enlat_bit":
+            net, complement = words[2], words[1]
+            if not driven(lines, complement):
+                lines.append(f"bstudy_{complement} {complement} 0 v = {{vdd}} - v({net})")
     return "\n".join(lines)
+
+
+def driven(lines, net):
+    return any(len(words) > 2 and words[0][0].lower() in "vb" and words[1] == net
+               for words in (line.split() for line in lines))
 
 
 GENERATOR_WAVE = "word_generator.txt"

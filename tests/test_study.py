@@ -47,6 +47,23 @@ def test_old_ports_get_the_complement_as_d():
     ]
 
 
+DATA = "vdata_a data_a 0 0\nvdata_b data_b 0 0\nvdnx datan_x 0 {(1-x_data)*vdd}\nxbit0"
+
+
+def test_an_undriven_complement_follows_its_net():
+    # as in the word bench, data_a, data_b and datan_x are driven but data_x is not
+    bench = BENCH.replace("xbit0", DATA, 1)
+    body = study.rewrite_bits(study.bench_body(bench), study.OLD_PORTS)
+    added = [line for line in lines_of(body) if line.startswith("bstudy_")]
+    assert added == ["bstudy_data_x data_x 0 v = {vdd} - v(datan_x)"]
+
+
+def test_a_driven_complement_gets_no_second_source():
+    bench = BENCH.replace("xbit0", DATA.replace("vdnx", "vdx data_x 0 0\nvdnx"), 1)
+    body = study.rewrite_bits(study.bench_body(bench), study.OLD_PORTS)
+    assert not [line for line in lines_of(body) if line.startswith("bstudy_")]
+
+
 def test_new_ports_leave_the_bench_alone():
     body = study.bench_body(BENCH)
     assert study.rewrite_bits(body, study.NEW_PORTS) == body
