@@ -75,28 +75,28 @@ enlat_bit is a pulsed latch of ten transistors. While P is high and PN low, a cl
      - Q
      - PN
      - n2
-     - 0.30
+     - 0.22
      - keeper, off while PN is low
    * - MN4
      - NMOS
      - n2
      - QN
      - VSS
-     - 0.30
+     - 0.22
      - keeper
    * - MP3
      - PMOS
      - Q
      - P
      - p2
-     - 0.30
+     - 0.22
      - keeper, off while P is high
    * - MP4
      - PMOS
      - p2
      - QN
      - VDD
-     - 0.30
+     - 0.22
      - keeper
    * - MN5
      - NMOS
@@ -159,11 +159,11 @@ enlat_pgen prepares an enable, en = WE and not CLK, while CLK is low. At the ris
    * - en
      - inverter, L = en_l
      - enb
-     - NMOS 0.30, PMOS 0.40
+     - NMOS 0.60, PMOS 0.40
    * - pn0
      - NAND2, CLK next to the output
      - CLK, en
-     - NMOS 0.80, PMOS 0.30 (CLK) and 0.40 (en)
+     - NMOS 0.80, PMOS 0.30 (CLK) and 0.60 (en)
    * - P
      - inverter, two fingers
      - pn0
@@ -193,7 +193,7 @@ A few figures are the study's own:
 * The pulse end is the later of P falling below 50% and PN rising above 50% at bit 7 on write 9, less the time at which CLK falls on that write. It is negative when the pulse ends before CLK falls. D and DN begin to change at the CLK fall.
 * The CLK pin capacitance is the charge that the CLK source delivers to the generator alone, with WE high and the outputs open, from 100 ps before one 30 ps rising edge until 770 ps after it, over the supply voltage.
 * The transistor count counts parallel fingers once.
-* The run is the commit of the tree that the study ran on, marked +dirty if the tree had changes. Run 771cc27+dirty is commit 771cc27 with the bit instances of the word bench already in the new port order (DN P PN Q), which the bench's committed text did not have yet. The start point's extracted rows are quoted from the Word bench note (Figures of the start point), the signoff run of commit f17ef47.
+* The run is the commit of the tree that the study ran on, marked +dirty if the tree had changes. Every row but the quoted ones is from run 8f8a3c7. The start point's extracted rows are quoted from the word bench note of the previous step, the signoff run of commit f17ef47.
 
 For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets the complement of its DN net as D. Variant D has no PN line, and the bench's pulse shape and least-pulse search need PN crossings, so D runs only the 1 GHz writes. A dash marks a figure that was not measured.
 
@@ -218,7 +218,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.686
      - 2.61
      - 12 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - A
      - ss
      - schematic
@@ -227,7 +227,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.689
      - 2.56
      - 12 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - A
      - tt
      - extracted, quoted
@@ -254,7 +254,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.689
      - 4.51
      - 12 / 22
-     - 771cc27+dirty
+     - 8f8a3c7
    * - B
      - ss
      - schematic
@@ -263,7 +263,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.688
      - 4.44
      - 12 / 22
-     - 771cc27+dirty
+     - 8f8a3c7
    * - C
      - tt
      - schematic
@@ -272,7 +272,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.690
      - 4.21
      - 12 / 24
-     - 771cc27+dirty
+     - 8f8a3c7
    * - C
      - ss
      - schematic
@@ -281,7 +281,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.685
      - 4.13
      - 12 / 24
-     - 771cc27+dirty
+     - 8f8a3c7
    * - D
      - tt
      - schematic
@@ -290,7 +290,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.543
      - 2.61
      - 8 / 16
-     - 771cc27+dirty
+     - 8f8a3c7
    * - D
      - ss
      - schematic
@@ -299,79 +299,79 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 0.535
      - 2.56
      - 8 / 16
-     - 771cc27+dirty
+     - 8f8a3c7
    * - E
      - tt
      - schematic
-     - 173.8 / 162.4
-     - 14.90
-     - 0.770
-     - 3.84
+     - 174.5 / 162.4
+     - 15.06
+     - 0.774
+     - 3.83
      - 10 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - E
      - ss
      - schematic
-     - 278.5 / 263.0
-     - 11.89
-     - 0.767
-     - 3.77
+     - 279.6 / 261.8
+     - 12.04
+     - 0.771
+     - 3.76
      - 10 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - tt
      - schematic
-     - 130.2 / 137.6
-     - 14.77
-     - 0.777
-     - 3.84
+     - 127.0 / 136.0
+     - 14.58
+     - 0.786
+     - 3.83
      - 10 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - ss
      - schematic
-     - 207.2 / 221.3
-     - 11.79
-     - 0.773
-     - 3.77
+     - 200.6 / 218.9
+     - 11.65
+     - 0.784
+     - 3.76
      - 10 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - ff
      - schematic
-     - 89.1 / 93.7
-     - 18.12
-     - 0.776
+     - 87.0 / 92.7
+     - 17.84
+     - 0.785
      - 3.90
      - 10 / 20
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - tt
      - extracted
-     - pending
-     - pending
-     - pending
-     - pending
+     - 122.2 / 134.6
+     - 14.50
+     - 0.804
+     - 4.62
      - 10 / 20
-     - pending
+     - 8f8a3c7
    * - F
      - ss
      - extracted
-     - pending
-     - pending
-     - pending
-     - pending
+     - 195.7 / 216.0
+     - 11.61
+     - 0.800
+     - 4.55
      - 10 / 20
-     - pending
+     - 8f8a3c7
    * - F
      - ff
      - extracted
-     - pending
-     - pending
-     - pending
-     - pending
+     - 83.1 / 92.2
+     - 17.76
+     - 0.804
+     - 4.68
      - 10 / 20
-     - pending
+     - 8f8a3c7
 
 .. list-table:: Pulse at bit 7 and writes
    :header-rows: 1
@@ -394,7 +394,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - -201.6
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - A
      - ss
      - schematic
@@ -403,7 +403,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - -19.2
      - 0 / 0 / 4
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - A
      - tt
      - extracted, quoted
@@ -430,7 +430,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - -199.0
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - B
      - ss
      - schematic
@@ -439,7 +439,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - -17.0
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - C
      - tt
      - schematic
@@ -448,7 +448,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - -110.0
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - C
      - ss
      - schematic
@@ -457,7 +457,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - 113.0
      - 0 / 0 / 4
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - D
      - tt
      - schematic
@@ -466,7 +466,7 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - –
      - 18 / – / –
      - –
-     - 771cc27+dirty
+     - 8f8a3c7
    * - D
      - ss
      - schematic
@@ -475,101 +475,101 @@ For a bit with the old ports (D DN P PN Q), each bit instance of the bench gets 
      - –
      - 18 / – / –
      - –
-     - 771cc27+dirty
+     - 8f8a3c7
    * - E
      - tt
      - schematic
-     - 199.9 / 106.2
-     - 1.883
-     - -190.6
+     - 181.7 / 104.7
+     - 1.735
+     - -238.0
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - E
      - ss
      - schematic
-     - 326.0 / 169.0
-     - 1.929
-     - 2.7
+     - 293.2 / 171.7
+     - 1.708
+     - -77.7
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - tt
      - schematic
-     - 199.7 / 129.4
-     - 1.544
-     - -190.5
+     - 180.4 / 122.3
+     - 1.476
+     - -239.0
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - ss
      - schematic
-     - 325.8 / 205.0
-     - 1.589
-     - 2.8
+     - 291.0 / 199.8
+     - 1.456
+     - -79.4
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - ff
      - schematic
-     - 125.7 / 78.4
-     - 1.603
-     - -295.5
+     - 112.3 / 74.0
+     - 1.519
+     - -326.6
      - 0 / 0 / 0
      - 0
-     - 771cc27+dirty
+     - 8f8a3c7
    * - F
      - tt
      - extracted
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
+     - 200.0 / 120.5
+     - 1.659
+     - -224.7
+     - 0 / 0 / 0
+     - 0
+     - 8f8a3c7
    * - F
      - ss
      - extracted
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
+     - 323.3 / 196.3
+     - 1.647
+     - -51.8
+     - 0 / 0 / 2
+     - 0
+     - 8f8a3c7
    * - F
      - ff
      - extracted
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
-     - pending
+     - 126.3 / 72.4
+     - 1.744
+     - -318.2
+     - 0 / 0 / 0
+     - 0
+     - 8f8a3c7
 
 The choice
 ----------
 
-The specification asks for CLK to Q of at most 150 ps at tt and 320 ps at ss, e_write of at most 15 fJ at tt, pulse_margin of at least 1.3 and no missed writes. F is the only variant that meets every one of these rows in the study. It gives 138 ps at tt and 221 ps at ss, 14.8 fJ at tt and a margin of 1.54 to 1.60, with no missed write at 1 GHz, 100 MHz or 2 GHz and no unwanted pulse at tt, ss and ff.
+The specification asks for CLK to Q of at most 150 ps at tt and 320 ps at ss, e_write of at most 15 fJ at tt, pulse_margin of at least 1.3 and no missed writes. F is the only variant that meets every one of these rows in the study. As a schematic it gives 136 ps at tt and 219 ps at ss, 14.6 fJ at tt and a margin of 1.46 to 1.52, with no missed write at 1 GHz, 100 MHz or 2 GHz and no unwanted pulse at tt, ss and ff.
 
-Two properties of the bit make the difference. The write has no fight, because the keeper is off during the pulse, and in the screening a flip cost about 6 fJ from the supply at tt. The study agrees. The bits' own part of e_write, (1 - share) x e_write, is 3.3 fJ a bit and cycle for F and 5.6 fJ for A, or about 6.6 fJ and 11 fJ a flip at 50% activity. And each direction of Q depends on one line only, Q falling with P and rising with PN, so the prepared enable's single NAND2 to PN speeds the rising edge directly. The generator's share of e_write is larger for F (0.78) than for A (0.69), because the bits take less while the generator's own part stays about the same (11.5 fJ for F, 12.3 fJ for A, a bit and cycle).
+Two properties of the bit make the difference. The write has no fight, because the keeper is off during the pulse, so a flip costs little more than the charge of Q. The bits' own part of e_write, (1 - share) x e_write, is 3.1 fJ a bit and cycle for F and 5.6 fJ for A. And each direction of Q depends on one line only, Q falling with P and rising with PN, so the prepared enable's single NAND2 to PN speeds the rising edge directly. The generator's share of e_write is larger for F (0.79) than for A (0.69), because the bits take less while the generator's own part stays about the same (11.5 fJ for F, 12.3 fJ for A, a bit and cycle), and it holds the P and PN lines.
 
 What limits the other variants:
 
-* The 12-transistor bit of A fights its own cross-coupled pair when it writes. In the screening each flip cost about 10 to 12 fJ from the supply, and Q needed 70 to 95 ps after P reached bit 7, whatever the generator. The generator adds its own lag, since PN comes three stages after CLK and so about 40 ps after P. A misses CLK to Q at tt (213 ps) and ss (335 ps) and e_write at tt (17.9 fJ).
+* The 12-transistor bit of A fights its own cross-coupled pair when it writes, so Q needs 70 to 95 ps after P reaches bit 7, whatever the generator, and a flip costs about twice that of F. The generator adds its own lag, since PN comes three stages after CLK and so about 40 ps after P. A misses CLK to Q at tt (213 ps) and ss (335 ps) and e_write at tt (17.9 fJ).
 * In B, a NAND3 of its own takes the lag out of PN and brings CLK to Q down to 181 ps at tt and 284 ps at ss. The bit's fight remains, so tt is still over its limit, and e_write rises to 19.4 fJ, with a larger PN gate and a pulse of 201 ps against A's 118 ps.
 * In C, the prepared enable brings CLK to Q down to 164 ps at tt, still over the limit, with the same bit's fight, and e_write is 19.4 fJ. Its enable path of five gates makes the pulse 266 ps long at tt and 411 ps at ss, where the pulse outlasts CLK by 113 ps and 4 writes are lost at 2 GHz (2 GHz is not asked for at ss).
-* The eight-transistor bit of D drops the PN line and its energy, but its rising Q waits for QN and the pair, which took about 200 to 250 ps at tt in the screening, and with a weak pair it does not write. At the study's sizes (0.3 um pair) bit 0 and bit 7 lose 18 of their 32 writes at 1 GHz at tt and at ss.
-* The bit of E writes QN and drives Q through an output inverter, which adds a stage to Q. With the generator of F, CLK to Q is 174 ps at tt and 279 ps at ss, 36 ps and 57 ps behind F, and tt is over its limit.
+* The eight-transistor bit of D drops the PN line and its energy, but its rising Q waits for QN and the pair, and at the study's sizes (0.3 um pair) bit 0 and bit 7 lose 18 of their 32 writes at 1 GHz at tt and at ss.
+* The bit of E writes QN and drives Q through an output inverter, which adds a stage to Q. With the generator of F, CLK to Q is 175 ps at tt and 280 ps at ss, about 39 ps and 61 ps behind F, and tt is over its limit.
 
-The study also shows two thin points of F, which the extracted cells must settle. At tt, e_write is 0.2 fJ under its limit on estimated wiring. At ss the pulse at bit 7 ends 3 ps after CLK falls, when D and DN have begun to change, although the bench loses no write (E, with the same generator, shows the same). The start point's pulse ends 19 ps before CLK falls at ss in the same estimate.
+The drawn pair
+--------------
 
-Extracted figures of the chosen pair
-------------------------------------
+The first drawing of F, with the sizes that the study's first run had (a 0.30 um keeper, 0.30 um NMOS in the en inverter and 0.40 um en PMOS in the pn0 NAND2), met every row after extraction, but its pulse at bit 7 ended 47 ps after CLK fell at ss, when DN begins to change. P falls late there, because the pn0 NAND2 lifts the P inverter's gate through a small PMOS after en falls. A widened en inverter NMOS (0.60 um) and en PMOS of the pn0 NAND2 (0.60 um) end the pulse 52 ps before CLK falls at ss. The extra energy was won back by a keeper of 0.22 um, narrower than a contact, which the strip's steps allow (note Cell layouts). Narrowing the PN NAND2 instead saved more energy, but took the margin to 1.33 at ss and lost 16 writes at 2 GHz at ss, so it was not kept. These were runs of the word bench in ``signoff sim`` on the extracted cells, which were not kept; the sizes chosen are those of sizes/start.toml.
 
-The rows F extracted in the tables above are pending. Their figures come from the signoff run of the drawn cells at tt, ss and ff (clk_q_ps, e_write_fj, pulse_margin and the missed writes), and from ``make study`` after ``make extract`` for the generator share, the pulse end and the CLK pin capacitance.
+The rows F extracted in the tables above are the drawn pair at the start sizes. The word bench in the ``signoff run`` gives the same clk_q_ps, e_write_fj and pulse_margin (note Word bench, Figures of the chosen word):
 
 .. list-table:: Chosen pair, extracted, against the specification
    :header-rows: 1
@@ -580,26 +580,32 @@ The rows F extracted in the tables above are pending. Their figures come from th
      - ss
      - ff
    * - clk_q_ps, worse edge (rise, fall)
-     - pending: signoff run
-     - pending: signoff run
-     - pending: signoff run
+     - 135 (122, 135)
+     - 216 (196, 216)
+     - 92 (83, 92)
    * - e_write_fj
-     - pending: signoff run
-     - pending: signoff run
-     - pending: signoff run
+     - 14.5
+     - 11.6
+     - 17.8
    * - pulse_margin
-     - pending: signoff run
-     - pending: signoff run
-     - pending: signoff run
+     - 1.66
+     - 1.65
+     - 1.74
    * - missed_writes, at 100 MHz, at 2 GHz
-     - pending: signoff run
-     - pending: signoff run
-     - pending: signoff run
+     - 0, 0, 0
+     - 0, 0, 2
+     - 0, 0, 0
    * - unwanted_pulses
-     - pending: signoff run
-     - pending: signoff run
-     - pending: signoff run
+     - 0
+     - 0
+     - 0
    * - pulse end after CLK falls (ps)
-     - pending: make study
-     - pending: make study
-     - pending: make study
+     - -225
+     - -52
+     - -318
+   * - CLK pin capacitance (fF)
+     - 4.6
+     - 4.6
+     - 4.7
+
+Every row of the specification is met. Three points remain open in signoff/pending. The CLK pin takes 4.6 fF, against 2.6 fF at the start point, and with its charge e_write at tt would be 15.3 fJ (design review W2, pending row word:driven_inputs). WE must rise about 148 ps before CLK at tt and 235 ps at ss, because en is WE delayed by two gates (W3, word:we_setup_hold). And the largest load that the word's pulse writes on Q is not yet stated (enlat_bit:q_load).
