@@ -76,4 +76,4 @@ The tap is 2 sites of tie Activ under both rails with the kit's contact pitch. P
 The bit column
 --------------
 
-A bit column is enlat_bit beside enlat_rport, 10 sites or 4.80 um, so the pitch of the architecture holds. The specification's goal takes the column width as the two cells' areas over the 3.78 um row height, and signoff's goals check finds 4.80 um, met at its limit. The generator's width is found the same way, 8.16 um against 9.60 um. Both figures are from the `signoff run` of the clean-clone CI runs of 2026-12-19 that are timed in the CI timing note. The LEF SIZE of each cell is held to its layout by signoff's lef check.
+A bit column is enlat_bit beside enlat_rport, 10 sites or 4.80 um, so the pitch of the architecture holds. The specification's goal takes the column width as the two cells' areas over the 3.78 um row height, and signoff's goals check finds 4.80 um, met at its limit. The generator's width is found the same way, 9.12 um against 9.60 um. Both figures are from the `signoff run` of commit 00bb1ea. The LEF SIZE of each cell is held to its layout by signoff's lef check.

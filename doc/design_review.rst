@@ -170,7 +170,7 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C13
      - The new generator might not fit 20 sites.
      - low
-     - Closed. It is 17 sites.
+     - Closed. It was 17 sites, and the generator with a prepared enable is 19 sites.
 
 Review of the new bit and generator
 -----------------------------------

@@ -16,7 +16,7 @@ Set-up
 Figures of the chosen word
 --------------------------
 
-From ``signoff run signoff/enlat.toml`` of commit RUNCOMMIT on 2026-12-20, on the ten-transistor bit and the generator with a prepared enable (note Word), built from sizes/start.toml. The row limits are the specification's.
+From ``signoff run signoff/enlat.toml`` of commit 00bb1ea on 2026-12-20, on the ten-transistor bit and the generator with a prepared enable (note Word), built from sizes/start.toml. The row limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +80,6 @@ From ``signoff run signoff/enlat.toml`` of commit RUNCOMMIT on 2026-12-20, on th
 
 Falling Q is the slower edge at every corner. It waits for P, which is two gates from CLK, while rising Q waits for PN, one gate from CLK, so PN leads P at bit 7. Writing a 1 needs the longer pulse, because the write PMOS stack is weaker than the NMOS. The P and PN lines take 46% of the write energy, and tests/test_word.py holds the measured line energy between a hand figure for the wires alone and one with every gate's full oxide capacitance. The generator loses 2 writes at 2 GHz at ss, where the specification does not ask for 2 GHz. The start point of the previous step gave 213 ps and 337 ps and 17.8 fJ (signoff run of commit f17ef47), and the note Word compares the two.
 
-Two figures that signoff does not re-simulate have a second check in tests/test_word.py. The line energy is held between two hand figures, as above. The least pulse is compared with the Liberty's least P pulse of enlat_bit, which the characteriser finds by a bisection of its own with PN moving with P. At tt P is high for 123 ps at the bench's least pulse (the 121 ps overlap plus the 2 ps by which P outlasts the overlap at bit 7), and the Liberty gives 102 ps at bit 7's P slew of 63 ps, which the test accepts within a third (the word bench at tt on the cells of commit RUNCOMMIT, and lib/enlat_tt.lib).
+Two figures that signoff does not re-simulate have a second check in tests/test_word.py. The line energy is held between two hand figures, as above. The least pulse is compared with the Liberty's least P pulse of enlat_bit, which the characteriser finds by a bisection of its own with PN moving with P. At tt P is high for 123 ps at the bench's least pulse (the 121 ps overlap plus the 2 ps by which P outlasts the overlap at bit 7), and the Liberty gives 102 ps at bit 7's P slew of 63 ps, which the test accepts within a third (the word bench at tt on the cells of commit 00bb1ea, and lib/enlat_tt.lib).
 
 The inputs are ideal, so the energy that CLK, WE and DN draw from their drivers is not counted (change review C12, a pending row). With the CLK pin's charge e_write at tt would be 15.3 fJ (design review W2).
