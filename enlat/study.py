@@ -61,7 +61,8 @@ class Cell:
         return "\n".join([f".subckt {self.name} {self.ports}", *self.lines, f".ends {self.name}"]) + "\n"
 
 
-def start_bit(stack=0.55, pair=0.3):
+def pair_bit(stack=0.55, pair=0.3, pull_up=True):
+    """The start point's bit: a cross-coupled pair written by NMOS stacks and, with pull_up, PMOS stacks."""
     cell = Cell("enlat_bit", "D DN P PN Q VDD VSS")
     cell.inverter("Q", "QN", pair, pair)
     cell.inverter("QN", "Q", pair, pair)
@@ -69,22 +70,20 @@ def start_bit(stack=0.55, pair=0.3):
     cell.device("n", "na", "D", "VSS", stack)
     cell.device("n", "Q", "P", "nb", stack)
     cell.device("n", "nb", "DN", "VSS", stack)
-    cell.device("p", "QN", "PN", "pa", stack)
-    cell.device("p", "pa", "D", "VDD", stack)
-    cell.device("p", "Q", "PN", "pb", stack)
-    cell.device("p", "pb", "DN", "VDD", stack)
+    if pull_up:
+        cell.device("p", "QN", "PN", "pa", stack)
+        cell.device("p", "pa", "D", "VDD", stack)
+        cell.device("p", "Q", "PN", "pb", stack)
+        cell.device("p", "pb", "DN", "VDD", stack)
     return cell.text()
+
+
+def start_bit(stack=0.55, pair=0.3):
+    return pair_bit(stack, pair)
 
 
 def eight_transistor_bit(stack=0.55, pair=0.3):
-    cell = Cell("enlat_bit", "D DN P PN Q VDD VSS")
-    cell.inverter("Q", "QN", pair, pair)
-    cell.inverter("QN", "Q", pair, pair)
-    cell.device("n", "QN", "P", "na", stack)
-    cell.device("n", "na", "D", "VSS", stack)
-    cell.device("n", "Q", "P", "nb", stack)
-    cell.device("n", "nb", "DN", "VSS", stack)
-    return cell.text()
+    return pair_bit(stack, pair, pull_up=False)
 
 
 def qn_bit(wn=0.4, wp=0.55, keep=0.3, out_n=0.3, out_p=0.45):

@@ -304,17 +304,23 @@ def test_bit_area_takes_an_eighth_of_the_generator():
 
 
 # REPORT
-def test_report_takes_the_worse_edge_of_setup_and_hold_in_both_orders():
+def synthetic_figures(timing):
+    """Every cell with the same energy and leakage, and `timing` at every load."""
     figures = {}
     for cell in kit.CELLS:
         entry = {("leakage", None): {"leakage_1_nw": 0.1, "leakage_0_nw": 0.1}}
         for load_ff in kit.LOADS_FF:
             entry[("energy", load_ff)] = kit.energy_figures(energy_values(), cell.bits)
-            entry[("setup_rise", load_ff)] = {"value_ps": -20.0, "pulse_ps": 99.0}
-            entry[("setup_fall", load_ff)] = {"value_ps": -30.0, "pulse_ps": 99.0}
-            entry[("hold_rise", load_ff)] = {"value_ps": 200.0, "pulse_ps": 99.0}
-            entry[("hold_fall", load_ff)] = {"value_ps": 210.0, "pulse_ps": 99.0}
+            entry.update({(name, load_ff): dict(value) for name, value in timing.items()})
         figures[cell.name] = entry
+    return figures
+
+
+def test_report_takes_the_worse_edge_of_setup_and_hold_in_both_orders():
+    figures = synthetic_figures({"setup_rise": {"value_ps": -20.0, "pulse_ps": 99.0},
+                                 "setup_fall": {"value_ps": -30.0, "pulse_ps": 99.0},
+                                 "hold_rise": {"value_ps": 200.0, "pulse_ps": 99.0},
+                                 "hold_fall": {"value_ps": 210.0, "pulse_ps": 99.0}})
     areas = {cell.name: {"area_um2": 1.0} for cell in kit.CELLS}
     lines = kit.report_lines(figures, areas)
     assert "enlat_bit 2fF setup_ps -20 (rise)" in lines
@@ -327,15 +333,9 @@ def test_report_takes_the_worse_edge_of_setup_and_hold_in_both_orders():
 
 
 def test_report_names_lost_writes_and_gives_no_worse_edge_for_them():
-    figures = {}
-    for cell in kit.CELLS:
-        entry = {("leakage", None): {"leakage_1_nw": 0.1, "leakage_0_nw": 0.1}}
-        for load_ff in kit.LOADS_FF:
-            entry[("energy", load_ff)] = kit.energy_figures(energy_values(), cell.bits)
-            for check in ("setup", "hold"):
-                entry[(f"{check}_rise", load_ff)] = {"value_ps": 10.0, "pulse_ps": 70.0}
-                entry[(f"{check}_fall", load_ff)] = {"value_ps": 20.0, "pulse_ps": 72.0}
-        figures[cell.name] = entry
+    figures = synthetic_figures({f"{check}_{edge}": {"value_ps": value, "pulse_ps": pulse}
+                                 for check in ("setup", "hold")
+                                 for edge, value, pulse in (("rise", 10.0, 70.0), ("fall", 20.0, 72.0))})
     bit = figures["enlat_bit"]
     bit[("energy", 10)] = {"lost": "Q is 0.043 V after cycle 0, where 1 was written"}
     bit[("setup_rise", 10)] = {"lost": "Q goes no further than 0.531 V"}
