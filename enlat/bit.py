@@ -44,7 +44,6 @@ PN_CUT = 3220                       # M1.b below the VDD rail
 TIE_PSD = 180                       # pSD that a neighbouring row's ties put over our rail
 N_ROOM = N_TOP - TIE_PSD - RULES["pSD.j"]
 P_ROOM = PN_CUT - RULES["Cnt.e"] - P_BOTTOM
-PAD = CUT + 2 * RULES["Cnt.d"]
 VIA = 190                           # Via1 cut, which Magic draws 5 nm inside its via1 box
 VIA_BOX = 200
 VIA_REACH = VIA_BOX // 2 + 5         # Metal1 10 nm around the cut (V1.c)
