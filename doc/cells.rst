@@ -15,26 +15,7 @@ The sizes come from sizes/start.toml. Each size is checked against the 5 nm grid
 enlat_bit
 ---------
 
-The bit is a clocked inverter that writes DN onto Q during the pulse, a clocked keeper that holds Q between pulses, and an inverter from Q to QN, ten transistors in all:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - part
-     - NMOS
-     - PMOS
-   * - write
-     - Q, P, n1, DN to VSS
-     - Q, PN, p1, DN to VDD
-   * - keeper
-     - Q, PN, n2, QN to VSS
-     - Q, P, p2, QN to VDD
-   * - inverter
-     - QN, Q to VSS
-     - QN, Q to VDD
-
-The keeper is off while P is high and PN low, so a write never fights it. Q falls through the write NMOS as soon as P rises, and rises through the write PMOS as soon as PN falls, so each direction needs one of the two lines only. The circuit study in the word note explains the choice against the start point's twelve-transistor push-pull bit.
+The bit is a clocked inverter that writes DN onto Q during the pulse, a clocked keeper that holds Q between pulses, and an inverter from Q to QN, ten transistors in all. The note Word gives its transistors and the reasons for the circuit.
 
 The two strips have five gate columns each, 2.97 um long in a cell of 7 sites (3.36 um):
 
