@@ -1,0 +1,128 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+REQUIREMENTS = (ROOT / "requirements.txt").read_text().split()
+STAMP = "build/requirements.stamp"
+
+
+# SCRATCH PROJECT AND FRESH VENVS
+# Only the Makefile and requirements.txt are copied, so no step past the
+# install can run by mistake.
+
+@pytest.fixture
+def project(tmp_path):
+    folder = tmp_path / "project"
+    folder.mkdir()
+    for name in ("Makefile", "requirements.txt"):
+        shutil.copy(ROOT / name, folder / name)
+    return folder
+
+
+def fresh_venv(path, pip):
+    command = [sys.executable, "-m", "venv", str(path)] + ([] if pip else ["--without-pip"])
+    subprocess.run(command, check=True, capture_output=True)
+    return path / "bin"
+
+
+def make(folder, *arguments, path=None, **extra):
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHON"}
+    environment.pop("VIRTUAL_ENV", None)
+    if path is not None:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
+    environment.update(extra)
+    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+
+
+def missing_package(python, module):
+    probe = subprocess.run([str(python), "-c", f"import {module}"], cwd=ROOT,
+                           capture_output=True, text=True)
+    found = re.search(r"No module named '([\w.]+)'", probe.stderr)
+    return found.group(1).split(".")[0] if found else None
+
+
+# ORDER OF THE STEPS
+
+@pytest.mark.parametrize("target", ["all", "check"])
+def test_install_comes_before_the_first_step_that_needs_a_package(project, tmp_path, target):
+    bin_folder = fresh_venv(tmp_path / "venv", pip=False)
+    listing = make(project, "-n", target, path=bin_folder)
+    assert listing.returncode == 0, listing.stderr
+    lines = listing.stdout.splitlines()
+
+    install = [index for index, line in enumerate(lines) if "-m pip install" in line]
+    assert install, listing.stdout
+    needing = []
+    for index, line in enumerate(lines):
+        step = re.search(r"python3 -m ([\w.]+)", line)
+        if step and step.group(1) != "pip":
+            wanted = missing_package(bin_folder / "python", step.group(1))
+            if wanted in {re.split(r"[=<>!~\[ ]", name)[0] for name in REQUIREMENTS}:
+                needing.append(index)
+    assert needing, "no step of make needs a package of requirements.txt"
+    assert install[0] < needing[0]
+
+
+# FAILURES NAME THE PACKAGE
+
+def test_missing_pip_stops_and_names_every_package(project, tmp_path):
+    bin_folder = fresh_venv(tmp_path / "venv", pip=False)
+    result = make(project, STAMP, path=bin_folder)
+    assert result.returncode != 0
+    assert "has no pip" in result.stderr
+    for package in REQUIREMENTS:
+        assert package in result.stderr
+    assert not (project / STAMP).exists()
+
+
+def test_refused_install_names_the_package(project, tmp_path):
+    bin_folder = fresh_venv(tmp_path / "venv", pip=True)
+    result = make(project, STAMP, path=bin_folder, PIP_NO_INDEX="1")
+    assert result.returncode != 0
+    assert f"pip refused {REQUIREMENTS[0]}" in result.stderr
+    assert not (project / STAMP).exists()
+
+
+def test_garbled_requirement_is_refused(project, tmp_path):
+    (project / "requirements.txt").write_text("numpy=!2.4.6\n")
+    bin_folder = fresh_venv(tmp_path / "venv", pip=True)
+    result = make(project, STAMP, path=bin_folder, PIP_NO_INDEX="1")
+    assert result.returncode != 0
+    assert "pip refused numpy=!2.4.6" in result.stderr
+    assert not (project / STAMP).exists()
+
+
+def test_missing_requirements_file_stops(project):
+    (project / "requirements.txt").unlink()
+    result = make(project, STAMP, PYTHON=sys.executable)
+    assert result.returncode != 0
+    assert not (project / STAMP).exists()
+
+
+# ONCE, AND AGAIN WHEN THE LIST CHANGES
+# The test's own interpreter already holds the pinned packages, so pip is
+# satisfied without an index.
+
+def test_install_runs_once_and_again_after_a_change(project):
+    first = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1")
+    assert first.returncode == 0, first.stderr
+    said = [line for line in first.stdout.splitlines() if line.startswith("make: installing")]
+    assert said == [f"make: installing {' '.join(REQUIREMENTS)} from requirements.txt with {sys.executable}"]
+    assert (project / STAMP).exists()
+
+    second = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1")
+    assert second.returncode == 0
+    assert "installing" not in second.stdout
+
+    stamp_time = (project / STAMP).stat().st_mtime
+    os.utime(project / "requirements.txt", (stamp_time + 10, stamp_time + 10))
+    third = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1")
+    assert third.returncode == 0
+    assert "make: installing" in third.stdout
