@@ -55,7 +55,7 @@ clean:
 	rm -rf build
 
 # short checks of the extracted cells at tt, ss and ff
-first-cells: extract $(PACKAGES)
+first-cells: extract
 	bash runs/first_cells/run.sh
 
 # kit comparison at tt, not part of make or CI

@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-REQUIREMENTS = (ROOT / "requirements.txt").read_text().split()
+REQUIREMENTS = [line.split("#")[0].strip() for line in (ROOT / "requirements.txt").read_text().splitlines()]
+REQUIREMENTS = [line for line in REQUIREMENTS if line]
+NAMES = {re.split(r"[=<>!~\[ ]", line)[0] for line in REQUIREMENTS}
 STAMP = "build/requirements.stamp"
 
 
@@ -64,7 +66,7 @@ def test_install_comes_before_the_first_step_that_needs_a_package(project, tmp_p
         step = re.search(r"python3 -m ([\w.]+)", line)
         if step and step.group(1) != "pip":
             wanted = missing_package(bin_folder / "python", step.group(1))
-            if wanted in {re.split(r"[=<>!~\[ ]", name)[0] for name in REQUIREMENTS}:
+            if wanted in NAMES:
                 needing.append(index)
     assert needing, "no step of make needs a package of requirements.txt"
     assert install[0] < needing[0]
