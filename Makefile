@@ -5,7 +5,7 @@ CONFIG = signoff/enlat.toml
 PACKAGES = build/requirements.stamp
 REQUIREMENTS = $(shell sed 's/#.*//' requirements.txt)
 
-.PHONY: all cells views extract lib verilog check signoff first-cells kit-comparison study clean
+.PHONY: all cells views extract lib verilog sta check signoff first-cells kit-comparison study clean
 
 all: $(PACKAGES) cells lib verilog
 
@@ -44,6 +44,11 @@ lib: extract $(PACKAGES)
 
 verilog: lib
 	$(PYTHON) -m enlat.verilog
+
+# CLK TO Q OF A WORD THROUGH THE COMMITTED TT LIBERTY
+sta:
+	mkdir -p build/sta
+	sta -no_init -exit benches/word_sta.tcl | tee build/sta/word.rpt
 
 check: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests

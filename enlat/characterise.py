@@ -119,13 +119,11 @@ class Job:
         self.name, self.deck, self.count, self.searches = name, deck, count, searches
 
 
-# every corner and cell runs its tables at once, and these slots keep ngspice to one process a core
-SLOTS = threading.BoundedSemaphore(1)
 
 
 def run_job(job, folder):
     folder = spice.prepare(folder)
-    with SLOTS:
+    with spice.SLOTS:
         log = spice.run(folder, job.deck)
     if job.searches is not None:
         return folder, parse_searches(log, job.searches, folder / "run.log")
@@ -635,18 +633,18 @@ def characterise_rport(corner, build):
 
 
 def characterise(chosen, build="build", workers=None):
-    """Both cells at every chosen corner, all at once; one JSON file per corner."""
-    global SLOTS
+    """Every cell at every chosen corner, all at once; one JSON file per corner."""
+    from .characterise_pgen import characterise_pgen
     # the cores this process may use, which taskset and CI runners can make fewer than the machine's
-    SLOTS = threading.BoundedSemaphore(workers or len(os.sched_getaffinity(0)))
-    with ThreadPoolExecutor(max_workers=2 * len(chosen)) as pool:
+    spice.SLOTS = threading.BoundedSemaphore(workers or len(os.sched_getaffinity(0)))
+    functions = {"bit": characterise_bit, "rport": characterise_rport, "pgen": characterise_pgen}
+    with ThreadPoolExecutor(max_workers=len(functions) * len(chosen)) as pool:
         futures = {(corner["name"], cell): pool.submit(function, corner, build)
-                   for corner in chosen for cell, function in (("bit", characterise_bit),
-                                                               ("rport", characterise_rport))}
+                   for corner in chosen for cell, function in functions.items()}
         results = {key: future.result() for key, future in futures.items()}
     written = []
     for corner in chosen:
-        cells = [results[(corner["name"], "bit")], results[(corner["name"], "rport")]]
+        cells = [results[(corner["name"], cell)] for cell in functions]
         data = {"corner": corner, "thresholds": {"lower": LOWER * 100, "upper": UPPER * 100}, "cells": cells}
         out = Path(build) / "characterise" / f"{corner['name']}.json"
         out.write_text(json.dumps(data, indent=1))

@@ -60,9 +60,10 @@ def arc_power(related, tables, indent=6):
     return lines + [f"{pad}}}"]
 
 
-def pin_power(energy, indent=6):
+def pin_power(energy, indent=6, when=None):
     pad = " " * indent
-    return ([f"{pad}internal_power () {{"] + scalar("rise_power", energy["rise"], indent + 2)
+    head = [f"{pad}internal_power () {{"] + ([f'{pad}  when : "{when}";'] if when else [])
+    return (head + scalar("rise_power", energy["rise"], indent + 2)
             + scalar("fall_power", energy["fall"], indent + 2) + [f"{pad}}}"])
 
 
@@ -128,7 +129,39 @@ def rport(cell):
     return lines + ["    }", "  }"]
 
 
-WRITERS = {"enlat_bit": bit, "enlat_rport": rport}
+def pgen(cell):
+    arcs = cell["arcs"]
+    lines = ["  cell (enlat_pgen) {", f"    area : {cell['area']:.6g};"] + leakage(cell)
+
+    # the least high and low phases of CLK
+    width = ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
+    width += table("rise_constraint", "width_template", cell["width"]["high"], 8)
+    width += table("fall_constraint", "width_template", cell["width"]["low"], 8) + ["      }"]
+    slowest = max(arcs["p_rise"]["delay"]["index_1"])
+    clock = ["    pin (CLK) {", "      direction : input;", "      clock : true;", f"      max_transition : {slowest:.6g};"]
+    clock += capacitance(cell["capacitance"]["CLK"]) + width
+    for when, energy in cell["pin_energy"]["CLK"].items():
+        clock += pin_power(energy, when=when)
+    lines += clock + ["    }"]
+    lines += input_pin("WE", cell, constraint("CLK", "setup_rising", cell["setup"])
+                       + constraint("CLK", "hold_rising", cell["hold"]))
+
+    # both edges of each line follow CLK rising
+    largest = max(arcs["p_rise"]["delay"]["index_2"])
+    for pin, kind, (leading, trailing) in (("P", "rise_triggered_high_pulse", ("rise", "fall")),
+                                           ("PN", "rise_triggered_low_pulse", ("fall", "rise"))):
+        name = pin.lower()
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f"      pulse_clock : {kind};",
+                  f"      max_capacitance : {largest:.6g};"]
+        for edge in (leading, trailing):
+            sense = "positive_unate" if edge == "rise" else "negative_unate"
+            lines += arc("CLK", "combinational", sense, {edge: arcs[f"{name}_{edge}"]})
+        lines += arc_power("CLK", {edge: arcs[f"{name}_{edge}"] for edge in ("rise", "fall")})
+        lines += ["    }"]
+    return lines + ["  }"]
+
+
+WRITERS = {"enlat_bit": bit, "enlat_rport": rport, "enlat_pgen": pgen}
 
 
 def library(data):
@@ -242,17 +275,18 @@ def entry(body, kind, first, second=None):
     return flat[rows.index(first) * len(columns) + columns.index(second)]
 
 
-def timing(text, cell, pin, related, timing_type):
-    """The timing group of pin with this related pin and timing type."""
+def timing(text, cell, pin, related, timing_type, sense=None):
+    """The timing group of pin with this related pin and timing type, and this sense if one is given."""
     body = cell_text(text, cell)
     pins = [group for group in groups(body, r"pin\s*\(\s*" + re.escape(pin) + r"\s*\)")]
     if len(pins) != 1:
         raise LibertyError(f"{cell} has {len(pins)} pins named {pin}")
     for group in groups(pins[0], r"timing\s*\(\s*\)"):
         if (re.search(r'related_pin\s*:\s*"' + re.escape(related) + '"', group)
-                and re.search(r"timing_type\s*:\s*" + re.escape(timing_type) + r"\s*;", group)):
+                and re.search(r"timing_type\s*:\s*" + re.escape(timing_type) + r"\s*;", group)
+                and (sense is None or re.search(r"timing_sense\s*:\s*" + re.escape(sense) + r"\s*;", group))):
             return group
-    raise LibertyError(f"{cell}/{pin} has no {timing_type} arc from {related}")
+    raise LibertyError(f"{cell}/{pin} has no {sense or ''} {timing_type} arc from {related}".replace("  ", " "))
 
 
 def main(argv=None):

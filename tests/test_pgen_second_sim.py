@@ -1,0 +1,340 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from enlat import liberty, spice, word
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125)}
+CLK_SLEW = 0.018                  # ns, the bench's 30 ps CLK ramp from 20% to 80%
+LINE = 39 * 0.183e-3              # pF, the bench's Metal3 on each of P and PN
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
+        if match:
+            found[match.group(1)] = spice.number(match.group(2))
+    return found
+
+
+def run_deck(folder, text):
+    folder = spice.prepare(folder)
+    (folder / "extracted").symlink_to((ROOT / "build" / "extracted").resolve())
+    return spice.run(folder, text)
+
+
+# THE WORD BENCH
+
+def bench_deck(corner, more=""):
+    """The word bench's 1 GHz run at a corner on the extracted cells, then the deck text `more`."""
+    process, vdd, temp = CORNERS[corner]
+    for cell in ("enlat_bit", "enlat_pgen"):
+        assert (ROOT / "build" / "extracted" / f"{cell}.spice").is_file(), "run make first"
+    text = "\n".join((ROOT / "benches" / "word.sp").read_text().split("\n")[1:])
+    control = text.index(".control")
+    first_run = text.index("destroy all", control) + len("destroy all")
+    return (f"word bench at {corner}\n.lib cornerMOSlv.lib mos_{process}\n.param vdd={vdd}\n.temp {temp}\n"
+            ".include extracted/enlat_bit.spice\n.include extracted/enlat_pgen.spice\n"
+            + text[:first_run] + "\n" + (more or ".endc\n.end\n"))
+
+
+RUNS = {}
+
+
+def bench_run(corner, tmp_path_factory):
+    """The bench's figures at a corner, run once for every test that asks."""
+    if corner not in RUNS:
+        folder = tmp_path_factory.mktemp(f"bench_{corner}") / "run"
+        run_deck(folder, bench_deck(corner))
+        vdd = CORNERS[corner][1]
+        waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+        edges, period = word.clock_edges(waves, vdd)
+        shape, times = word.read_shape(folder / "word_shape.txt")
+        assert shape == "measured"
+        edge = edges[(edges > 9.9e-9) & (edges < 10.1e-9)][0]
+        RUNS[corner] = {"corner": corner, "vdd": vdd, "waves": waves, "edges": edges, "period": period,
+                        "edge": edge, "times": times}
+    return RUNS[corner]
+
+
+@pytest.fixture(scope="module", params=["tt", "ss"])
+def bench(request, tmp_path_factory):
+    return bench_run(request.param, tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def bench_tt(tmp_path_factory):
+    return bench_run("tt", tmp_path_factory)
+
+
+def committed(corner):
+    return (ROOT / "lib" / f"enlat_{corner}.lib").read_text()
+
+
+def pin_capacitance(text, cell, pin):
+    body = liberty.groups(liberty.cell_text(text, cell), r"pin\s*\(\s*" + pin + r"\s*\)")[0]
+    return float(re.search(r"\bcapacitance\s*:\s*(\S+);", body).group(1))
+
+
+def lookup(group, kind, slew, load):
+    """Bilinear in the table, as OpenSTA reads it between grid points."""
+    match = re.search(re.escape(kind) + r"\s*\([^)]*\)\s*\{", group)
+    inner = liberty._group(group, match.end())
+    rows, columns = ([float(word) for word in re.search(name + r'\s*\(\s*"([^"]*)"', inner).group(1).split(",")]
+                     for name in ("index_1", "index_2"))
+    values = np.array(liberty.values(group, kind)).reshape(len(rows), len(columns))
+    along = [np.interp(load, columns, row) for row in values]
+    return float(np.interp(slew, rows, along))
+
+
+def line_edges(text, pin):
+    """Delay and slew of both edges of a line at the bench's CLK slew and the load of an 8-bit line, in ps."""
+    load = LINE + 8 * pin_capacitance(text, "enlat_bit", pin)
+    found = {}
+    for edge, sense in (("rise", "positive_unate"), ("fall", "negative_unate")):
+        group = liberty.timing(text, "enlat_pgen", pin, "CLK", "combinational", sense)
+        found[edge] = (lookup(group, f"cell_{edge}", CLK_SLEW, load) * 1000,
+                       lookup(group, f"{edge}_transition", CLK_SLEW, load) * 1000)
+    return found
+
+
+def close(table, measured, percent=5, ps=2):
+    return abs(table - measured) <= max(percent / 100 * abs(measured), ps)
+
+
+def test_line_edges_agree_with_the_word_bench_at_bit_7(bench):
+    text = committed(bench["corner"])
+    times, edge = bench["times"], bench["edge"]
+    p, pn = line_edges(text, "P"), line_edges(text, "PN")
+    pairs = {"P rise": (p["rise"][0], (times["p_rise"] - edge) * 1e12),
+             "P fall": (p["fall"][0], (times["p_fall"] - edge) * 1e12),
+             "PN fall": (pn["fall"][0], (times["pn_fall"] - edge) * 1e12),
+             "PN rise": (pn["rise"][0], (times["pn_rise"] - edge) * 1e12)}
+    # the bench gives whole-swing ramps, which are the 20-80% slew over 0.6
+    slews = {"P rise": (p["rise"][1], times["p_up"] * 0.6e12),
+             "P fall": (p["fall"][1], times["p_down"] * 0.6e12),
+             "PN fall": (pn["fall"][1], times["pn_down"] * 0.6e12),
+             "PN rise": (pn["rise"][1], times["pn_up"] * 0.6e12)}
+    wrong = {name: pair for name, pair in pairs.items() if not close(*pair)}
+    wrong.update({f"{name} slew": pair for name, pair in slews.items() if not close(*pair, percent=10)})
+    assert not wrong, f"Liberty against the bench, ps: {wrong}"
+
+
+def test_pulse_width_agrees_with_the_word_bench_at_bit_7(bench):
+    p, pn = line_edges(committed(bench["corner"]), "P"), line_edges(committed(bench["corner"]), "PN")
+    table = min(p["fall"][0], pn["rise"][0]) - max(p["rise"][0], pn["fall"][0])
+    widths = word.pulse_widths(bench["waves"], bench["edges"], bench["period"], bench["vdd"])
+    assert close(table, min(widths) * 1e12), (table, min(widths) * 1e12)
+
+
+def sta_report(library):
+    done = subprocess.run(["sta", "-no_init", "-exit", "benches/word_sta.tcl"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300, env=dict(os.environ, ENLAT_LIB=str(library)))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def test_opensta_clk_to_q_of_bit_7_agrees_with_the_word_bench(bench_tt):
+    bench = bench_tt
+    report = sta_report(ROOT / "lib" / "enlat_tt.lib")
+    found = re.findall(r"^clk_to_q7_ps (\S+)$", report, re.M)
+    assert len(found) == 1, report[-2000:]
+    rises, falls = word.clk_to_q(bench["waves"], bench["edges"], bench["period"], bench["vdd"])
+    assert None not in rises + falls
+    measured = max(rises + falls) * 1e12
+    assert float(found[0]) == pytest.approx(measured, rel=0.1)
+
+
+def test_opensta_lists_no_pulse_width_check_in_the_word():
+    report = sta_report(ROOT / "lib" / "enlat_tt.lib")
+    section = report.split("min_pulse_width checks:")[1].split("end of min_pulse_width checks")[0]
+    # a pulse clock closes on the opposite edge of CLK, which no arc reaches, and the generator has no register
+    assert section.strip() == ""
+
+
+def test_the_opensta_script_fails_on_a_missing_library(tmp_path):
+    done = subprocess.run(["sta", "-no_init", "-exit", "benches/word_sta.tcl"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300, env=dict(os.environ, ENLAT_LIB=str(tmp_path / "absent.lib")))
+    assert "clk_to_q7_ps" not in done.stdout
+
+
+# CONSTRAINTS AND WIDTHS IN A WORD OF OUR OWN
+
+def word_runs(folder, runs):
+    """Each run is a dict of params for tests/cases/pgen_word.sp; returns its waves."""
+    names = ["v(clk)", "v(p7)", "v(pn7)"] + [f"v(q{bit})" for bit in range(8)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, params in enumerate(runs):
+        control += [f"alterparam {name} = {value}" for name, value in params.items()]
+        control += ["reset", "tran 1p 4n 0 5p", f"wrdata run_{index}.txt {' '.join(names)}", "destroy all"]
+    deck = (ROOT / "tests" / "cases" / "pgen_word.sp").read_text()
+    run_deck(folder, deck + "\n".join(control + [".endc", ".end", ""]))
+    waves = []
+    for index in range(len(runs)):
+        time, columns = spice.read_wave(folder / f"run_{index}.txt", names)
+        waves.append({"time": time, **columns})
+    return waves
+
+
+def written(wave, vdd=1.2):
+    """Every bit flipped to within 10% of its rail, and CLK-to-Q of bit 7 in s, or None."""
+    ends = [wave[f"v(q{bit})"][-1] for bit in range(8)]
+    if not all(end > 0.9 * vdd if bit % 2 == 0 else end < 0.1 * vdd for bit, end in enumerate(ends)):
+        return None
+    clock = spice.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")[-1]
+    return spice.crossing(wave["time"], wave["v(q7)"], vdd / 2, "fall") - clock
+
+
+def ramp(slew):
+    return f"{slew / 0.6}n"
+
+
+def above(value):
+    """A constraint or width plus the arcs check's tolerance of 5% or 2 ps, in ns."""
+    return value + max(0.05 * abs(value), 0.002)
+
+
+def constraint(text, timing_type, table, we_slew, clk_slew):
+    return liberty.entry(liberty.timing(text, "enlat_pgen", "WE", "CLK", timing_type), table, we_slew, clk_slew)
+
+
+# Our word differs from the characteriser's in its wire and time step, so each
+# figure must hold within the arcs check's tolerance above the table, and fail
+# 30% short of it.
+
+def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short(tmp_path):
+    text = committed("tt")
+    setup = constraint(text, "setup_rising", "rise_constraint", 0.1, 0.1)
+    hold = constraint(text, "hold_rising", "fall_constraint", 0.01, 0.25)
+    assert setup > 0.05 and hold > 0.05
+    rising = {"w0": 0, "w1": 1, "rw": ramp(0.1), "rc": ramp(0.1)}
+    falling = {"w0": 1, "w1": 0, "rw": ramp(0.01), "rc": ramp(0.25)}
+    runs = [dict(rising, tw=f"{2 - 1.0}n"), dict(rising, tw=f"{2 - above(setup)}n"),
+            dict(rising, tw=f"{2 - 0.7 * setup}n"), dict(falling, tw=f"{2 + 1.0}n"),
+            dict(falling, tw=f"{2 + above(hold)}n"), dict(falling, tw=f"{2 + 0.7 * hold}n")]
+    delays = [written(wave) for wave in word_runs(tmp_path / "run", runs)]
+    for reference, at, short in (delays[0:3], delays[3:6]):
+        assert reference is not None and at is not None and at <= 1.1 * reference
+        assert short is None or short > 1.1 * reference
+
+
+@pytest.fixture(scope="module")
+def least_tt(tmp_path_factory):
+    """The word bench's least pulse at bit 7 at tt, in s."""
+    folder = tmp_path_factory.mktemp("least") / "run"
+    text = "\n".join((ROOT / "benches" / "word.sp").read_text().split("\n")[1:])
+    run_deck(folder, bench_deck("tt", text[text.index("* LEAST PULSE"):]))
+    return max(word.least_pulse(word.read_least(folder / "word_least.txt")).values())
+
+
+def widths_tt():
+    widths = liberty.timing(committed("tt"), "enlat_pgen", "CLK", "CLK", "min_pulse_width")
+    return [liberty.entry(widths, table, 0.1) for table in ("rise_constraint", "fall_constraint")]
+
+
+def margin(wave, least):
+    return word.overlap(wave["time"], wave["v(p7)"], wave["v(pn7)"], 0.6, 1.9e-9, 4e-9) / least
+
+
+def test_clk_widths_hold_at_the_table_and_fail_30_percent_short(tmp_path, least_tt):
+    # the high width keeps bit 7's margin over the bench's least pulse, the low width writes in full
+    high, low = widths_tt()
+    high_runs = [{"c0": 0, "c1": 1, "c2": 0, "t1": "2n", "t2": f"{2 + width}n", "rc": ramp(0.1)}
+                 for width in (above(high), 0.7 * high)]
+    low_runs = [{"c0": 1, "c1": 0, "c2": 1, "t1": "2n", "t2": f"{2 + width}n", "rc": ramp(0.1)}
+                for width in (1.0, above(low), 0.7 * low)]
+    waves = word_runs(tmp_path / "run", high_runs + low_runs)
+    margins = [margin(wave, least_tt) for wave in waves[:2]]
+    assert margins[0] >= 1.3 > margins[1]
+    reference, at, short = (written(wave) for wave in waves[2:])
+    assert reference is not None and at is not None and at <= 1.1 * reference
+    assert short is None or short > 1.1 * reference
+
+
+@pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason=("listed miss: at the Liberty's least high phase at tt (159 ps at a 0.1 ns CLK slew) our own word, "
+            "with its line as one pi section and a 5 ps step, keeps a margin of 1.28, not 1.3; the "
+            "characteriser's word has the bench's eight segments and a 10 ps step; 5% more of high phase "
+            "keeps 1.3 in our word"))
+def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(tmp_path, least_tt):
+    high, _ = widths_tt()
+    run = {"c0": 0, "c1": 1, "c2": 0, "t1": "2n", "t2": f"{2 + high}n", "rc": ramp(0.1)}
+    assert margin(word_runs(tmp_path / "run", [run])[0], least_tt) >= 1.3
+
+
+# A 16-BIT WORD'S LINE
+
+@pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason=("pending row enlat_pgen:drive_16bit: into 36.7 fF, the P line of a 16-bit word, PN comes down "
+            "only to 0.30 V at tt and 0.26 V at ss, so the tables stop at 20 fF"))
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_the_pulse_swings_into_the_line_of_a_16_bit_word(tmp_path, corner):
+    from enlat import characterise, characterise_pgen
+    known = characterise.corners(str(ROOT / characterise.LIMITS))[corner]
+    sweep = characterise_pgen.PulseSweep(known, ROOT / "build" / "extracted" / "enlat_pgen.spice")
+    # the Metal3 of 16 bit pitches and the bits' P pins
+    load = 2 * LINE + 16 * pin_capacitance(committed(corner), "enlat_bit", "P")
+    job = sweep.job([{"slew": 0.01, "cl": f"{load:.5f}p", "we": 1}])
+    folder, _ = characterise.run_job(job, tmp_path / "run")
+    try:
+        characterise_pgen.pulse_point(folder / "point_0.txt", known["vdd"], load, 0.0)
+    except spice.SpiceError as error:
+        assert "not within 10%" not in str(error), str(error)
+        raise
+
+
+# PIN FIGURES OF THE GENERATOR ALONE
+
+@pytest.fixture(scope="module")
+def alone(tmp_path_factory):
+    log = run_deck(tmp_path_factory.mktemp("pgen") / "run", (ROOT / "tests" / "cases" / "pgen_second_sim.sp").read_text())
+    found = figures(log)
+    for name in ("leak_w", "pulse_j", "clk_fall_j", "clk_rise_c"):
+        assert name in found, f"the second simulation printed no {name}"
+    return found
+
+
+def test_leakage_of_a_state_agrees_with_a_second_simulation(alone):
+    body = liberty.cell_text(committed("tt"), "enlat_pgen")
+    states = {re.search(r'when\s*:\s*"([^"]+)"', group).group(1): float(re.search(r"value\s*:\s*(\S+);", group).group(1))
+              for group in liberty.groups(body, r"leakage_power\s*\(\s*\)")}
+    assert states["!CLK&WE"] == pytest.approx(alone["leak_w"] * 1e12, rel=0.1)
+
+
+def test_clk_capacitance_agrees_with_a_second_simulation(alone):
+    assert pin_capacitance(committed("tt"), "enlat_pgen", "CLK") == pytest.approx(alone["clk_rise_c"] / 1.2 * 1e12,
+                                                                                   rel=0.1)
+
+
+def test_pulse_and_clk_energy_agree_with_a_second_simulation(alone):
+    text = committed("tt")
+    leak = alone["leak_w"]
+    pulse_fj = (alone["pulse_j"] - leak * 1.05e-9) * 1e15 - 2 * 18 * 1.2 ** 2
+    table_fj = 0.0
+    for pin in ("P", "PN"):
+        body = liberty.groups(liberty.cell_text(text, "enlat_pgen"), r"pin\s*\(\s*" + pin + r"\s*\)")[0]
+        power = liberty.groups(body, r"internal_power\s*\(\s*\)")
+        assert len(power) == 1
+        table_fj += sum(lookup(power[0], f"{edge}_power", 0.04, 0.018) for edge in ("rise", "fall")) * 1000
+    assert table_fj == pytest.approx(pulse_fj, rel=0.1)
+
+    clock = liberty.groups(liberty.cell_text(text, "enlat_pgen"), r"pin\s*\(\s*CLK\s*\)")[0]
+    written_we = [group for group in liberty.groups(clock, r"internal_power\s*\(\s*\)") if 'when : "WE"' in group]
+    assert len(written_we) == 1
+    fall_fj = liberty.values(written_we[0], "fall_power")[0] * 1000
+    # the leakage after CLK falls is that of !CLK&WE, the state of the op
+    assert fall_fj == pytest.approx((alone["clk_fall_j"] - leak * 0.95e-9) * 1e15, rel=0.1)
+
+
+def test_figures_of_a_garbled_log_fail():
+    with pytest.raises(spice.SpiceError):
+        figures("pulse_j = nan\n")

@@ -29,15 +29,16 @@ On a fresh machine two commands do the whole job:
     make
     make check
 
-`make` builds and characterises the library, and `make check` runs the tests, which is the project's test command. Both need the kit under `PDK_ROOT` (it must hold ihp-sg13g2), Magic, KLayout, Netgen, ngspice and `signoff` on `PATH`, and a `python3` with pip. The bit's Verilog tests also need Icarus Verilog (`iverilog` and `vvp`). Before the first step that imports a package, `make` installs requirements.txt with the same `python3`, says so in one line, and leaves the stamp build/requirements.stamp, so the install runs again only when requirements.txt changes or build/ is removed. A `python3` without pip, or a package that pip refuses, stops `make` with a message that names the package. Set `PYTHON` to use another interpreter.
+`make` builds and characterises the library, and `make check` runs the tests, which is the project's test command. Both need the kit under `PDK_ROOT` (it must hold ihp-sg13g2), Magic, KLayout, Netgen, ngspice and `signoff` on `PATH`, and a `python3` with pip. The Verilog tests also need Icarus Verilog (`iverilog` and `vvp`), and the timing test of a word needs OpenSTA (`sta`). Before the first step that imports a package, `make` installs requirements.txt with the same `python3`, says so in one line, and leaves the stamp build/requirements.stamp, so the install runs again only when requirements.txt changes or build/ is removed. A `python3` without pip, or a package that pip refuses, stops `make` with a message that names the package. Set `PYTHON` to use another interpreter.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, builds every cell from sizes/start.toml into build/ (schematics, GDS, .mag, LEF), extracts it, characterises enlat_bit and enlat_rport at tt and ss, and writes their Liberty and Verilog |
+| `make` | installs the Python packages, builds every cell from sizes/start.toml into build/ (schematics, GDS, .mag, LEF), extracts it, characterises enlat_bit, enlat_rport and enlat_pgen at tt and ss, and writes their Liberty and Verilog |
 | `make check` | runs the tests. The word-line energy test and the second simulations of the Liberty run ngspice on the extracted cells, so `make` must run first |
 | `make views` | copies the built schematics, LEF, Liberty and Verilog into cells/, lef/, lib/ and verilog/, where they are committed |
 | `make extract` | runs `signoff extract` on every cell and writes build/extracted/CELL.spice |
-| `make lib` | characterises the extracted enlat_bit and enlat_rport in ngspice and writes build/lib/enlat_tt.lib and enlat_ss.lib |
+| `make lib` | characterises the extracted enlat_bit, enlat_rport and enlat_pgen in ngspice and writes build/lib/enlat_tt.lib and enlat_ss.lib |
+| `make sta` | times CLK to Q of one word (benches/word.v) through the committed tt Liberty with OpenSTA (`sta`), and writes build/sta/word.rpt |
 | `make verilog` | writes build/verilog/CELL.v, with specify values taken from the tt Liberty |
 | `make signoff` | runs `signoff run signoff/enlat.toml` on the built library |
 | `make kit-comparison` | extracts sg13g2_dlhq_1 and sg13g2_dfrbpq_1 and runs our benches on them and on a word of our cells at tt, for the note Kit comparison in doc/. It takes about 11 minutes with three ngspice runs at once and is not part of `make` or CI |
