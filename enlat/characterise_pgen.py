@@ -13,9 +13,8 @@ from pathlib import Path
 import numpy
 
 from . import spice, word
-from .characterise import (RAMP, SETTLED, Job, area, bends, capacitance, extracted, header, levels,
-                           parse_leakage, pin_energy, run_all, run_job, step, sweep_control, sweep_points,
-                           to_tables)
+from .characterise import (RAMP, SETTLED, Job, Sweep, area, capacitance, extracted, header, levels,
+                           parse_leakage, pin_energy, refine, run_job, step, sweep_control, sweep_points)
 from .spice import SpiceError
 
 BENCH = "benches/word.sp"
@@ -39,22 +38,16 @@ STOP = 3.0                               # ns
 
 # ARCS FROM CLK RISING
 
-class PulseSweep:
+class PulseSweep(Sweep):
     """CLK rising with WE high, both lines loaded alike; each point gives four edges."""
-
-    name, key = "clk_p", "we"
 
     def __init__(self, corner, netlist):
         params = {"slew": 0.04, "cl": "20f", "we": 1}
-        self.lines = header("enlat_pgen", corner, netlist, params) + [
+        lines = header("enlat_pgen", corner, netlist, params) + [
             f"vclk CLK 0 pwl(0 0 1n 0 {{1n+slew*{RAMP}*1e-9}} {{vdd}})", "vwe WE 0 {we*vdd}",
             "xdut CLK WE P PN VDD VSS enlat_pgen", "clp P 0 {cl}", "clpn PN 0 {cl}"]
-        self.probes = ["v(clk)", "v(p)", "v(pn)", "i(vdd)"]
-        self.stop = 1.0 + max(SLEWS) * RAMP + 2.0
-
-    def job(self, points, suffix=""):
-        deck = "\n".join(self.lines + sweep_control(points, self.probes, self.stop))
-        return Job(self.name + suffix, deck, len(points))
+        super().__init__("clk_p", lines, ["v(clk)", "v(p)", "v(pn)", "i(vdd)"], "we", {},
+                         1.0 + max(SLEWS) * RAMP + 2.0)
 
     def measure(self, folder, points, vdd, leak_pw):
         found = {}
@@ -324,16 +317,7 @@ def characterise_pgen(corner, build):
     result = {"cell": "enlat_pgen", "area": area(Path(build) / "lef" / "enlat_pgen.lef"),
               "leakage": parse_leakage(done["leakage"][1], STATES, vdd, done["leakage"][0])}
     mean = sum(result["leakage"].values()) / len(result["leakage"])
-    entries = sweep.measure(done[sweep.name][0], points, vdd, mean)
-    new_slews, new_loads = bends(entries)
-    if new_slews or new_loads:
-        slews, loads = sorted(set(SLEWS) | set(new_slews)), sorted(set(LOADS) | set(new_loads))
-        added = [point for point in sweep_points("we", (1,), slews, loads)
-                 if point["slew"] in new_slews or float(point["cl"].rstrip("p")) in new_loads]
-        second = run_all([sweep.job(added, "_bends")], folder)
-        for edge, found in sweep.measure(second[sweep.name + "_bends"][0], added, vdd, mean).items():
-            entries[edge].update(found)
-    result["arcs"] = to_tables(entries)
+    result["arcs"] = refine([sweep], done, points, (1,), SLEWS, LOADS, folder, vdd, mean)[sweep.name]
 
     searched = {}
     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "width_low", "width_high"):

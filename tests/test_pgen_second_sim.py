@@ -7,21 +7,12 @@ import numpy as np
 import pytest
 
 from enlat import liberty, spice, word
+from test_liberty_second_sim import figures
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125)}
 CLK_SLEW = 0.018                  # ns, the bench's 30 ps CLK ramp from 20% to 80%
 LINE = 39 * 0.183e-3              # pF, the bench's Metal3 on each of P and PN
-
-
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            found[match.group(1)] = spice.number(match.group(2))
-    return found
 
 
 def run_deck(folder, text):
@@ -333,8 +324,3 @@ def test_pulse_and_clk_energy_agree_with_a_second_simulation(alone):
     fall_fj = liberty.values(written_we[0], "fall_power")[0] * 1000
     # the leakage after CLK falls is that of !CLK&WE, the state of the op
     assert fall_fj == pytest.approx((alone["clk_fall_j"] - leak * 0.95e-9) * 1e15, rel=0.1)
-
-
-def test_figures_of_a_garbled_log_fail():
-    with pytest.raises(spice.SpiceError):
-        figures("pulse_j = nan\n")
