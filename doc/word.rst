@@ -608,4 +608,11 @@ The rows F extracted in the tables above are the drawn pair at the start sizes. 
      - 4.6
      - 4.7
 
-Every row of the specification is met. Three points remain open in signoff/pending. The CLK pin takes 4.6 fF, against 2.6 fF at the start point, and with its charge e_write at tt would be 15.3 fJ (design review W2, pending row word:driven_inputs). WE must rise about 148 ps before CLK at tt and 235 ps at ss, because en is WE delayed by two gates (W3, word:we_setup_hold). And the largest load that the word's pulse writes on Q is not yet stated (enlat_bit:q_load).
+Every row of the specification is met. Three points remain open in signoff/pending. The CLK pin takes 4.6 fF, against 2.6 fF at the start point, and with its charge e_write at tt would be 15.3 fJ (design review W2, pending row word:driven_inputs). WE must rise about 148 ps before CLK at tt and 235 ps at ss, because en is WE delayed by two gates (W3). The generator's Liberty now gives this setup, 142 ps at tt and 229 ps at ss with 0.1 ns edges, but the word bench has no row for it yet (word:we_setup_hold). And the largest load that the word's pulse writes on Q is not yet stated (enlat_bit:q_load).
+
+Timing through OpenSTA
+----------------------
+
+benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: an 18 ps CLK slew, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit bd1387e, CLK to Q of bit 7 is 143 ps: 73 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 135 ps on the slower, falling edge (signoff run of commit bd1387e), so OpenSTA reads 6% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
+
+``report_check_types -min_pulse_width`` lists no pin of the word. OpenSTA closes a high pulse on the falling edge of its clock, and no arc of the generator leads from a falling CLK to P, so the check never meets the bits' P pins, with or without ``pulse_clock``. The generator's own least CLK phases are not checked either, because it has no register for OpenSTA to hang them on. The pulse at the bits is therefore held by the word bench (design review A4), and the least CLK phases of the generator's Liberty by our tests. A test keeps this report empty, so that a change in OpenSTA shows.
