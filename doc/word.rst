@@ -613,6 +613,6 @@ Every row of the specification is met. Three points remain open in signoff/pendi
 Timing through OpenSTA
 ----------------------
 
-benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: an 18 ps CLK slew, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit bd1387e, CLK to Q of bit 7 is 143 ps: 73 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 135 ps on the slower, falling edge (signoff run of commit bd1387e), so OpenSTA reads 6% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
+benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: an 18 ps CLK slew, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit bd1387e, CLK to Q of bit 7 is 143 ps: 73 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 135 ps on the slower, falling edge (signoff run of commit a9b6f24), so OpenSTA reads 6% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
 
 ``report_check_types -min_pulse_width`` lists no pin of the word. OpenSTA closes a high pulse on the falling edge of its clock, and no arc of the generator leads from a falling CLK to P, so the check never meets the bits' P pins, with or without ``pulse_clock``. The generator's own least CLK phases are not checked either, because it has no register for OpenSTA to hang them on. The pulse at the bits is therefore held by the word bench (design review A4), and the least CLK phases of the generator's Liberty by our tests. A test keeps this report empty, so that a change in OpenSTA shows.

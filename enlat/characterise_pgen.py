@@ -71,13 +71,12 @@ def pulse_point(path, vdd, load_pf, leak_pw, start=0.9e-9):
         raise SpiceError(f"{path}: P reaches {numpy.max(wave['v(p)']):.4g} V and PN "
                          f"{numpy.min(wave['v(pn)']):.4g} V, not within {SWING:.0%} of the rails")
     t_in = spice.crossing(time, wave["v(clk)"], 0.5 * vdd, "rise", start)
-    found, times = {}, {}
+    found = {}
     for line, (leading, trailing) in EDGES.items():
         t_lead, slew_lead = spice.edge_times(time, wave[f"v({line})"], vdd, leading, start)
         t_trail, slew_trail = spice.edge_times(time, wave[f"v({line})"], vdd, trailing, t_lead)
         if t_lead <= t_in:
             raise SpiceError(f"{path}: {line} moves at {t_lead:.4g} s, before CLK at {t_in:.4g} s")
-        times[line] = (t_lead, t_trail)
         found[f"{line}_{leading}"] = {"delay": (t_lead - t_in) * 1e9, "slew": slew_lead * 1e9}
         found[f"{line}_{trailing}"] = {"delay": (t_trail - t_in) * 1e9, "slew": slew_trail * 1e9}
     for line, rail in (("p", 0.0), ("pn", vdd)):
@@ -303,7 +302,7 @@ def characterise_pgen(corner, build):
     sweep = PulseSweep(corner, pgen)
     points = sweep_points("we", (1,), SLEWS, LOADS)
 
-    # the high width needs the least pulse, so it follows that job in its own thread
+    # the high width needs the least pulse, so it is queued once that job is done
     first = [least_job(corner, bit, pgen)] + we_jobs(corner, bit, pgen) + [
         width_job(corner, bit, pgen, "low"), sweep.job(points), pin_job(corner, pgen),
         leakage_job(corner, pgen)]
