@@ -119,8 +119,6 @@ class Job:
         self.name, self.deck, self.count, self.searches = name, deck, count, searches
 
 
-
-
 def run_job(job, folder):
     folder = spice.prepare(folder)
     with spice.SLOTS:

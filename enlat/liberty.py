@@ -286,7 +286,8 @@ def timing(text, cell, pin, related, timing_type, sense=None):
                 and re.search(r"timing_type\s*:\s*" + re.escape(timing_type) + r"\s*;", group)
                 and (sense is None or re.search(r"timing_sense\s*:\s*" + re.escape(sense) + r"\s*;", group))):
             return group
-    raise LibertyError(f"{cell}/{pin} has no {sense or ''} {timing_type} arc from {related}".replace("  ", " "))
+    kind = f"{sense} {timing_type}" if sense else timing_type
+    raise LibertyError(f"{cell}/{pin} has no {kind} arc from {related}")
 
 
 def main(argv=None):
