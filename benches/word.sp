@@ -1,12 +1,12 @@
 enlat word: enlat_pgen and eight enlat_bit on the Metal3 word line
 
 * PARAMETERS
-* per and t0 are the clock period and the first rising CLK at 50%; we_on is
-* the level of WE. The x_ parameters shape the ideal pulse of the spare bit.
-.param per=1n t0={per} we_on=1
-.param tdata=110p
+* per and t0 are the clock period and the first rising CLK at 50%, both at
+* the sources. WE goes to we_on at we_up and back to 0 at we_down. The x_
+* parameters shape the ideal pulse of the spare bit and load its Q.
+.param per=1n t0={per} we_on=1 we_up={t0/4} we_down=1
 .param x_start=1 x_w=100p x_pa=0 x_pb=0 x_pc=0 x_pd=0
-.param x_tpr=30p x_tpf=30p x_tnf=30p x_tnr=30p x_data=1
+.param x_tpr=30p x_tpf=30p x_tnf=30p x_tnr=30p x_data=1 x_load=2f
 
 * Metal3 at its least width of 0.2 um. The sheet resistance of 0.088 ohm per
 * square is RPSQ of Metal3 in the kit's typical ITF
@@ -16,25 +16,40 @@ enlat word: enlat_pgen and eight enlat_bit on the Metal3 word line
 * Both are typical values and are used at every corner.
 .param m3_sheet=0.088 m3_width=0.2 m3_cap=0.183f
 
+* A bit line runs over the 16 rows of the register file (60.5 um of Metal2 at
+* 0.169 fF/um, from the same LAYERS_RC) and carries the DN pins of the other
+* 15 bits (1.32 fF each in our typical Liberty).
+.param m2_cap=0.169f dn_pin=1.32f
+.param bit_line={16*3.78*m2_cap + 15*dn_pin}
+
 * SUPPLIES
-* The spare bit has its own supply, so that only the word is in vword.
+* The spare bit and the kit drivers have supplies of their own, so that only
+* the word is in vword.
 vword vdd_word 0 {vdd}
 vaux vdd_aux 0 {vdd}
+vdrive vdd_drive 0 {vdd}
 
 * CLOCK AND WRITE ENABLE
-vclk clk 0 pulse(0 {vdd} {t0-15p} 30p 30p {per/2-30p} {per})
-vwe we 0 pwl(0 0 {t0/4} 0 {t0/4+30p} {we_on*vdd})
+* Kit buffers drive CLK and WE from ideal 30 ps ramps. The charge that each
+* buffer puts into the word's pin flows through a sense source, and the word's
+* energy counts it at VDD.
+vclk clk_in 0 pulse(0 {vdd} {t0-15p} 30p 30p {per/2-30p} {per})
+vwe we_in 0 pwl(0 0 {we_up} 0 {we_up+30p} {we_on*vdd} {we_down} {we_on*vdd} {we_down+30p} 0)
+xclk_drive clk_drive clk_in vdd_drive 0 sg13g2_buf_2
+xwe_drive we_drive we_in vdd_drive 0 sg13g2_buf_1
+vsense_clk clk_drive clk 0
+vsense_we we_drive we 0
 
 * DATA
-* data_a and data_b change at CLK fall and ramp over 110 ps (66 ps from 20%
-* to 80%), the transition that the kit's typical Liberty gives sg13g2_buf_2
-* into the 27 fF of a bit line, because the write driver that will drive the
-* DN lines is not drawn yet.
+* data_a and data_b change at CLK fall with 30 ps ramps, and one sg13g2_buf_2
+* drives each bit's line, because the write driver is not drawn yet. The
+* buffers' charge of the lines is paid by the column and is not counted here.
 * Writes 0 and 1 set the starting state. Over writes 2 to 17, data_a is
 * 1 1 0 1 1 1 0 0 1 0 0 1 1 1 0 0, which changes exactly 8 times in 16
 * writes, and data_b is its complement. A bit stores the complement of its
 * DN, so even bits take data_b as DN and store data_a, and odd bits take
 * data_a and store data_b. Every bit has 50% activity and neighbours differ.
+.param tdata=30p
 .func change(k) {t0+(k-0.5)*per}
 vdata_a data_a 0 pwl(0 0
 + {change(2)} 0 {change(2)+tdata} {vdd}
@@ -54,6 +69,22 @@ vdata_b data_b 0 pwl(0 {vdd}
 + {change(11)} 0 {change(11)+tdata} {vdd}
 + {change(13)} {vdd} {change(13)+tdata} 0
 + {change(16)} 0 {change(16)+tdata} {vdd})
+xdn_drive0 dn0 data_b vdd_drive 0 sg13g2_buf_2
+xdn_drive1 dn1 data_a vdd_drive 0 sg13g2_buf_2
+xdn_drive2 dn2 data_b vdd_drive 0 sg13g2_buf_2
+xdn_drive3 dn3 data_a vdd_drive 0 sg13g2_buf_2
+xdn_drive4 dn4 data_b vdd_drive 0 sg13g2_buf_2
+xdn_drive5 dn5 data_a vdd_drive 0 sg13g2_buf_2
+xdn_drive6 dn6 data_b vdd_drive 0 sg13g2_buf_2
+xdn_drive7 dn7 data_a vdd_drive 0 sg13g2_buf_2
+cdn0 dn0 0 {bit_line}
+cdn1 dn1 0 {bit_line}
+cdn2 dn2 0 {bit_line}
+cdn3 dn3 0 {bit_line}
+cdn4 dn4 0 {bit_line}
+cdn5 dn5 0 {bit_line}
+cdn6 dn6 0 {bit_line}
+cdn7 dn7 0 {bit_line}
 
 * WORD LINE
 .subckt m3_wire a b span=4.8
@@ -85,14 +116,14 @@ xwire_pn7 pn6 pn7 m3_wire
 
 * WORD
 xgen clk we pg png vdd_word 0 enlat_pgen
-xbit0 data_b p0 pn0 q0 vdd_word 0 enlat_bit
-xbit1 data_a p1 pn1 q1 vdd_word 0 enlat_bit
-xbit2 data_b p2 pn2 q2 vdd_word 0 enlat_bit
-xbit3 data_a p3 pn3 q3 vdd_word 0 enlat_bit
-xbit4 data_b p4 pn4 q4 vdd_word 0 enlat_bit
-xbit5 data_a p5 pn5 q5 vdd_word 0 enlat_bit
-xbit6 data_b p6 pn6 q6 vdd_word 0 enlat_bit
-xbit7 data_a p7 pn7 q7 vdd_word 0 enlat_bit
+xbit0 dn0 p0 pn0 q0 vdd_word 0 enlat_bit
+xbit1 dn1 p1 pn1 q1 vdd_word 0 enlat_bit
+xbit2 dn2 p2 pn2 q2 vdd_word 0 enlat_bit
+xbit3 dn3 p3 pn3 q3 vdd_word 0 enlat_bit
+xbit4 dn4 p4 pn4 q4 vdd_word 0 enlat_bit
+xbit5 dn5 p5 pn5 q5 vdd_word 0 enlat_bit
+xbit6 dn6 p6 pn6 q6 vdd_word 0 enlat_bit
+xbit7 dn7 p7 pn7 q7 vdd_word 0 enlat_bit
 cq0 q0 0 2f
 cq1 q1 0 2f
 cq2 q2 0 2f
@@ -123,7 +154,7 @@ vpnx pnx 0 pwl(0 {vdd} {xn_fall-x_tnf/2} {vdd}
 + {xn_rise+x_tnr/2} {vdd})
 vdnx datan_x 0 {(1-x_data)*vdd}
 xbitx datan_x px pnx qx vdd_aux 0 enlat_bit
-cqx qx 0 2f
+cqx qx 0 {x_load}
 
 .ic v(q0)=0 v(q1)={vdd} v(q2)=0 v(q3)={vdd} v(q4)=0 v(q5)={vdd} v(q6)=0 v(q7)={vdd}
 + v(qx)={(1-x_data)*vdd}
@@ -135,11 +166,13 @@ set wr_vecnames
 
 * The time steps are odd on purpose. With a step that divides the 5 ps grid
 * of the sources' corners, a time point can land a few ulps short of a
-* corner, and ngspice then stops with a timestep too small.
+* corner, and ngspice then stops with a timestep too small. Each pattern run
+* ends at least 0.23 ns past its last whole cycle at the sources, so that the
+* last cycle at the pins, behind the CLK buffer, is whole too.
 
 * WRITES AT 1 GHZ
-tran 19.7p 18.98n
-wrdata word_1ghz.txt v(clk) v(data_a) v(data_b) v(q0) v(q7) v(p7) v(pn7) i(vword) i(vsense_p) i(vsense_pn)
+tran 19.7p 19.38n
+wrdata word_1ghz.txt v(clk) v(we) v(data_a) v(data_b) v(q0) v(q7) v(p7) v(pn7) i(vword) i(vsense_p) i(vsense_pn) i(vsense_clk) i(vsense_we)
 
 * Pulse shape at bit 7 on the edge of write 9, measured only where P and PN
 * swing past 20% and 80%, so that a missing pulse leaves the nominal shape
@@ -196,13 +229,13 @@ destroy all
 * WRITES AT 2 GHZ AND 100 MHZ
 alterparam per = 500p
 reset
-tran 19.7p 9.48n
+tran 19.7p 9.73n
 wrdata word_2ghz.txt v(clk) v(data_a) v(data_b) v(q0) v(q7)
 destroy all
 
 alterparam per = 10n
 reset
-tran 49.3p 189.98n
+tran 49.3p 190.28n
 wrdata word_100mhz.txt v(clk) v(data_a) v(data_b) v(q0) v(q7)
 destroy all
 
@@ -210,21 +243,113 @@ destroy all
 alterparam per = 1n
 alterparam we_on = 0
 reset
-tran 19.7p 18.98n
-wrdata word_idle.txt v(clk) v(p7) v(pn7) i(vword)
+tran 19.7p 19.38n
+wrdata word_idle.txt v(clk) v(we) v(p7) v(pn7) i(vword) i(vsense_clk) i(vsense_we)
 destroy all
 
-* LEAST PULSE
-* The word stays idle (its first edge is a second away). The overlap
-* keeps bit 7's leading edges and skews, and the trailing edges move with it.
-* For each data level, the first two runs test the ends of the bracket,
-* then twelve halvings narrow it to 0.1 ps.
+* SETUP AND HOLD OF WE
+* One write at the third edge of CLK, at 2.5 ns at the source, after the data
+* has changed, so that every bit flips and bit 7 falls. WE rises (setup) or
+* falls (hold) at an offset from that edge at the sources, and a write passes
+* when every bit ends within 10% of its rail and CLK to Q of bit 7 is at most
+* 1.1 times that of the run at the passing end, which goes first. The lead at
+* the generator's pins is written for every run, and eleven halvings narrow
+* the offset after both ends have been run.
+alterparam per = 1n
+alterparam t0 = 500p
+alterparam we_on = 1
+echo "kind offset lead q0 q1 q2 q3 q4 q5 q6 q7 delay passed" > word_we.txt
+foreach setup 1 0
+  if $setup eq 1
+    set kind = setup
+    set failing = -2e-10
+  else
+    set kind = hold
+    set failing = -4.5e-10
+  end
+  set passing = 4.5e-10
+  set reference = 1
+  set step = 0
+  repeat 13
+    if $step eq 0
+      set offset = $passing
+    else
+      if $step eq 1
+        set offset = $failing
+      else
+        let middle = ($failing + $passing)/2
+        set offset = "$&middle"
+      end
+    end
+    if $setup eq 1
+      let at = 2.485e-9 - ($offset)
+      alterparam we_up = $&at
+      alterparam we_down = 1
+    else
+      let at = 2.485e-9 + ($offset)
+      alterparam we_up = 125p
+      alterparam we_down = $&at
+    end
+    reset
+    tran 9.7p 3.4n
+    let full = 0.9*v(vdd_word)[0]
+    let none = 0.1*v(vdd_word)[0]
+    let half = 0.5*v(vdd_word)[0]
+    let last = length(time) - 1
+    let q0_end = v(q0)[last]
+    let q1_end = v(q1)[last]
+    let q2_end = v(q2)[last]
+    let q3_end = v(q3)[last]
+    let q4_end = v(q4)[last]
+    let q5_end = v(q5)[last]
+    let q6_end = v(q6)[last]
+    let q7_end = v(q7)[last]
+    let written = (q0_end gt full) * (q1_end lt none) * (q2_end gt full) * (q3_end lt none) * (q4_end gt full) * (q5_end lt none) * (q6_end gt full) * (q7_end lt none)
+    meas tran we_clk when v(clk)=$&half rise=1 from=2.2n
+    if $setup eq 1
+      meas tran we_at when v(we)=$&half rise=1
+      let lead = we_clk - we_at
+    else
+      meas tran we_at when v(we)=$&half fall=1
+      let lead = we_at - we_clk
+    end
+    let delay = 0
+    if written
+      meas tran we_q when v(q7)=$&half fall=1 from=2.2n
+      let delay = we_q - we_clk
+    end
+    if $step eq 0
+      set reference = "$&delay"
+    end
+    let passed = written * (delay le 1.1*$reference)
+    echo "$kind $offset $&lead $&q0_end $&q1_end $&q2_end $&q3_end $&q4_end $&q5_end $&q6_end $&q7_end $&delay $&passed" >> word_we.txt
+    if $step gt 1
+      if passed
+        set passing = $offset
+      else
+        set failing = $offset
+      end
+    end
+    let next = $step + 1
+    set step = "$&next"
+    destroy all
+  end
+end
+alterparam we_up = 125p
+alterparam we_down = 1
+
+* SPARE BIT
+* The word stays idle (its first edge is a second away). The spare bit's
+* overlap keeps bit 7's leading edges and skews, and the trailing edges move
+* with it.
 let lead = ($p_rise + $pn_fall + abs($p_rise - $pn_fall))/2
 let end = ($p_fall + $pn_rise - abs($p_fall - $pn_rise))/2
 let offset_pa = $p_rise - lead
 let offset_pc = $pn_fall - lead
 let offset_pb = $p_fall - end
 let offset_pd = $pn_rise - end
+let shortened = (end - lead)/1.3
+set margin_width = "$&shortened"
 alterparam t0 = 1
 alterparam we_on = 0
 alterparam x_start = 500p
@@ -236,6 +361,10 @@ alterparam x_tpr = $p_up
 alterparam x_tpf = $p_down
 alterparam x_tnf = $pn_down
 alterparam x_tnr = $pn_up
+
+* LEAST PULSE
+* For each data level, the first two runs test the ends of the bracket, then
+* twelve halvings narrow it to 0.1 ps.
 echo "data overlap written" > word_least.txt
 foreach level 1 0
   alterparam x_data = $level
@@ -265,6 +394,49 @@ foreach level 1 0
         set longest = $width
       else
         set shortest = $width
+      end
+    end
+    let next = $step + 1
+    set step = "$&next"
+    destroy all
+  end
+end
+
+* LARGEST LOAD ON Q
+* The spare bit gets an overlap of bit 7's on write 9 over 1.3, and the load on
+* its Q is bisected between 0.5 fF and 40 fF for each data level, with ten
+* halvings after both ends.
+alterparam x_w = $margin_width
+echo "width $margin_width" > word_load.txt
+echo "data load written" >> word_load.txt
+foreach level 1 0
+  alterparam x_data = $level
+  set lightest = 0.5e-15
+  set heaviest = 40e-15
+  set step = 0
+  repeat 12
+    if $step eq 0
+      set load = $lightest
+    else
+      if $step eq 1
+        set load = $heaviest
+      else
+        let middle = ($lightest + $heaviest)/2
+        set load = "$&middle"
+      end
+    end
+    alterparam x_load = $load
+    reset
+    tran 9.7p 2.5n
+    let target = $level
+    let settled = v(qx)[length(v(qx))-1]
+    let written = (settled gt 0.5*v(vdd_aux)[0]) eq target
+    echo "$level $load $&written" >> word_load.txt
+    if $step gt 1
+      if written
+        set lightest = $load
+      else
+        set heaviest = $load
       end
     end
     let next = $step + 1

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import subprocess
 import sys
 import tomllib
@@ -25,7 +26,8 @@ EXTRACTED_SOURCE = "extracted"
 OLD_PORTS = ["D", "DN", "P", "PN", "Q", "VDD", "VSS"]
 NEW_PORTS = ["DN", "P", "PN", "Q", "VDD", "VSS"]
 GENERATOR_PORTS = ["CLK", "WE", "P", "PN", "VDD", "VSS"]
-COMPLEMENT = {"data_a": "data_b", "data_b": "data_a", "data_x": "datan_x", "datan_x": "data_x"}
+COMPLEMENT = {"data_a": "data_b", "data_b": "data_a", "data_x": "datan_x", "datan_x": "data_x",
+              **{f"dn{bit}": f"d{bit}" for bit in range(word.BITS)}}
 
 
 class StudyError(Exception):
@@ -388,8 +390,9 @@ def fast_only(body):
 
 
 def header(title, corner):
+    kit = Path(os.environ.get("PDK_ROOT", "")) / word.KIT_CELLS
     return [title, f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
-            f".param vdd={corner['vdd']}"]
+            f".param vdd={corner['vdd']}", f".include {kit}"]
 
 
 def word_deck(variant, corner, bit_netlist, generator_netlist, bench):

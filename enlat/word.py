@@ -1,5 +1,7 @@
 import os
+import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -12,21 +14,73 @@ WARM_UP = 2
 CYCLES = 16
 CHANGES = 8
 GUARD = 30e-12
+SPACING = 0.01                           # share of the period by which a CLK edge may move
 WRITE_CHECK = 1e-9
 LEAST_STEPS = 14
+WE_STEPS = 13
+LOAD_STEPS = 12
+IDLE_WORDS = 15                          # the other words of a 16-word file
+MARGIN = 1.3
+FULL = 0.1                               # share of the supply within which a written bit ends
+GROWTH = 1.1                             # CLK to Q of bit 7 may grow by 10% at the WE setup and hold
 
 WAVES = {
-    "word_1ghz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)", "v(p7)", "v(pn7)",
-                      "i(vword)", "i(vsense_p)", "i(vsense_pn)"],
+    "word_1ghz.txt": ["v(clk)", "v(we)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)", "v(p7)", "v(pn7)",
+                      "i(vword)", "i(vsense_p)", "i(vsense_pn)", "i(vsense_clk)", "i(vsense_we)"],
     "word_2ghz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)"],
     "word_100mhz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)"],
-    "word_idle.txt": ["v(clk)", "v(p7)", "v(pn7)", "i(vword)"],
+    "word_idle.txt": ["v(clk)", "v(we)", "v(p7)", "v(pn7)", "i(vword)", "i(vsense_clk)", "i(vsense_we)"],
 }
+PINS = ["i(vsense_clk)", "i(vsense_we)"]    # the word's driven pins, whose charge it pays
 SHAPE = ["shape", "p_rise", "p_fall", "pn_fall", "pn_rise", "p_up", "p_down", "pn_down", "pn_up"]
+
+
+BENCH = Path("benches/word.sp")
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PART = re.compile(r"\* ([A-Z0-9][A-Z0-9 ]*)$")
+
+
+WeRun = namedtuple("WeRun", "lead ends delay passed")
 
 
 class BenchError(Exception):
     pass
+
+
+# PARTS OF THE BENCH
+
+def bench_parts(names, bench=BENCH):
+    """The bench after its title line, with only the named parts of its control block.
+
+    A part starts at a comment in capitals inside the control block and runs
+    to the next one. The netlist and the settings ahead of the first part stay.
+    """
+    try:
+        lines = Path(bench).read_text().split("\n")[1:]
+        start, stop = lines.index(".control"), lines.index(".endc")
+    except (OSError, ValueError):
+        raise BenchError(f"{bench} is missing or has no control block") from None
+    marks = [index for index in range(start, stop) if PART.match(lines[index])]
+    found = [PART.match(lines[index])[1] for index in marks]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{bench} has no part {', '.join(missing)}")
+    kept = lines[:marks[0]]
+    for mark, end, name in zip(marks, marks[1:] + [stop], found):
+        if name in names:
+            kept += lines[mark:end]
+    return "\n".join(kept + lines[stop:])
+
+
+def bench_deck(title, corner, netlists, names, bench=BENCH):
+    """A deck of the named parts at a corner, on the given cell netlists and the kit's buffers."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
+    if not kit.is_file():
+        raise BenchError(f"no {kit}: PDK_ROOT must hold ihp-sg13g2")
+    lines = [title, f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}", f".include {kit}"]
+    lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return "\n".join(lines) + "\n" + bench_parts(names, bench)
 
 
 # READING
@@ -55,19 +109,59 @@ def read_shape(path):
 
 def read_least(path):
     """{data level: [(overlap, written)]} in the order the bisection ran."""
+    return level_runs(path, lines_of(path), ["data", "overlap", "written"], LEAST_STEPS)
+
+
+def lines_of(path):
     if not path.is_file():
         raise BenchError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if not lines or lines[0] != ["data", "overlap", "written"]:
+    return [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+
+
+def rows(path, lines, header):
+    if not lines or lines[0] != header:
         raise BenchError(f"{path} does not start with its header")
+    return lines[1:]
+
+
+def flag(word, path):
+    if word not in ("0", "1"):
+        raise BenchError(f"{path}: {word!r} is not 0 or 1")
+    return word == "1"
+
+
+def read_we(path):
+    """{'setup' or 'hold': [WeRun]} in the order the bisection ran."""
+    runs = {"setup": [], "hold": []}
+    header = ["kind", "offset", "lead"] + [f"q{bit}" for bit in range(BITS)] + ["delay", "passed"]
+    for words in rows(path, lines_of(path), header):
+        if len(words) != len(header) or words[0] not in runs:
+            raise BenchError(f"{path}: the row {' '.join(words)!r} is not a kind and {len(header) - 1} values")
+        values = [number(value, path) for value in words[2:-1]]
+        runs[words[0]].append(WeRun(values[0], values[1:-1], values[-1], flag(words[-1], path)))
+    for kind, tried in runs.items():
+        if len(tried) != WE_STEPS:
+            raise BenchError(f"{path}: {len(tried)} runs for the {kind}, not {WE_STEPS}")
+    return runs
+
+
+def read_load(path):
+    """The overlap tried, and {data level: [(load, written)]} in the order the bisection ran."""
+    lines = lines_of(path)
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "width":
+        raise BenchError(f"{path} does not start with the overlap that it tried")
+    return number(lines[0][1], path), level_runs(path, lines[1:], ["data", "load", "written"], LOAD_STEPS)
+
+
+def level_runs(path, lines, header, steps):
     runs = {1: [], 0: []}
-    for words in lines[1:]:
-        if len(words) != 3 or words[0] not in ("0", "1") or words[2] not in ("0", "1"):
-            raise BenchError(f"{path}: the row {' '.join(words)!r} is not a level, a width and 0 or 1")
-        runs[int(words[0])].append((number(words[1], path), words[2] == "1"))
+    for words in rows(path, lines, header):
+        if len(words) != 3 or words[0] not in ("0", "1"):
+            raise BenchError(f"{path}: the row {' '.join(words)!r} is not a level, a value and 0 or 1")
+        runs[int(words[0])].append((number(words[1], path), flag(words[2], path)))
     for level, tried in runs.items():
-        if len(tried) != LEAST_STEPS:
-            raise BenchError(f"{path}: {len(tried)} runs for data {level}, not {LEAST_STEPS}")
+        if len(tried) != steps:
+            raise BenchError(f"{path}: {len(tried)} runs for data {level}, not {steps}")
     return runs
 
 
@@ -98,12 +192,16 @@ def within(times, start, stop):
 
 
 def clock_edges(waves, vdd):
+    """The rising CLK edges of the pattern; the run may reach one more, the edge after its last cycle."""
     edges = crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=True)
-    if len(edges) != WARM_UP + CYCLES:
-        raise BenchError(f"CLK rises {len(edges)} times, not {WARM_UP + CYCLES}: "
+    count = WARM_UP + CYCLES
+    if len(edges) not in (count, count + 1):
+        raise BenchError(f"CLK rises {len(edges)} times, not {count}: "
                          f"the run is cut short or the clock is wrong")
+    edges = edges[:count]
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
-    if np.max(np.abs(np.diff(edges) - period)) > 1e-3 * period:
+    # the buffered clock's crossings move by a few ps with the output's time points
+    if np.max(np.abs(np.diff(edges) - period)) > SPACING * period:
         raise BenchError("the CLK edges are not evenly spaced")
     if waves["time"][-1] < edges[-1] + period - GUARD:
         raise BenchError("the run ends before the last cycle does")
@@ -220,12 +318,102 @@ def least_pulse(runs):
     return least
 
 
+def we_written(ends, vdd):
+    """Every bit flipped to within FULL of its rail: even bits to 1 and odd bits to 0."""
+    return all(end > (1 - FULL) * vdd if bit % 2 == 0 else end < FULL * vdd for bit, end in enumerate(ends))
+
+
+def we_boundary(tried, vdd):
+    """The least lead of WE at the pins that passed, or None where the bisection did not bracket.
+
+    The bench decides each step, and its decisions are judged again here:
+    every bit written, and CLK to Q of bit 7 at most GROWTH times that of the
+    first run, the passing end. A delay within the printed digits of the
+    limit may go either way.
+    """
+    reference = tried[0].delay
+    for run in tried:
+        written = we_written(run.ends, vdd)
+        passed = written and run.delay <= GROWTH * reference
+        close = written and abs(run.delay - GROWTH * reference) <= 1e-5 * reference
+        if passed != run.passed and not close:
+            raise BenchError(f"the bench {'passed' if run.passed else 'failed'} WE at a lead of "
+                             f"{run.lead * 1e12:.4g} ps, which its own ends and delay do not give")
+    if not tried[0].passed or tried[1].passed:
+        return None
+    return min(run.lead for run in tried if run.passed)
+
+
+def largest_load(runs):
+    """The heaviest load on Q that the shortened pulse wrote, for each data level, or None."""
+    largest = {}
+    for level, tried in runs.items():
+        (_, light_wrote), (_, heavy_wrote) = tried[:2]
+        if not light_wrote or heavy_wrote:
+            return None
+        largest[level] = max(load for load, wrote in tried if wrote)
+    return largest
+
+
+def load_at_margin(shape, width, load_width, load_runs):
+    """The largest loads on Q, by data level, that a pulse of width over MARGIN writes, or None and the reason.
+
+    The bench shortens the overlap of write 9, which must be the least width
+    of the run within 1%.
+    """
+    if shape == "nominal":
+        return None, "bit 7 saw no measured pulse, so q_max_load_ff is not given"
+    if abs(load_width * MARGIN - width) > 0.01 * width:
+        raise BenchError(f"the load search shortened an overlap of {load_width * MARGIN * 1e12:.4g} ps, "
+                         f"not the least pulse width of {width * 1e12:.4g} ps")
+    largest = largest_load(load_runs)
+    if largest is None:
+        return None, "the bisection of the load on Q did not bracket, so q_max_load_ff is not given"
+    return largest, None
+
+
+def rise_time(time, wave, vdd, start):
+    """20% to 80% of the first rise after start."""
+    low = within(crossings(time, wave, 0.2 * vdd, rising=True), start, np.inf)
+    if not len(low):
+        raise BenchError("the wave does not rise after the start")
+    high = within(crossings(time, wave, 0.8 * vdd, rising=True), low[0], np.inf)
+    if not len(high):
+        raise BenchError("the wave does not reach 80% of the supply")
+    return high[0] - low[0]
+
+
+def pin_energy(waves, column, vdd, start, stop, span):
+    """VDD times the charge that a driven pin takes on each of its rises from start to stop.
+
+    The charge is the signed integral from span before to span after each
+    rise at half the supply, so that the buffer's kick and the ringing of
+    the trapezoidal rule cancel.
+    """
+    time, current = waves["time"], waves[column]
+    voltage = waves["v(" + column[len("i(vsense_"):]]
+    total = 0.0
+    for rise in within(crossings(time, voltage, vdd / 2, rising=True), start, stop):
+        points = np.concatenate([[rise - span], time[(time > rise - span) & (time < rise + span)], [rise + span]])
+        total += vdd * float(np.trapezoid(np.interp(points, time, current), points))
+    return total
+
+
+def word_energy(waves, vdd, start, stop, period):
+    """The word's own supply and the charge that its driven pins take, per bit and cycle."""
+    drawn = supply_energy(waves, "i(vword)", vdd, start, stop)
+    drawn += sum(pin_energy(waves, pin, vdd, start, stop, period / 4) for pin in PINS)
+    return drawn / (BITS * CYCLES)
+
+
 # FIGURES
 
 def figures(folder, vdd):
     waves = {name: read_waves(folder / name, columns) for name, columns in WAVES.items()}
     shape, _ = read_shape(folder / "word_shape.txt")
     runs = read_least(folder / "word_least.txt")
+    we_runs = read_we(folder / "word_we.txt")
+    load_width, load_runs = read_load(folder / "word_load.txt")
     found, notes = {}, []
 
     # writes at 1 GHz
@@ -233,7 +421,7 @@ def figures(folder, vdd):
     edges, period = clock_edges(fast, vdd)
     start, stop = window(edges, period)
     per_bit = BITS * CYCLES
-    e_write = supply_energy(fast, "i(vword)", vdd, start, stop) / per_bit
+    e_write = word_energy(fast, vdd, start, stop, period)
     e_line_p = line_energy(fast, "i(vsense_p)", vdd, start, stop) / per_bit
     e_line_pn = line_energy(fast, "i(vsense_pn)", vdd, start, stop) / per_bit
     rises, falls = clk_to_q(fast, edges, period, vdd)
@@ -261,7 +449,22 @@ def figures(folder, vdd):
         found["clk_q_ps"] = max(rises + falls) * 1e12
     found["e_write_fj"] = e_write * 1e15
     idle_start, idle_stop = window(idle_edges, idle_period)
-    found["e_idle_fj"] = supply_energy(idle, "i(vword)", vdd, idle_start, idle_stop) / per_bit * 1e15
+    e_idle = word_energy(idle, vdd, idle_start, idle_stop, idle_period)
+    found["e_idle_fj"] = e_idle * 1e15
+    found["e_file_fj"] = (e_write + IDLE_WORDS * e_idle) * 1e15
+
+    # setup and hold of WE, and the largest load on Q
+    for kind in ("setup", "hold"):
+        lead = we_boundary(we_runs[kind], vdd)
+        if lead is None:
+            notes.append(f"the bisection of the WE {kind} did not bracket, so we_{kind}_ps is not given")
+        else:
+            found[f"we_{kind}_ps"] = lead * 1e12
+    largest, note = load_at_margin(shape, min(widths), load_width, load_runs)
+    if largest is None:
+        notes.append(note)
+    else:
+        found["q_max_load_ff"] = min(largest.values()) * 1e15
 
     # informative
     if "clk_q_ps" in found:
@@ -278,6 +481,12 @@ def figures(folder, vdd):
     if shape == "nominal":
         notes.append("P and PN at bit 7 did not swing past 20% and 80% on write 9, so the "
                      "least pulse was found with 30 ps edges and no skew")
+    found["e_clk_pin_fj"] = pin_energy(fast, "i(vsense_clk)", vdd, start, stop, period / 4) / per_bit * 1e15
+    found["clk_slew_ps"] = rise_time(fast["time"], fast["v(clk)"], vdd, start) * 1e12
+    found["we_slew_ps"] = rise_time(fast["time"], fast["v(we)"], vdd, 0.0) * 1e12
+    if largest is not None:
+        found["q_max_load_1_ff"] = largest[1] * 1e15
+        found["q_max_load_0_ff"] = largest[0] * 1e15
     found["e_line_p_fj"] = e_line_p * 1e15
     found["e_line_pn_fj"] = e_line_pn * 1e15
     found["line_share"] = (e_line_p + e_line_pn) / e_write

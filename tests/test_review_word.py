@@ -44,28 +44,28 @@ def test_generator_never_pulses_patch_applies():
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("W2: e_write at tt is 14.5 fJ with an ideal CLK; the generator's CLK pin takes 5.7 fC an "
-            "edge, 0.84 fJ a bit, so 15.3 fJ"))
+    reason=("W2: with CLK and WE driven through kit buffers, the word takes 15.55 fJ a bit and cycle at tt, "
+            "1.04 fJ of it through the generator's CLK pin (signoff run of the word bench); pending row "
+            "enlat:spec:e_write"))
 def test_write_energy_with_the_clock_pin_charge_at_tt(tmp_path):
     needs_cells()
-    lines, vdd = header("tt")
-    bench = (ROOT / "benches" / "word.sp").read_text().split("\n")
-    circuit = bench[1:bench.index(".control")]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "tran 19.7p 18.98n",
-               "wrdata e_write.txt v(clk) i(vword) i(vclk)", ".endc", ".end", ""]
+    netlists = [EXTRACTED / "enlat_bit.spice", EXTRACTED / "enlat_pgen.spice"]
+    deck = word.bench_deck("review of the word's energy at tt", {"process": "tt", "vdd": 1.2, "temp": 25},
+                           netlists, ["WRITES AT 1 GHZ"], ROOT / "benches" / "word.sp")
     folder = spice.prepare(tmp_path / "run")
-    spice.run(folder, "\n".join(lines + circuit + control))
+    spice.run(folder, deck)
 
-    waves = word.read_waves(folder / "e_write.txt", ["v(clk)", "i(vword)", "i(vclk)"])
-    edges, period = word.clock_edges(waves, vdd)
+    waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+    edges, period = word.clock_edges(waves, 1.2)
     start, stop = word.window(edges, period)
     per_bit = word.BITS * word.CYCLES
-    e_word = word.supply_energy(waves, "i(vword)", vdd, start, stop) / per_bit
+    e_word = word.supply_energy(waves, "i(vword)", 1.2, start, stop) / per_bit
 
-    # a CLK driver's supply gives the pin this charge on each rising half-cycle
-    clk_charge = sum(spice.charge(waves["time"], waves["i(vclk)"], edge - 50e-12,
+    # the CLK buffer's supply gives the pin this charge on each rising half-cycle; the sense
+    # source's current is positive into the pin, where spice.charge counts a supply's
+    clk_charge = -sum(spice.charge(waves["time"], waves["i(vsense_clk)"], edge - 50e-12,
                                   edge + period / 2 - 50e-12) for edge in edges[word.WARM_UP:])
-    e_clk = vdd * clk_charge / per_bit
+    e_clk = 1.2 * clk_charge / per_bit
     total = (e_word + e_clk) * 1e15
     assert total <= E_WRITE_LIMIT, (f"e_write {e_word * 1e15:.2f} fJ + CLK pin {e_clk * 1e15:.2f} fJ "
                                     f"= {total:.2f} fJ a bit and cycle")
@@ -76,8 +76,8 @@ def test_write_energy_with_the_clock_pin_charge_at_tt(tmp_path):
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason=("W3: WE 200 ps ahead of CLK at ss, more than the 190 ps from WE to en, gives CLK to Q of "
-            "256 ps against 197 ps; the WE setup is about 235 ps at ss and 148 ps at tt, and no bench "
-            "measures it"))
+            "256 ps against 197 ps; the word bench now measures the WE setup, 239 ps at ss and 146 ps at tt, "
+            "within the rows we_setup_ss and we_setup, so the case stands as a property of the generator"))
 def test_we_settled_200ps_before_clk_writes_fully_at_ss(tmp_path):
     needs_cells()
     lines, vdd = header("ss")

@@ -116,7 +116,9 @@ def test_deck_has_the_corner_header_and_cells_in_front():
     deck = study.word_deck(variant, corner, study.start_bit(), study.start_generator(), BENCH)
     lines = lines_of(deck)
     assert lines[1:4] == [".lib cornerMOSlv.lib mos_ss", ".temp 125", ".param vdd=1.08"]
-    assert lines[4] == ".subckt enlat_bit D DN P PN Q VDD VSS"
+    # the bench drives CLK, WE and DN through the kit's buffers
+    assert lines[4].startswith(".include ") and lines[4].endswith("sg13g2_stdcell.spice")
+    assert lines[5] == ".subckt enlat_bit D DN P PN Q VDD VSS"
     assert "enlat word: a short stand-in" not in deck
     assert "xbit0 data_a data_b p0 pn0 q0 vdd_word 0 enlat_bit" in lines
 

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enlat import liberty, word
+from enlat import liberty, spice, word
 
 VDD = 1.2
 HALF = VDD / 2
@@ -90,9 +89,69 @@ def bisection(threshold):
     return rows
 
 
+def pin_current(period, edges, charge):
+    """The CLK pin's current: `charge` in 50 ps at each rise, the same out at each fall, and ringing of 2 uA."""
+    points = [(0, 0)]
+    for index in range(edges):
+        for at, sign in ((period * (index + 1), 1), (period * (index + 1.5), -1)):
+            points += [(at - 25e-12, 0), (at - 24e-12, sign * charge / 49e-12),
+                       (at + 24e-12, sign * charge / 49e-12), (at + 25e-12, 0)]
+    # the trapezoidal rule's ringing, which the pin's energy must not count
+    ringing = [(step * 20e-12, 2e-6 * (-1) ** step) for step in range(int(period * (edges + 1) / 20e-12))]
+    points = sorted(points + [(time, value) for time, value in ringing
+                              if all(abs(time - at) > 30e-12 for at, _ in points[1:])])
+    return points + [(period * (edges + 1), 0)]
+
+
+def we_runs(threshold, passing_end, failing_end, reference=140e-12, late=160e-12, skip=20e-12):
+    """Rows of a WE bisection, as the bench runs it: the lead passes from threshold on, writes
+    from threshold less skip on, and a write short of the threshold takes `late` CLK to Q."""
+    rows, passing, failing = [], passing_end, failing_end
+    for step in range(word.WE_STEPS):
+        offset = passing if step == 0 else failing if step == 1 else (passing + failing) / 2
+        lead = offset + 8e-12
+        written = lead >= threshold - skip
+        delay = (reference if lead >= threshold else late) if written else 0.0
+        passed = written and delay <= word.GROWTH * reference
+        ends = [(VDD - 0.01 if bit % 2 == 0 else 0.01) if written else (0.01 if bit % 2 == 0 else VDD - 0.01)
+                for bit in range(word.BITS)]
+        rows.append((offset, lead, ends, delay, passed))
+        if step > 1:
+            passing, failing = (offset, failing) if passed else (passing, offset)
+    return rows
+
+
+def we_text(setup, hold):
+    header = "kind offset lead " + " ".join(f"q{bit}" for bit in range(word.BITS)) + " delay passed"
+    lines = [header] + [f"{kind} {offset:.6e} {lead:.6e} {' '.join(f'{end:.6e}' for end in ends)} "
+                        f"{delay:.6e} {int(passed)}"
+                        for kind, runs in (("setup", setup), ("hold", hold))
+                        for offset, lead, ends, delay, passed in runs]
+    return "\n".join(lines) + "\n"
+
+
+def load_runs(threshold):
+    rows, lightest, heaviest = [], 0.5e-15, 40e-15
+    for step in range(word.LOAD_STEPS):
+        load = lightest if step == 0 else heaviest if step == 1 else (lightest + heaviest) / 2
+        wrote = load <= threshold
+        rows.append((load, wrote))
+        if step > 1:
+            lightest, heaviest = (load, heaviest) if wrote else (lightest, load)
+    return rows
+
+
+def load_text(width, largest):
+    lines = [f"width {width:.6e}", "data load written"]
+    lines += [f"{level} {load:.6e} {int(wrote)}" for level, threshold in zip((1, 0), largest)
+              for load, wrote in load_runs(threshold)]
+    return "\n".join(lines) + "\n"
+
+
 def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e-12, 55e-12),
-             idle_peak=0.0, q0_settle=None, slow_q0_droop=None):
-    """Write the six files of a clean run; the keywords move one thing each."""
+             idle_peak=0.0, q0_settle=None, slow_q0_droop=None, setup=150e-12, hold=10e-12,
+             largest=(4e-15, 8e-15), load_width=None, clk_charge=5e-15):
+    """Write the eight files of a clean run; the keywords move one thing each."""
     levels_a = PATTERN
     levels_b = [1 - level for level in PATTERN]
     edges = len(PATTERN)
@@ -100,6 +159,7 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
     for name, period in runs.items():
         waves = {
             "v(clk)": clock(period, edges),
+            "v(we)": [(0, 0), (0.2e-9, 0), (0.23e-9, VDD), (period * (edges + 1), VDD)],
             "v(data_a)": data(period, levels_a),
             "v(data_b)": data(period, levels_b),
             "v(q0)": follower(period, levels_a, 100e-12, 90e-12, q0_settle if period == 1e-9 else None),
@@ -115,14 +175,22 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
             waves["i(vword)"] = [(0, -100e-6), (period * (edges + 1), -100e-6)]
             waves["i(vsense_p)"] = [(0, 10e-6), (period * (edges + 1), 10e-6)]
             waves["i(vsense_pn)"] = [(0, -10e-6), (period * (edges + 1), -10e-6)]
+            waves["i(vsense_clk)"] = pin_current(period, edges, clk_charge)
+            waves["i(vsense_we)"] = [(0, 0), (0.2e-9, 0), (0.21e-9, 20e-6), (0.22e-9, 0),
+                                     (period * (edges + 1), 0)]
+        names = word.WAVES[name]
+        waves = {column: waves[column] for column in names}
         write_waves(folder / name, list(waves), sample(waves))
 
     idle = {
         "v(clk)": clock(1e-9, edges),
+        "v(we)": [(0, 0), (19e-9, 0)],
         "v(p7)": pulses(1e-9, edges, 90e-12, 210e-12, level=0) if not idle_peak
         else [(0, 0), (10.1e-9, 0), (10.15e-9, idle_peak), (10.2e-9, 0), (19e-9, 0)],
         "v(pn7)": [(0, VDD), (19e-9, VDD)],
         "i(vword)": [(0, -1e-6), (19e-9, -1e-6)],
+        "i(vsense_clk)": pin_current(1e-9, edges, clk_charge),
+        "i(vsense_we)": [(0, 0), (19e-9, 0)],
     }
     write_waves(folder / "word_idle.txt", list(idle), sample(idle))
     (folder / "word_shape.txt").write_text(" ".join(word.SHAPE) + "\n"
@@ -130,6 +198,12 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
     rows = [f"{level} {width:.6e} {int(wrote)}" for level, threshold in zip((1, 0), least)
             for width, wrote in bisection(threshold)]
     (folder / "word_least.txt").write_text("data overlap written\n" + "\n".join(rows) + "\n")
+    (folder / "word_we.txt").write_text(we_text(we_runs(setup, 450e-12, -200e-12),
+                                                we_runs(hold, 450e-12, -450e-12)))
+    if load_width is None:
+        # P is above half from 90 ps to 210 ps after each edge, and PN below it as skewed
+        load_width = (min(210e-12, 210e-12 + skew[1]) - max(90e-12, 90e-12 + skew[0])) / word.MARGIN
+    (folder / "word_load.txt").write_text(load_text(load_width, largest))
     return folder
 
 
@@ -150,11 +224,18 @@ def test_clean_run_gives_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     found = printed(result)
     for name in ("pulse_margin", "missed_writes", "missed_writes_100mhz", "missed_writes_2ghz",
-                 "unwanted_pulses", "clk_q_ps", "e_write_fj", "e_idle_fj", "pn_skew_ps", "line_share"):
+                 "unwanted_pulses", "clk_q_ps", "e_write_fj", "e_idle_fj", "e_file_fj", "we_setup_ps",
+                 "we_hold_ps", "q_max_load_ff", "pn_skew_ps", "line_share"):
         assert name in found
     assert found["missed_writes"] == found["missed_writes_100mhz"] == found["missed_writes_2ghz"] == 0
     assert found["unwanted_pulses"] == 0
-    assert found["e_write_fj"] == pytest.approx(100e-6 * VDD * 16e-9 / 128 * 1e15, rel=1e-6)
+    # 5 fC a rise of CLK at 1.2 V over eight bits; counted with the ringing, it would be 20% more
+    assert found["e_clk_pin_fj"] == pytest.approx(5e-15 * VDD / 8 * 1e15, rel=0.02)
+    assert found["e_write_fj"] == pytest.approx(100e-6 * VDD * 16e-9 / 128 * 1e15 + found["e_clk_pin_fj"],
+                                                rel=1e-6)
+    assert found["e_idle_fj"] == pytest.approx(1e-6 * VDD * 16e-9 / 128 * 1e15 + found["e_clk_pin_fj"],
+                                               rel=1e-3)
+    assert found["e_file_fj"] == pytest.approx(found["e_write_fj"] + 15 * found["e_idle_fj"], rel=1e-5)
     assert found["e_line_p_fj"] == pytest.approx(10e-6 * VDD * 16e-9 / 128 * 1e15, rel=1e-6)
     assert found["e_line_pn_fj"] == 0
 
@@ -236,8 +317,20 @@ def cut(path):
     lambda folder: (folder / "word_1ghz.txt").write_text(
         re.sub(r"(?m)^(\S+ \S+ \S+ \S+) \S+", r"\1 nan", (folder / "word_1ghz.txt").read_text(), count=40)),
     lambda folder: (folder / "word_shape.txt").write_text("shape\n"),
+    lambda folder: (folder / "word_we.txt").unlink(),
+    lambda folder: cut(folder / "word_we.txt"),
+    lambda folder: (folder / "word_we.txt").write_text(
+        (folder / "word_we.txt").read_text().replace(" 1\n", " yes\n", 1)),
+    lambda folder: (folder / "word_we.txt").write_text(
+        (folder / "word_we.txt").read_text().replace("setup", "hold", 1)),
+    lambda folder: (folder / "word_load.txt").write_text(
+        "\n".join((folder / "word_load.txt").read_text().split("\n")[1:])),
+    lambda folder: cut(folder / "word_load.txt"),
+    lambda folder: (folder / "word_load.txt").write_text(
+        (folder / "word_load.txt").read_text().replace("e-15", "x-15", 1)),
 ], ids=["missing", "empty", "truncated", "truncated_100mhz", "truncated_bisection", "garbled",
-        "extra_column", "nan", "shape"])
+        "extra_column", "nan", "shape", "we_missing", "we_truncated", "we_flag", "we_kind", "load_no_width",
+        "load_truncated", "load_garbled"])
 def test_bad_output_fails_and_prints_no_figure(tmp_path, damage):
     make_run(tmp_path)
     damage(tmp_path)
@@ -252,6 +345,139 @@ def test_bisection_that_did_not_bracket_fails(tmp_path, least):
     assert result.returncode != 0
     assert "did not bracket" in result.stderr
     assert not printed(result)
+
+
+# THE CLOCK OF A RUN
+
+def clock_run(shift=0.0, extra=0):
+    """The waves of a clean 1 GHz clock, its ninth edge moved by shift, with extra edges after the pattern."""
+    edges = word.WARM_UP + word.CYCLES
+    points = clock(1e-9, edges + extra)
+    moved = [(time + shift if 8.9e-9 < time < 9.1e-9 else time, value) for time, value in points]
+    time = np.unique([time for time, _ in moved])
+    return {"time": time, "v(clk)": np.interp(time, *zip(*moved))}
+
+
+@pytest.mark.parametrize("shift, even", [(9.9e-12, True), (10.1e-12, False), (-9.9e-12, True), (-10.1e-12, False)])
+def test_clk_edges_may_move_by_just_under_1_percent(shift, even):
+    waves = clock_run(shift)
+    if even:
+        edges, period = word.clock_edges(waves, VDD)
+        assert period == pytest.approx(1e-9, rel=1e-9)
+    else:
+        with pytest.raises(word.BenchError, match="not evenly spaced"):
+            word.clock_edges(waves, VDD)
+
+
+@pytest.mark.parametrize("extra, counted", [(1, True), (2, False)])
+def test_one_edge_past_the_pattern_is_left_out_and_two_fail(extra, counted):
+    waves = clock_run(extra=extra)
+    if counted:
+        edges, _ = word.clock_edges(waves, VDD)
+        assert len(edges) == word.WARM_UP + word.CYCLES
+    else:
+        with pytest.raises(word.BenchError, match="rises 20 times"):
+            word.clock_edges(waves, VDD)
+
+
+# SETUP AND HOLD OF WE
+
+WRITTEN = [VDD - 0.01 if bit % 2 == 0 else 0.01 for bit in range(word.BITS)]
+UNWRITTEN = [VDD - end for end in WRITTEN]
+
+
+def runs_of(*rows):
+    return [word.WeRun(*row) for row in rows]
+
+
+def test_we_setup_and_hold_are_the_least_passing_leads(tmp_path):
+    found = printed(post(make_run(tmp_path, setup=150e-12, hold=-20e-12)))
+    # eleven halvings of 650 ps and of 900 ps, from the passing side
+    assert 150 <= found["we_setup_ps"] < 150.35
+    assert -20 <= found["we_hold_ps"] < -19.55
+
+
+@pytest.mark.parametrize("delay, passed", [(153.9e-12, True), (154.1e-12, False)])
+def test_we_growth_just_either_side_of_10_percent(delay, passed):
+    tried = runs_of((400e-12, WRITTEN, 140e-12, True), (-200e-12, UNWRITTEN, 0.0, False),
+                    (100e-12, WRITTEN, delay, passed))
+    assert word.we_boundary(tried, VDD) == (100e-12 if passed else 400e-12)
+
+
+@pytest.mark.parametrize("level, written", [(0.9 * VDD + 0.002, True), (0.9 * VDD - 0.002, False)])
+def test_we_write_just_either_side_of_10_percent_of_the_rail(level, written):
+    for bit, end in ((6, level), (7, VDD - level)):
+        ends = list(WRITTEN)
+        ends[bit] = end
+        assert word.we_written(ends, VDD) == written
+
+
+def test_a_we_decision_that_its_own_figures_do_not_give_fails():
+    tried = runs_of((400e-12, WRITTEN, 140e-12, True), (-200e-12, UNWRITTEN, 0.0, False),
+                    (100e-12, UNWRITTEN, 0.0, True))
+    with pytest.raises(word.BenchError, match="do not give"):
+        word.we_boundary(tried, VDD)
+
+
+@pytest.mark.parametrize("first, second", [(120e-12, 130e-12), (130e-12, 120e-12)])
+def test_we_takes_the_least_passing_lead_in_either_order(first, second):
+    tried = runs_of((400e-12, WRITTEN, 140e-12, True), (-200e-12, UNWRITTEN, 0.0, False),
+                    (first, WRITTEN, 140e-12, True), (second, WRITTEN, 141e-12, True),
+                    (110e-12, WRITTEN, 160e-12, False))
+    assert word.we_boundary(tried, VDD) == 120e-12
+
+
+@pytest.mark.parametrize("setup", [500e-12, -300e-12], ids=["passing_end_fails", "failing_end_passes"])
+def test_we_bisection_that_did_not_bracket_gives_no_figure(tmp_path, setup):
+    result = post(make_run(tmp_path, setup=setup))
+    assert result.returncode == 0, result.stderr
+    assert "the bisection of the WE setup did not bracket" in result.stderr
+    found = printed(result)
+    assert "we_setup_ps" not in found and "we_hold_ps" in found and "pulse_margin" in found
+
+
+# LARGEST LOAD ON Q
+
+@pytest.mark.parametrize("largest", [(4e-15, 8e-15), (8e-15, 4e-15)])
+def test_q_max_load_takes_the_harder_level(tmp_path, largest):
+    found = printed(post(make_run(tmp_path, largest=largest)))
+    # ten halvings of 39.5 fF, from the written side
+    assert 3.96 < found["q_max_load_ff"] <= 4
+
+
+@pytest.mark.parametrize("share, fails", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
+def test_load_search_must_shorten_the_least_width(tmp_path, share, fails):
+    result = post(make_run(tmp_path, load_width=100e-12 * share / word.MARGIN))
+    assert (result.returncode != 0) == fails
+    if fails:
+        assert "shortened an overlap" in result.stderr and not printed(result)
+
+
+@pytest.mark.parametrize("largest", [(0.4e-15, 8e-15), (41e-15, 8e-15)], ids=["light_fails", "heavy_writes"])
+def test_load_bisection_that_did_not_bracket_gives_no_figure(tmp_path, largest):
+    result = post(make_run(tmp_path, largest=largest))
+    assert result.returncode == 0, result.stderr
+    assert "the load on Q did not bracket" in result.stderr
+    assert "q_max_load_ff" not in printed(result)
+
+
+# PARTS OF THE BENCH
+
+def test_bench_parts_keep_the_netlist_and_only_the_named_parts():
+    text = word.bench_parts(["IDLE AT 1 GHZ"])
+    assert "xgen clk we pg png vdd_word 0 enlat_pgen" in text
+    assert "wrdata word_idle.txt" in text and "set num_threads=1" in text
+    assert "word_1ghz.txt" not in text and "* LEAST PULSE" not in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_bench_parts_fail_on_a_missing_part_or_control_block(tmp_path):
+    with pytest.raises(word.BenchError, match="no part SPARE WORD"):
+        word.bench_parts(["SPARE WORD"])
+    bench = tmp_path / "word.sp"
+    bench.write_text("title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(word.BenchError, match="no control block"):
+        word.bench_parts(["IDLE AT 1 GHZ"], bench)
 
 
 # LINE ENERGY AGAINST A HAND CALCULATION
@@ -283,32 +509,19 @@ def hand_bounds():
     return lines + 8 * wiring, lines + 8 * (wiring + gates)
 
 
-def run_bench_part(folder, title, more=""):
-    """The bench's 1 GHz run at tt on the extracted cells, then the deck text `more`, in folder."""
-    for cell in ("enlat_bit", "enlat_pgen"):
-        assert Path(f"build/extracted/{cell}.spice").is_file(), "run make first"
-    text = "\n".join(Path("benches/word.sp").read_text().split("\n")[1:])
-    control = text.index(".control")
-    first_run = text.index("destroy all", control) + len("destroy all")
-    models = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    (folder / "deck.sp").write_text(
-        f"{title}\n"
-        f".lib {models} mos_tt\n.param vdd={VDD}\n.temp 25\n"
-        f".include {Path('build/extracted/enlat_bit.spice').resolve()}\n"
-        f".include {Path('build/extracted/enlat_pgen.spice').resolve()}\n"
-        + text[:first_run] + "\n" + (more or ".endc\n.end\n"))
-    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=600, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout[-2000:]
+def run_bench_part(folder, title, parts):
+    """Parts of the bench at tt on the extracted cells, in folder."""
+    netlists = [Path(f"build/extracted/{cell}.spice") for cell in ("enlat_bit", "enlat_pgen")]
+    for netlist in netlists:
+        assert netlist.is_file(), "run make first"
+    deck = word.bench_deck(title, {"process": "tt", "vdd": VDD, "temp": 25}, netlists, parts)
+    spice.run(spice.prepare(folder), deck)
 
 
 def test_line_energy_against_hand_calculation(tmp_path):
-    run_bench_part(tmp_path, "word line energy")
+    run_bench_part(tmp_path / "run", "word line energy", ["WRITES AT 1 GHZ"])
 
-    waves = word.read_waves(tmp_path / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+    waves = word.read_waves(tmp_path / "run" / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
     edges, period = word.clock_edges(waves, VDD)
     start, stop = word.window(edges, period)
     share = sum(word.line_energy(waves, column, VDD, start, stop)
@@ -325,11 +538,10 @@ def test_line_energy_against_hand_calculation(tmp_path):
 
 def test_least_pulse_against_the_liberty_pulse_width(tmp_path):
     # the bench's 1 GHz run, for the shape at bit 7, then its least-pulse bisection
-    text = "\n".join(Path("benches/word.sp").read_text().split("\n")[1:])
-    run_bench_part(tmp_path, "least pulse", text[text.index("* LEAST PULSE"):])
-    shape, edges = word.read_shape(tmp_path / "word_shape.txt")
+    run_bench_part(tmp_path / "run", "least pulse", ["WRITES AT 1 GHZ", "SPARE BIT", "LEAST PULSE"])
+    shape, edges = word.read_shape(tmp_path / "run" / "word_shape.txt")
     assert shape == "measured"
-    least = max(word.least_pulse(word.read_least(tmp_path / "word_least.txt")).values())
+    least = max(word.least_pulse(word.read_least(tmp_path / "run" / "word_least.txt")).values())
 
     # The bisection moves P's and PN's trailing edges together, so P itself is
     # high for the least overlap plus what P's width at bit 7 exceeds the overlap by.
