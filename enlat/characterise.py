@@ -632,19 +632,25 @@ def characterise_rport(corner, build):
 
 def characterise(chosen, build="build", workers=None):
     """Every cell at every chosen corner, all at once; one JSON file per corner."""
-    from .characterise_pgen import characterise_pgen
+    from .characterise_pgen import characterise_pgen, largest_load
     # the cores this process may use, which taskset and CI runners can make fewer than the machine's
     spice.SLOTS = threading.BoundedSemaphore(workers or len(os.sched_getaffinity(0)))
     functions = {"bit": characterise_bit, "rport": characterise_rport, "pgen": characterise_pgen}
-    with ThreadPoolExecutor(max_workers=len(functions) * len(chosen)) as pool:
+    # the bit's largest load holds at every corner of the specification, Liberty or not
+    every = corners()
+    with ThreadPoolExecutor(max_workers=len(functions) * len(chosen) + len(every)) as pool:
+        loads = [pool.submit(largest_load, corner, build) for corner in every.values()]
         futures = {(corner["name"], cell): pool.submit(function, corner, build)
                    for corner in chosen for cell, function in functions.items()}
         results = {key: future.result() for key, future in futures.items()}
+        largest = min(future.result() for future in loads)
     written = []
     for corner in chosen:
+        results[(corner["name"], "bit")]["max_capacitance"] = largest * 1e12
         cells = [results[(corner["name"], cell)] for cell in functions]
         data = {"corner": corner, "thresholds": {"lower": LOWER * 100, "upper": UPPER * 100}, "cells": cells}
         out = Path(build) / "characterise" / f"{corner['name']}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(data, indent=1))
         written.append(out)
     return written

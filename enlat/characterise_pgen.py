@@ -153,8 +153,8 @@ def word_netlist(bench=BENCH):
     body = text[text.index("* WORD LINE"):text.index("* SPARE BIT")]
     # odd bits hold 1 and take DN high, even bits the reverse, so every bit flips and bit 7 falls
     levels = " ".join(f"v(q{bit})={{{bit % 2}*vdd}}" for bit in range(word.BITS))
-    return [wires.group(0), "vword vdd_word 0 {vdd}", "vdata_a data_a 0 {vdd}", "vdata_b data_b 0 0",
-            body, f".ic {levels}"]
+    lines = [f"vdn{bit} dn{bit} 0 {{{bit % 2}*vdd}}" for bit in range(word.BITS)]
+    return [wires.group(0), "vword vdd_word 0 {vdd}"] + lines + [body, f".ic {levels}"]
 
 
 def word_header(corner, bit_netlist, pgen_netlist, params):
@@ -262,17 +262,19 @@ def width_job(corner, bit_netlist, pgen_netlist, phase, least=None):
     return Job(f"width_{phase}", deck, searches=[search[0] for search in searches])
 
 
-def least_job(corner, bit_netlist, pgen_netlist, bench=BENCH):
-    """The word bench's 1 GHz run and its least-pulse bisection, on the same deck text."""
-    text = "\n".join(Path(bench).read_text().split("\n")[1:])
+def bench_job(name, corner, bit_netlist, pgen_netlist, parts, bench=BENCH):
+    """Parts of the word bench's own deck, run by the characteriser."""
     try:
-        control = text.index(".control")
-        first_run = text.index("destroy all", control) + len("destroy all")
-        least = text.index("* LEAST PULSE")
-    except ValueError:
-        raise SpiceError(f"{bench} lacks its control block, its first run or its LEAST PULSE part") from None
-    lines = word_header(corner, bit_netlist, pgen_netlist, {})
-    return Job("least", "\n".join(lines) + "\n" + text[:first_run] + "\n" + text[least:], count=0)
+        deck = word.bench_deck(f"enlat word, {name}", corner, [bit_netlist, pgen_netlist], parts, bench)
+    except word.BenchError as error:
+        raise SpiceError(str(error)) from None
+    return Job(name, deck, count=0)
+
+
+def least_job(corner, bit_netlist, pgen_netlist, bench=BENCH):
+    """The word bench's 1 GHz run and its least-pulse bisection."""
+    return bench_job("least", corner, bit_netlist, pgen_netlist, ["WRITES AT 1 GHZ", "SPARE BIT", "LEAST PULSE"],
+                     bench)
 
 
 def least_pulse(folder):
@@ -281,6 +283,25 @@ def least_pulse(folder):
         return max(word.least_pulse(word.read_least(Path(folder) / "word_least.txt")).values())
     except word.BenchError as error:
         raise SpiceError(str(error)) from None
+
+
+def largest_load(corner, build, bench=BENCH):
+    """The largest load on Q of enlat_bit that keeps bit 7's margin at a corner, in F, as the word bench finds it."""
+    bit, pgen = extracted(build, "enlat_bit"), extracted(build, "enlat_pgen")
+    job = bench_job("q_load", corner, bit, pgen, ["WRITES AT 1 GHZ", "SPARE BIT", "LARGEST LOAD ON Q"], bench)
+    folder, _ = run_job(job, Path(build) / "characterise" / corner["name"] / "q_load")
+    try:
+        waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+        edges, period = word.clock_edges(waves, corner["vdd"])
+        shape, _ = word.read_shape(folder / "word_shape.txt")
+        width, runs = word.read_load(folder / "word_load.txt")
+        largest, note = word.load_at_margin(shape, min(word.pulse_widths(waves, edges, period, corner["vdd"])),
+                                            width, runs)
+    except word.BenchError as error:
+        raise SpiceError(str(error)) from None
+    if largest is None:
+        raise SpiceError(f"{corner['name']}: {note}")
+    return min(largest.values())
 
 
 # THE CELL

@@ -110,7 +110,8 @@ def bit(cell):
                        + constraint("P", "hold_falling", cell["hold"]))
     lines += input_pin("P", cell, width, clock=True)
     lines += input_pin("PN", cell)
-    lines += ["    pin (Q) {", "      direction : output;", '      function : "IQ";']
+    lines += ["    pin (Q) {", "      direction : output;", '      function : "IQ";',
+              f"      max_capacitance : {cell['max_capacitance']:.6g};"]
     lines += arc("P", "rising_edge", "non_unate", cell["p_q"])
     lines += arc("DN", "combinational", "negative_unate", cell["dn_q"])
     lines += arc_power("P", cell["p_q"]) + arc_power("DN", cell["dn_q"])

@@ -341,7 +341,7 @@ def small_library():
            "width": {"index_1": [0.01, 0.1, 0.4], "values": [0.05, 0.13, 0.35]},
            "leakage": {"!P&DN&!Q": 50.0, "!P&!DN&Q": 70.0},
            "capacitance": {pin: caps for pin in ("DN", "P", "PN")},
-           "pin_energy": {"DN": {"rise": 0.0003, "fall": 0.0001}}}
+           "pin_energy": {"DN": {"rise": 0.0003, "fall": 0.0001}}, "max_capacitance": 0.0043}
     rport = {"cell": "enlat_rport", "area": 5.4, "a_rbl": arcs, "rwl_rbl": arcs, "rwl_rbl_off": arcs,
              "leakage": {"RWL&A": 40.0}, "capacitance": {pin: caps for pin in ("A", "RWL", "RWLN", "RBL")}}
     return {"corner": {"name": "tt", "vdd": 1.2, "temp": 25}, "thresholds": {"lower": 20, "upper": 80},
@@ -380,6 +380,15 @@ def test_liberty_latch_takes_the_complement_of_dn():
 def test_liberty_of_a_bit_without_its_dn_arc_fails():
     data = small_library()
     del data["cells"][0]["dn_q"]
+    with pytest.raises(KeyError):
+        liberty.library(data)
+
+
+def test_liberty_states_the_largest_load_on_q_and_fails_without_it():
+    data = small_library()
+    body = liberty.groups(liberty.cell_text(liberty.library(data), "enlat_bit"), r"pin\s*\(\s*Q\s*\)")[0]
+    assert re.search(r"max_capacitance\s*:\s*0\.0043\s*;", body)
+    del data["cells"][0]["max_capacitance"]
     with pytest.raises(KeyError):
         liberty.library(data)
 
@@ -473,3 +482,22 @@ def test_an_unwatched_search_judges_the_end():
         [("setup_rise_0_0", {"sp": 0.01}, "tsu", (-0.3, 1.2), True)], 1.2, "q", 4.5))
     assert "meas tran qend find v(q) at=4.5n" in text
     assert " min v(q)" not in text and " max v(q)" not in text
+
+
+# LARGEST LOAD ON Q OVER THE CORNERS
+
+@pytest.mark.parametrize("loads", [{"tt": 4.3e-15, "ss": 4.2e-15, "ff": 4.7e-15},
+                                   {"tt": 4.2e-15, "ss": 4.7e-15, "ff": 4.3e-15}])
+def test_the_bit_takes_the_least_load_over_every_corner(tmp_path, monkeypatch, loads):
+    import json
+    from enlat import characterise_pgen
+    monkeypatch.setattr(characterise, "characterise_bit", lambda corner, build: {"cell": "enlat_bit"})
+    monkeypatch.setattr(characterise, "characterise_rport", lambda corner, build: {"cell": "enlat_rport"})
+    monkeypatch.setattr(characterise_pgen, "characterise_pgen", lambda corner, build: {"cell": "enlat_pgen"})
+    monkeypatch.setattr(characterise_pgen, "largest_load", lambda corner, build: loads[corner["name"]])
+    known = characterise.corners()
+    assert set(known) == set(loads)
+    written = characterise.characterise([known["tt"], known["ss"]], tmp_path, workers=1)
+    for path in written:
+        cells = json.loads(path.read_text())["cells"]
+        assert cells[0]["max_capacitance"] == pytest.approx(4.2e-3)

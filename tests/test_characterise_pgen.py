@@ -129,7 +129,8 @@ def test_the_word_comes_from_the_bench_and_fails_without_its_sections(tmp_path):
     assert len(re.findall(r"^xbit\d ", lines, re.M)) == 8
     # odd bits hold 1 and take DN high, so every bit flips
     assert "v(q7)={1*vdd}" in lines and "v(q0)={0*vdd}" in lines
-    assert "vdata_a data_a 0 {vdd}" in lines
+    assert "vdn7 dn7 0 {1*vdd}" in lines and "vdn0 dn0 0 {0*vdd}" in lines
+    assert "xdn_drive" not in lines and "vclk" not in lines
     (tmp_path / "word.sp").write_text("title\n.param m3_sheet=0.088\n* WORD LINE\n")
     with pytest.raises(SpiceError, match="SPARE BIT"):
         pgen.word_netlist(tmp_path / "word.sp")

@@ -11,7 +11,6 @@ from test_liberty_second_sim import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125)}
-CLK_SLEW = 0.018                  # ns, the bench's 30 ps CLK ramp from 20% to 80%
 LINE = 39 * 0.183e-3              # pF, the bench's Metal3 on each of P and PN
 
 
@@ -23,41 +22,49 @@ def run_deck(folder, text):
 
 # THE WORD BENCH
 
-def bench_deck(corner, more=""):
-    """The word bench's 1 GHz run at a corner on the extracted cells, then the deck text `more`."""
+def bench_deck(corner, parts=("WRITES AT 1 GHZ",)):
+    """Parts of the word bench at a corner on the extracted cells."""
     process, vdd, temp = CORNERS[corner]
-    for cell in ("enlat_bit", "enlat_pgen"):
-        assert (ROOT / "build" / "extracted" / f"{cell}.spice").is_file(), "run make first"
-    text = "\n".join((ROOT / "benches" / "word.sp").read_text().split("\n")[1:])
-    control = text.index(".control")
-    first_run = text.index("destroy all", control) + len("destroy all")
-    return (f"word bench at {corner}\n.lib cornerMOSlv.lib mos_{process}\n.param vdd={vdd}\n.temp {temp}\n"
-            ".include extracted/enlat_bit.spice\n.include extracted/enlat_pgen.spice\n"
-            + text[:first_run] + "\n" + (more or ".endc\n.end\n"))
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("enlat_bit", "enlat_pgen")]
+    for netlist in netlists:
+        assert netlist.is_file(), "run make first"
+    return word.bench_deck(f"word bench at {corner}", {"process": process, "vdd": vdd, "temp": temp}, netlists,
+                           list(parts), ROOT / "benches" / "word.sp")
 
 
+BUFFERED_CLK = "xclk_drive clk_drive clk_in vdd_drive 0 sg13g2_buf_2"
 RUNS = {}
 
 
-def bench_run(corner, tmp_path_factory):
+def straight_clock(deck):
+    """The deck with the CLK buffer replaced by a copy of its ideal 30 ps ramp, as the Liberty's arcs assume."""
+    assert deck.count(BUFFERED_CLK) == 1, "the bench no longer buffers CLK as this test expects"
+    return deck.replace(BUFFERED_CLK, "eclk_drive clk_drive 0 clk_in 0 1")
+
+
+def bench_run(corner, tmp_path_factory, straight=False):
     """The bench's figures at a corner, run once for every test that asks."""
-    if corner not in RUNS:
+    if (corner, straight) not in RUNS:
         folder = tmp_path_factory.mktemp(f"bench_{corner}") / "run"
-        run_deck(folder, bench_deck(corner))
+        deck = bench_deck(corner)
+        run_deck(folder, straight_clock(deck) if straight else deck)
         vdd = CORNERS[corner][1]
         waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
         edges, period = word.clock_edges(waves, vdd)
         shape, times = word.read_shape(folder / "word_shape.txt")
         assert shape == "measured"
-        edge = edges[(edges > 9.9e-9) & (edges < 10.1e-9)][0]
-        RUNS[corner] = {"corner": corner, "vdd": vdd, "waves": waves, "edges": edges, "period": period,
-                        "edge": edge, "times": times}
-    return RUNS[corner]
+        edge = edges[(edges > 9.9e-9) & (edges < 10.2e-9)][0]
+        # the CLK buffer's 20-80% slew at the generator's pin, in ns
+        slew = word.rise_time(waves["time"], waves["v(clk)"], vdd, edge - 0.2e-9) * 1e9
+        RUNS[(corner, straight)] = {"corner": corner, "vdd": vdd, "waves": waves, "edges": edges,
+                                    "period": period, "edge": edge, "times": times, "slew": slew}
+    return RUNS[(corner, straight)]
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def bench(request, tmp_path_factory):
-    return bench_run(request.param, tmp_path_factory)
+    # the buffer's edge has tails that a straight ramp of the same slew lacks, 8% in PN's fall at ss
+    return bench_run(request.param, tmp_path_factory, straight=True)
 
 
 @pytest.fixture(scope="module")
@@ -85,14 +92,14 @@ def lookup(group, kind, slew, load):
     return float(np.interp(slew, rows, along))
 
 
-def line_edges(text, pin):
-    """Delay and slew of both edges of a line at the bench's CLK slew and the load of an 8-bit line, in ps."""
+def line_edges(text, pin, slew):
+    """Delay and slew of both edges of a line at a CLK slew in ns and the load of an 8-bit line, in ps."""
     load = LINE + 8 * pin_capacitance(text, "enlat_bit", pin)
     found = {}
     for edge, sense in (("rise", "positive_unate"), ("fall", "negative_unate")):
         group = liberty.timing(text, "enlat_pgen", pin, "CLK", "combinational", sense)
-        found[edge] = (lookup(group, f"cell_{edge}", CLK_SLEW, load) * 1000,
-                       lookup(group, f"{edge}_transition", CLK_SLEW, load) * 1000)
+        found[edge] = (lookup(group, f"cell_{edge}", slew, load) * 1000,
+                       lookup(group, f"{edge}_transition", slew, load) * 1000)
     return found
 
 
@@ -103,7 +110,7 @@ def close(table, measured, percent=5, ps=2):
 def test_line_edges_agree_with_the_word_bench_at_bit_7(bench):
     text = committed(bench["corner"])
     times, edge = bench["times"], bench["edge"]
-    p, pn = line_edges(text, "P"), line_edges(text, "PN")
+    p, pn = line_edges(text, "P", bench["slew"]), line_edges(text, "PN", bench["slew"])
     pairs = {"P rise": (p["rise"][0], (times["p_rise"] - edge) * 1e12),
              "P fall": (p["fall"][0], (times["p_fall"] - edge) * 1e12),
              "PN fall": (pn["fall"][0], (times["pn_fall"] - edge) * 1e12),
@@ -119,7 +126,8 @@ def test_line_edges_agree_with_the_word_bench_at_bit_7(bench):
 
 
 def test_pulse_width_agrees_with_the_word_bench_at_bit_7(bench):
-    p, pn = line_edges(committed(bench["corner"]), "P"), line_edges(committed(bench["corner"]), "PN")
+    text = committed(bench["corner"])
+    p, pn = line_edges(text, "P", bench["slew"]), line_edges(text, "PN", bench["slew"])
     table = min(p["fall"][0], pn["rise"][0]) - max(p["rise"][0], pn["fall"][0])
     widths = word.pulse_widths(bench["waves"], bench["edges"], bench["period"], bench["vdd"])
     assert close(table, min(widths) * 1e12), (table, min(widths) * 1e12)
@@ -220,8 +228,7 @@ def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short(tmp_path)
 def least_tt(tmp_path_factory):
     """The word bench's least pulse at bit 7 at tt, in s."""
     folder = tmp_path_factory.mktemp("least") / "run"
-    text = "\n".join((ROOT / "benches" / "word.sp").read_text().split("\n")[1:])
-    run_deck(folder, bench_deck("tt", text[text.index("* LEAST PULSE"):]))
+    run_deck(folder, bench_deck("tt", ["WRITES AT 1 GHZ", "SPARE BIT", "LEAST PULSE"]))
     return max(word.least_pulse(word.read_least(folder / "word_least.txt")).values())
 
 

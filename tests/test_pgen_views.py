@@ -41,7 +41,8 @@ def library_text(**changes):
            "dn_q": {edge: {"delay": flat(0.08), "slew": flat(0.05), "energy": flat(0.001)} for edge in ("rise", "fall")},
            "setup": {"rise": square(0.1), "fall": square(0.1)}, "hold": {"rise": square(-0.1), "fall": square(-0.1)},
            "width": {"index_1": [0.01, 0.1, 0.4], "values": [0.05, 0.13, 0.33]}, "leakage": {"!P&DN&!Q": 50.0},
-           "capacitance": {pin: {"rise": 0.0014, "fall": 0.0014} for pin in ("DN", "P", "PN")}}
+           "capacitance": {pin: {"rise": 0.0014, "fall": 0.0014} for pin in ("DN", "P", "PN")},
+           "max_capacitance": 0.0043}
     return liberty.library({"corner": {"name": "tt", "vdd": 1.2, "temp": 25},
                             "thresholds": {"lower": 20, "upper": 80}, "cells": [bit, pgen_data(**changes)]})
 

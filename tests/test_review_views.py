@@ -144,7 +144,8 @@ def library_data():
            "setup": {"rise": square([[0.1] * 3] * 3), "fall": square([[0.12] * 3] * 3)},
            "hold": {"rise": square([[-0.1] * 3] * 3), "fall": square([[-0.11] * 3] * 3)},
            "width": {"index_1": [0.01, 0.1, 0.4], "values": [0.05, 0.13, 0.33]},
-           "leakage": {"!P&DN&!Q": 50.0}, "capacitance": {pin: capacitance for pin in ("DN", "P", "PN")}}
+           "leakage": {"!P&DN&!Q": 50.0}, "capacitance": {pin: capacitance for pin in ("DN", "P", "PN")},
+           "max_capacitance": 0.0043}
     rport = {"cell": "enlat_rport", "area": 5.4, "a_rbl": arcs(0.16, 0.11), "rwl_rbl": arcs(0.14, 0.09),
              "rwl_rbl_off": arcs(0.2, 0.25), "leakage": {"RWL&A": 40.0},
              "capacitance": {pin: capacitance for pin in ("A", "RWL", "RWLN", "RBL")}}

@@ -52,10 +52,10 @@ module enlat_pgen (CLK, WE, P, PN);
       spoil;
   end
 
-  // a high phase under 0.1594 ns cuts the pulse short of its margin
+  // a high phase under 0.1641 ns cuts the pulse short of its margin
   always @(negedge CLK) begin
     fell = $realtime;
-    if (fell - rose < 0.1594 && pulse !== 1'b0)
+    if (fell - rose < 0.1641 && pulse !== 1'b0)
       spoil;
   end
 
@@ -66,7 +66,7 @@ module enlat_pgen (CLK, WE, P, PN);
     (CLK => P) = (0.0819, 0.2835);
     (CLK => PN) = (0.2808, 0.0576);
     $setuphold(posedge CLK, WE, 0.1418, 0.0000);
-    $width(posedge CLK, 0.1594);
+    $width(posedge CLK, 0.1641);
     $width(negedge CLK, 0.2023);
   endspecify
 endmodule
