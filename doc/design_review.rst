@@ -34,7 +34,7 @@ Findings of the first review
      - Settled levels can't judge a pulse generator, because P settles at 0 in every state.
      - high
      - The generators carry a bench and a reason in the configuration and stay out of the cell Liberty. Own benches check the pulse with WE high and none with WE low.
-     - enlat_pgen carries bench = "word" and the reason in signoff/enlat.toml. The word bench checks the pulse with WE high and none with WE low (unwanted_pulses) at tt, ss and ff, and signoff's faults check catches generator_never_pulses through missed_writes. The bench has no row for the CLK-to-P delay or the WE setup and hold yet, and the WE setup has grown with the new generator (W3 below, pending row word:we_setup_hold).
+     - enlat_pgen carries bench = "word" and the reason in signoff/enlat.toml. The word bench checks the pulse with WE high and none with WE low (unwanted_pulses) at tt, ss and ff, and signoff's faults check catches generator_never_pulses through missed_writes. The bench's rows we_setup, we_setup_ss and we_hold hold the setup and hold of WE at tt, ss and ff. The CLK-to-P delay has no row, and the generator's Liberty arcs are compared with the bench at bit 7 by our tests.
    * - R5
      - The pulse margin ignores the skew between P and PN, so a 45 ps push-pull window still reports 1.30.
      - medium
@@ -166,7 +166,7 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C12
      - CLK drives a NAND2 and a NAND3 in every word, close to the e_idle limit, and an ideal CLK source hides that energy.
      - medium
-     - Open for the word bench: CLK, WE and DN driven through kit buffers on the measured supply. A pending row. The new generator's CLK pin is larger (W2 below).
+     - Closed for the word bench. CLK, WE and DN are driven through kit buffers on a supply of their own, and the charge that the CLK and WE pins take is counted in e_write and e_idle. With it e_write at tt is 15.55 fJ, over its row (W2 below, pending row enlat:spec:e_write).
    * - C13
      - The new generator might not fit 20 sites.
      - low
@@ -192,11 +192,11 @@ The ten-transistor bit and the generator with a prepared enable, chosen in the n
    * - W2
      - e_write meets its row only because CLK is ideal. At tt the word draws 14.50 fJ a bit and cycle, and the CLK source gives the generator 5.7 fC on each rising edge, 0.84 fJ a bit, so 15.34 fJ with a driver's share.
      - high
-     - Open. The row is the word's supply energy, as the architecture defines it, and signoff finds it met. The CLK load belongs to the open item of C12 (word:driven_inputs), whose pending row now carries this figure. The case stays as an expected failure.
+     - Measured. With CLK and WE driven through kit buffers (C12) e_write at tt is 15.55 fJ, 1.04 fJ of it through the CLK pin. The row stands in signoff/pending (enlat:spec:e_write) for the sizing loop, and the case stays as an expected failure.
    * - W3
      - WE must rise about 235 ps before CLK at ss and 148 ps at tt, because en is WE delayed by two gates and rises slowly into its load. With WE 200 ps ahead at ss, CLK to Q of bit 7 grows from 197 ps to 256 ps, and with WE 175 ps ahead no bit is written. No bench measures this setup, and it adds to the low phase of CLK that M2 measures in the slice.
      - medium
-     - Open. The pending row word:we_setup_hold asks for the WE setup and hold rows that R4 named for the generator's bench. The case stays as an expected failure.
+     - Mended for the bench. The rows we_setup and we_setup_ss hold the WE setup (146 ps at tt, 239 ps at ss, 92 ps at ff) to half the shortest period specified at each corner, and we_hold (8, 21 and 6 ps) to the specification's 50 ps hold. The case itself, WE 200 ps ahead at ss, still fails, because the setup there is 239 ps, so it stays as an expected failure.
    * - W4
      - The kit comparison still quoted the start point, and its area test failed make check, because the generator is now 19 sites.
      - high
@@ -210,7 +210,7 @@ The review also found three smaller points, all mended: the note Word gave the o
 
 The review found these sound, in runs of its own on the extracted cells: WE rising 20 to 480 ps after the edge at tt, ss and ff makes no pulse; DN changing at CLK fall with a 30 ps edge loses no write at tt at 2 GHz or at ss at 1 GHz; DN switching with 10 ps edges under an unwritten word, with the read port and RBL switching too, moves Q by at most 36 mV, and charge sharing while PN leads P by at most 60 mV; the generator is ready again about 200 ps after CLK falls at tt; and the committed views equal a rebuild. It did not check routability of the pins, retention at ff and 125 C, mismatch, or CI time.
 
-The kit comparison found one more limit of the new bit. Q is its storage node, and only the write stack that PN opens pulls it high, so a large load on Q can outlast the pulse. In the comparison's bench a 10 fF load on Q lost the write of a 1 (run KC2), while the word bench writes 2 fF at every corner. In the register file Q drives one read port, whose A pin takes 1.8 fF (lib/enlat_tt.lib). The bit's Liberty has delay tables up to 30 fF, measured with P held high, and a least P pulse measured at 0.5 fF, so it does not yet say how large a load the word's pulse can write. That stays open as the pending row enlat_bit:q_load.
+The kit comparison found one more limit of the new bit. Q is its storage node, and only the write stack that PN opens pulls it high, so a large load on Q can outlast the pulse. In the comparison's bench a 10 fF load on Q lost the write of a 1 (run KC2), while the word bench writes 2 fF at every corner. In the register file Q drives one read port, whose A pin takes 1.8 fF (lib/enlat_tt.lib). The bit's Liberty had delay tables up to 30 fF, measured with P held high, and a least P pulse measured at 0.5 fF, so it did not say how large a load the word's pulse can write. The word bench now finds the largest load on Q that keeps the margin (A3 below), and the Liberty states it as max_capacitance.
 
 Fault hunt in the characteriser and the views
 ---------------------------------------------
@@ -245,3 +245,43 @@ The characteriser, the Liberty and Verilog writers and the word bench's post scr
      - The Liberty reader took a table whose rows run along index_2 without complaint.
      - low
      - Each row of values must match index_2 and the rows index_1.
+
+Review of the word change
+-------------------------
+
+The circuit study's bit and generator, the column that writes DN alone and the generator's Liberty view were reviewed from the requirements and the amended plan by a reviewer with no part in them, and the plan was changed for all five findings (the register-file part of the architecture). This table gives the test or run that now covers each, or the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - covered by
+     - state
+   * - A1
+     - The write decode and the WE setup don't fit in the low phase of CLK while WA and WE are latched there: 0.52 to 0.69 ns at tt and 0.8 to 1.05 ns at ss against 0.5 ns at 1 GHz.
+     - high
+     - The word bench's rows we_setup and we_setup_ss (146 ps at tt, 92 ps at ff, 239 ps at ss, against half the shortest specified period) and we_hold (8, 6 and 21 ps, against 50 ps), and the generator's Liberty setup and hold of WE. The setup and hold at the macro's pins and the late-address case need the slice bench (pending rows regfile:setup_at_pins and enlat:spec:late_address_errors), which no open issue carries yet.
+     - Generator part met. Pin part open.
+   * - A2
+     - The energy of record leaves out the CLK pin of every word, which a 16-word file writing one word a cycle pays sixteen times.
+     - high
+     - The word bench drives CLK, WE and DN through kit buffers and counts the charge of the CLK and WE pins in e_write_fj and e_idle_fj, and it prints e_file_fj = e_write_fj + 15 x e_idle_fj. tests/test_word_rows.py holds 15 x e_idle_fj at tt within 20% of 15 times the Liberty's CLK pin capacitance times VDD squared over 8. The acceptance case of the sizing loop (a lower e_write from a wider CLK gate, rejected on e_file) comes with the loop.
+     - Measured: e_write 15.55 fJ, e_idle 0.79 fJ and e_file 27.4 fJ at tt. e_write is over its row (pending row enlat:spec:e_write). Loop case open.
+   * - A3
+     - max_capacitance on Q as the largest load that the pulse writes admits loads written with a margin under 1.3.
+     - medium
+     - The word bench's row q_max_load: the largest load on Q that a pulse of bit 7's width over 1.3 still writes, for both values. The bit's Liberty states the least over tt, ss and ff as max_capacitance on Q, and tests/test_word_rows.py compares it at ss with a lone bit. The margin at the macro's extracted Q load needs the slice.
+     - Measured: 4.32 fF at tt, 4.28 fF at ss and 4.70 fF at ff, under the 5 fF row (pending row enlat:spec:q_max_load). Slice part open.
+   * - A4
+     - OpenSTA's pulse-width check closes a pulse on the opposite clock edge, so it can't carry the pulse at the bits, and write_timing_model writes no pulse widths.
+     - medium
+     - The generator's Liberty has both edges of P and PN as arcs from CLK rising and the least high and low phases of CLK (note Liberty and Verilog views). A test keeps OpenSTA's pulse-width report of one word empty, as the notes state. The macro Liberty's CLK widths and a slice case at the least high phase at ss need the block and the slice.
+     - Generator part done. Macro part open.
+   * - A5
+     - The slice is about twice its stated size, and the two-core CI time passes 60 minutes with the planned parts.
+     - high
+     - doc/ci_timing.rst on two cores at every landing. The slice's transistor count needs the slice.
+     - CI time measured at this landing. Slice part open.

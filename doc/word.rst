@@ -115,6 +115,11 @@ enlat_bit is a pulsed latch of ten transistors. While P is high and PN low, a cl
 
 The widths are those of sizes/start.toml (wn_write, wp_write, wn_keep, wp_keep, wn_inv and wp_inv), the start of the sizing loop.
 
+The survey's two ideas
+~~~~~~~~~~~~~~~~~~~~~~
+
+The survey of pulse-triggered flip-flops at 100 MHz to 2 GHz in 32 nm reviews, in its section 2, the flip-flops that introduced conditional feedthrough and conditional pulse enhancement. enlat_bit carries both ideas. For feedthrough, the clocked inverter writes the complement of DN straight onto the storage node Q, in one stage, while P and PN open its stacks. When Q already holds the complement of DN, the open stack finds Q at the level it would drive, and neither Q nor QN switches. For pulse enhancement, CPEPFF in the survey lengthens its discharging pulse through an added transistor (P3) when the output must rise. Our bit has no pulse-enhancement transistor. It needs none, because the clocked keeper is off for the whole pulse. The write has no fight to win, a narrow pulse writes without extra drive, and a flip costs little more than the charge of Q.
+
 Generator
 ---------
 
@@ -608,11 +613,11 @@ The rows F extracted in the tables above are the drawn pair at the start sizes. 
      - 4.6
      - 4.7
 
-Every row of the specification is met. Three points remain open in signoff/pending. The CLK pin takes 4.6 fF, against 2.6 fF at the start point, and with its charge e_write at tt would be 15.3 fJ (design review W2, pending row word:driven_inputs). WE must rise about 148 ps before CLK at tt and 235 ps at ss, because en is WE delayed by two gates (W3). The generator's Liberty now gives this setup, 142 ps at tt and 229 ps at ss with 0.1 ns edges, but the word bench has no row for it yet (word:we_setup_hold). And the largest load that the word's pulse writes on Q is not yet stated (enlat_bit:q_load).
+With ideal inputs every row of the specification was met. The word bench now drives CLK, WE and DN through kit buffers and counts the charge of the CLK and WE pins (design review C12 and A2), and it measures the setup and hold of WE and the largest load on Q (note Word bench). From the signoff run at commit 5ee9fc8, two rows are open in signoff/pending. e_write at tt is 15.55 fJ, 1.04 fJ of it through the CLK pin, and the largest load on Q that keeps the margin is 4.28 fF at ss, against 5 fF. The WE setup (146 ps at tt, 239 ps at ss) and hold (8 ps and 21 ps) meet their rows. The sizing loop takes on the two open rows, with e_file_fj (27.4 fJ at tt) as its objective.
 
 Timing through OpenSTA
 ----------------------
 
-benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: an 18 ps CLK slew, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit bd1387e, CLK to Q of bit 7 is 143 ps: 73 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 135 ps on the slower, falling edge (signoff run of commit a9b6f24), so OpenSTA reads 6% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
+benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: the 26 ps CLK slew that its buffer gives at tt, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit 5ee9fc8, CLK to Q of bit 7 is 146 ps: 77 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 140 ps on the slower, falling edge (signoff run at commit 5ee9fc8), so OpenSTA reads 4% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
 
 ``report_check_types -min_pulse_width`` lists no pin of the word. OpenSTA closes a high pulse on the falling edge of its clock, and no arc of the generator leads from a falling CLK to P, so the check never meets the bits' P pins, with or without ``pulse_clock``. The generator's own least CLK phases are not checked either, because it has no register for OpenSTA to hang them on. The pulse at the bits is therefore held by the word bench (design review A4), and the least CLK phases of the generator's Liberty by our tests. A test keeps this report empty, so that a change in OpenSTA shows.

@@ -1,22 +1,26 @@
 Word bench
 ==========
 
-The word bench (benches/word.sp) is the bench of record for the generator and the bit. One enlat_pgen drives eight enlat_bit through the Metal3 word lines, and signoff runs it on the extracted cells at tt, ss and ff as the [[bench]] named word. It stands in for enlat_pgen in signoff's logic and arcs checks, because the generator has no Liberty (design review R4).
+The word bench (benches/word.sp) is the bench of record for the generator and the bit. One enlat_pgen drives eight enlat_bit through the Metal3 word lines, and signoff runs it on the extracted cells at tt, ss and ff as the [[bench]] named word. It stands in for enlat_pgen in signoff's logic and arcs checks, because P settles at 0 in every state, so settled levels can't tell a working generator from a dead one (design review R4).
 
 Set-up
 ------
 
 * P and PN are each 39 um of Metal3, 5.4 um from the generator to bit 0 and one 4.8 um bit pitch to each next bit, as pi sections. The wire is 0.2 um wide with the kit's typical 0.088 ohm per square and 0.183 fF/um, about 2.1 ohm and 0.88 fF per pitch.
-* CLK and WE are ideal sources with 30 ps edges. The word has its own supply, which is the one measured.
-* DN changes at CLK fall, the earliest time that the column latches pass new data, with 110 ps ramps, so a pulse that outlasts CLK high shows as a lost write. Even bits take one fixed sequence and odd bits its complement. Each sequence changes exactly 8 times in 16 writes, so every bit has 50% activity.
+* Kit buffers drive the word's inputs from ideal sources with 30 ps edges: sg13g2_buf_2 on CLK, sg13g2_buf_1 on WE and one sg13g2_buf_2 on each bit's DN line. At tt the pins see a CLK slew of 26 ps and a WE slew of 22 ps (20% to 80%). signoff's ``[spice]`` include brings the kit's SPICE netlists of these cells into every simulation.
+* Each DN line carries the rest of a bit line of the register file: 16 rows of Metal2 (60.5 um at 0.169 fF/um) and the DN pins of 15 other bits (1.32 fF each), 30 fF in all.
+* DN changes at CLK fall, the earliest time that the column latches pass new data, so a pulse that outlasts CLK high shows as a lost write. Even bits take one fixed sequence and odd bits its complement. Each sequence changes exactly 8 times in 16 writes, so every bit has 50% activity.
 * Q of every bit carries 2 fF.
+* The word's energy is the energy drawn from its own supply plus VDD times the charge that the CLK and WE buffers put into the word's pins. The charge is the signed integral of the pin's current over a quarter period either side of each rise of the pin, so the buffer's kick and the trapezoidal rule's ringing cancel. The buffers' own energy, and the charge of the DN lines, belong to the clock tree and the column and are not counted.
 * The least pulse is found on a spare bit on its own supply. Its P and PN are ideal, with the slews and the P-to-PN skew measured at bit 7, and the width is bisected 14 times after both ends of the bracket have been run. The harder of writing 1 and writing 0 counts.
-* enlat.word reads the waveforms that the deck writes and prints the figures. A missing, garbled or truncated file, a NaN or a bisection that did not bracket ends the run with no figure.
+* The largest load on Q is found on the same spare bit. Its overlap is that of bit 7 on write 9 over 1.3, and the load on its Q is bisected ten times between 0.5 fF and 40 fF, after both ends, for writing 1 and writing 0. The lighter of the two counts. Write 9's overlap must be within 1% of the least overlap of the 16 writes.
+* The setup and hold of WE are found on the word itself, at the third CLK edge of a short run, after DN has changed, so that every bit flips and bit 7 falls. WE rises (setup) or falls (hold) at an offset from that edge, and the offset is bisected eleven times after both ends. A step passes when every bit ends within 10% of its rail and CLK to Q of bit 7 is at most 1.1 times that of the first run, at the passing end. The figure is the least lead of WE at the generator's pins, between the 50% points, that passed. The deck writes each step's Q levels and delay, and enlat.word judges every step again.
+* enlat.word reads the waveforms that the deck writes and prints the figures. A missing, garbled or truncated file, a NaN or a least-pulse bisection that did not bracket ends the run with no figure. A setup, hold or load search that did not bracket leaves its own figure out with a note, so that a generator that never pulses still gives every other figure.
 
 Figures of the chosen word
 --------------------------
 
-From ``signoff run signoff/enlat.toml`` of commit 00bb1ea on 2026-12-20, on the ten-transistor bit and the generator with a prepared enable (note Word), built from sizes/start.toml. The row limits are the specification's.
+From ``signoff run signoff/enlat.toml`` at commit 5ee9fc8 on 2026-12-20, on the ten-transistor bit and the generator with a prepared enable (note Word), built from sizes/start.toml, with the driven inputs above. The limits of clk_q_ps, e_write_fj, e_idle_fj, pulse_margin, missed_writes and unwanted_pulses are the specification's. The WE and Q-load rows are the project's own, in signoff/enlat.toml: the setup may take half the shortest period specified at a corner (2 GHz at tt and ff, 1 GHz at ss), so that the write decode keeps the other half, the hold is held to the specification's 50 ps hold at the macro's pins, which it bounds whatever the decoder's shortest delay is, and Q must take at least 5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -28,43 +32,73 @@ From ``signoff run signoff/enlat.toml`` of commit 00bb1ea on 2026-12-20, on the 
      - ff
      - row
    * - clk_q_ps, worse edge (rise, fall)
-     - 135 (122, 135)
-     - 216 (196, 216)
-     - 92 (83, 92)
+     - 140 (129, 140)
+     - 229 (211, 229)
+     - 95 (87, 95)
      - 150 at tt, 320 at ss, met
    * - e_write_fj
-     - 14.5
-     - 11.6
-     - 17.8
-     - 15 at tt, met
+     - 15.55
+     - 12.70
+     - 18.91
+     - 15 at tt, missed (pending)
    * - e_idle_fj
-     - 0.009
-     - 0.010
-     - 0.011
+     - 0.79
+     - 0.63
+     - 0.98
      - 1.5 at tt, met
+   * - e_file_fj = e_write_fj + 15 x e_idle_fj
+     - 27.4
+     - 22.2
+     - 33.7
+     - no row, the sizing loop's objective
+   * - CLK pin's share of e_write_fj (fJ)
+     - 1.04
+     - 1.11
+     - 1.09
+     -
    * - pulse_margin
-     - 1.66
-     - 1.65
-     - 1.74
+     - 1.64
+     - 1.62
+     - 1.72
      - 1.3, met
    * - pulse width at bit 7 (ps)
-     - 200
+     - 201
      - 323
      - 126
      -
    * - least pulse that writes bit 7, 1 and 0 (ps)
-     - 121, 101
-     - 196, 164
-     - 72, 64
+     - 123, 101
+     - 200, 163
+     - 73, 64
      -
    * - PN behind P at bit 7 (ps)
-     - -28
-     - -42
+     - -27
+     - -41
      - -18
+     -
+   * - we_setup_ps
+     - 146
+     - 239
+     - 92
+     - 250 at tt and ff, 500 at ss, met
+   * - we_hold_ps
+     - 8
+     - 21
+     - 6
+     - 50, met
+   * - q_max_load_ff, writing 1 (writing 0)
+     - 4.32 (8.06)
+     - 4.28 (7.60)
+     - 4.70 (7.64)
+     - at least 5, missed (pending)
+   * - CLK and WE slew at the pins (ps)
+     - 26, 22
+     - 34, 31
+     - 20, 15
      -
    * - missed_writes, at 100 MHz, at 2 GHz
      - 0, 0, 0
-     - 0, 0, 2
+     - 0, 0, 16
      - 0, 0, 0
      - 0, met (2 GHz at tt and ff only)
    * - unwanted_pulses
@@ -73,13 +107,21 @@ From ``signoff run signoff/enlat.toml`` of commit 00bb1ea on 2026-12-20, on the 
      - 0
      - 0, met
    * - P and PN line energy, share of e_write
-     - 6.7 fJ, 0.46
-     - 5.2 fJ, 0.45
-     - 8.2 fJ, 0.46
+     - 6.6 fJ, 0.43
+     - 5.2 fJ, 0.41
+     - 8.2 fJ, 0.44
      -
 
-Falling Q is the slower edge at every corner. It waits for P, which is two gates from CLK, while rising Q waits for PN, one gate from CLK, so PN leads P at bit 7. Writing a 1 needs the longer pulse, because the write PMOS stack is weaker than the NMOS. The P and PN lines take 46% of the write energy, and tests/test_word.py holds the measured line energy between a hand figure for the wires alone and one with every gate's full oxide capacitance. The generator loses 2 writes at 2 GHz at ss, where the specification does not ask for 2 GHz. The start point of the previous step gave 213 ps and 337 ps and 17.8 fJ (signoff run of commit f17ef47), and the note Word compares the two.
+Falling Q is the slower edge at every corner. It waits for P, which is two gates from CLK, while rising Q waits for PN, one gate from CLK, so PN leads P at bit 7. Writing a 1 needs the longer pulse, because the write PMOS stack is weaker than the NMOS, and for the same reason writing a 1 sets the largest load on Q. The P and PN lines take 41 to 44% of the write energy, and tests/test_word.py holds the measured line energy between a hand figure for the wires alone and one with every gate's full oxide capacitance. The generator loses 16 writes at 2 GHz at ss, where the specification does not ask for 2 GHz.
 
-Two figures that signoff does not re-simulate have a second check in tests/test_word.py. The line energy is held between two hand figures, as above. The least pulse is compared with the Liberty's least P pulse of enlat_bit, which the characteriser finds by a bisection of its own with PN moving with P. At tt P is high for 123 ps at the bench's least pulse (the 121 ps overlap plus the 2 ps by which P outlasts the overlap at bit 7), and the Liberty gives 102 ps at bit 7's P slew of 63 ps, which the test accepts within a third (the word bench at tt on the cells of commit 00bb1ea, and lib/enlat_tt.lib).
+The driven inputs cost 5 ps of CLK to Q at tt and 13 ps at ss against the ideal 30 ps edges of the previous bench (135 ps and 216 ps, signoff run of commit 00bb1ea), because the buffered CLK is slower at the pin. e_write grows by the CLK pin's charge, 1.04 fJ at tt, and passes its 15 fJ row, which stays in signoff/pending for the sizing loop. e_idle is almost all CLK pin, since the idle word's own supply draws 0.007 fJ a bit and cycle. The DN lines are charged by the column, once for all 16 words, so they are left out of e_write and e_idle. At the 1.32 fF of a DN pin and 50% activity they would add about 0.48 fJ a bit and cycle.
 
-The inputs are ideal, so the energy that CLK, WE and DN draw from their drivers is not counted (change review C12, a pending row). With the CLK pin's charge e_write at tt would be 15.3 fJ (design review W2).
+The largest load on Q, 4.28 fF at ss, misses the 5 fF row and stays in signoff/pending. In the register file Q drives one read port, whose A pin takes 1.8 fF, and a short wire.
+
+Figures that signoff does not re-simulate have a second check of our own:
+
+* The line energy is held between two hand figures, as above.
+* The least pulse is compared with the Liberty's least P pulse of enlat_bit, which the characteriser finds by a bisection of its own with PN moving with P, within a third.
+* e_file_fj less e_write_fj, 15 times e_idle_fj, is 11.9 fJ at tt. Fifteen idle words each charge a CLK pin of 4.6 fF (the generator's Liberty) once a cycle, 15 x 4.6 fF x (1.2 V)^2 / 8 = 12.5 fJ a written bit, and tests/test_word_rows.py holds the two within 20%.
+* The largest load on Q is compared with a lone bit at ss (note Liberty and Verilog views, Checks).
+* The WE setup and hold are compared with the generator's Liberty, which must be no smaller. That case is a listed miss (note Liberty and Verilog views, Checks).

@@ -258,10 +258,10 @@ def test_clk_widths_hold_at_the_table_and_fail_30_percent_short(tmp_path, least_
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("listed miss: at the Liberty's least high phase at tt (159 ps at a 0.1 ns CLK slew) our own word, "
-            "with its line as one pi section and a 5 ps step, keeps a margin of 1.28, not 1.3; the "
+    reason=("listed miss: at the Liberty's least high phase at tt (164 ps at a 0.1 ns CLK slew) our own word, "
+            "with its line as one pi section and a 5 ps step, keeps a margin of 1.295, not 1.3; the "
             "characteriser's word has the bench's eight segments and a 10 ps step; 5% more of high phase "
-            "keeps 1.3 in our word"))
+            "gives 1.34 in our word"))
 def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(tmp_path, least_tt):
     high, _ = widths_tt()
     run = {"c0": 0, "c1": 1, "c2": 0, "t1": "2n", "t2": f"{2 + high}n", "rc": ramp(0.1)}
