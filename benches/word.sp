@@ -30,15 +30,20 @@ vaux vdd_aux 0 {vdd}
 vdrive vdd_drive 0 {vdd}
 
 * CLOCK AND WRITE ENABLE
-* Kit buffers drive CLK and WE from ideal 30 ps ramps. The charge that each
-* buffer puts into the word's pin flows through a sense source, and the word's
-* energy counts it at VDD.
+* Kit buffers drive CLK and WE from ideal 30 ps ramps. Each buffer has a
+* supply of its own and an unloaded twin on another, and what the word's pin
+* costs is the difference of the two supplies' energy, which the word's
+* energy counts.
 vclk clk_in 0 pulse(0 {vdd} {t0-15p} 30p 30p {per/2-30p} {per})
 vwe we_in 0 pwl(0 0 {we_up} 0 {we_up+30p} {we_on*vdd} {we_down} {we_on*vdd} {we_down+30p} 0)
-xclk_drive clk_drive clk_in vdd_drive 0 sg13g2_buf_2
-xwe_drive we_drive we_in vdd_drive 0 sg13g2_buf_1
-vsense_clk clk_drive clk 0
-vsense_we we_drive we 0
+vclk_drive vdd_clk 0 {vdd}
+vclk_spare vdd_clk_spare 0 {vdd}
+vwe_drive vdd_we 0 {vdd}
+vwe_spare vdd_we_spare 0 {vdd}
+xclk_drive clk clk_in vdd_clk 0 sg13g2_buf_2
+xclk_spare clk_spare clk_in vdd_clk_spare 0 sg13g2_buf_2
+xwe_drive we we_in vdd_we 0 sg13g2_buf_1
+xwe_spare we_spare we_in vdd_we_spare 0 sg13g2_buf_1
 
 * DATA
 * data_a and data_b change at CLK fall with 30 ps ramps, and one sg13g2_buf_2
@@ -172,7 +177,7 @@ set wr_vecnames
 
 * WRITES AT 1 GHZ
 tran 19.7p 19.38n
-wrdata word_1ghz.txt v(clk) v(we) v(data_a) v(data_b) v(q0) v(q7) v(p7) v(pn7) i(vword) i(vsense_p) i(vsense_pn) i(vsense_clk) i(vsense_we)
+wrdata word_1ghz.txt v(clk) v(data_a) v(data_b) v(q0) v(q7) v(p7) v(pn7) i(vword) i(vsense_p) i(vsense_pn) i(vclk_drive) i(vclk_spare) i(vwe_drive) i(vwe_spare)
 
 * Pulse shape at bit 7 on the edge of write 9, measured only where P and PN
 * swing past 20% and 80%, so that a missing pulse leaves the nominal shape
@@ -244,8 +249,36 @@ alterparam per = 1n
 alterparam we_on = 0
 reset
 tran 19.7p 19.38n
-wrdata word_idle.txt v(clk) v(we) v(p7) v(pn7) i(vword) i(vsense_clk) i(vsense_we)
+wrdata word_idle.txt v(clk) v(p7) v(pn7) i(vword) i(vclk_drive) i(vclk_spare) i(vwe_drive) i(vwe_spare)
 destroy all
+
+* PIN SLEWS
+* CLK rises at 0.5 ns and WE rises at 0.2 ns and falls at 0.8 ns, at the
+* sources, in a run with a fine step, because the pattern runs' time points
+* are too sparse for a 20% to 80% slew.
+alterparam per = 1n
+alterparam t0 = 500p
+alterparam we_on = 1
+alterparam we_up = 200p
+alterparam we_down = 800p
+reset
+tran 1p 1.2n
+let low = 0.2*v(vdd_word)[0]
+let high = 0.8*v(vdd_word)[0]
+meas tran slew_clk_low when v(clk)=$&low rise=1
+meas tran slew_clk_high when v(clk)=$&high rise=1
+meas tran slew_we_low when v(we)=$&low rise=1
+meas tran slew_we_high when v(we)=$&high rise=1
+meas tran slew_we_high_down when v(we)=$&high fall=1
+meas tran slew_we_low_down when v(we)=$&low fall=1
+let clk_rise = slew_clk_high - slew_clk_low
+let we_rise = slew_we_high - slew_we_low
+let we_fall = slew_we_low_down - slew_we_high_down
+echo "clk_rise we_rise we_fall" > word_slews.txt
+echo "$&clk_rise $&we_rise $&we_fall" >> word_slews.txt
+destroy all
+alterparam we_up = 125p
+alterparam we_down = 1
 
 * SETUP AND HOLD OF WE
 * One write at the third edge of CLK, at 2.5 ns at the source, after the data

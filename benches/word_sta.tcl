@@ -13,13 +13,13 @@ read_verilog benches/word.v
 link_design enlat_word
 
 # AS IN THE WORD BENCH
-# The kit buffers give CLK a 26 ps and WE a 22 ps slew at the generator's pins
+# The kit buffers give CLK a 21 ps and WE an 18 ps slew at the generator's pins
 # at tt, and each DN line about 68 ps. Each Q carries 2 fF, and each line 39 um
 # of Metal3 at the 0.183 fF/um of benches/word.sp.
 create_clock -name clk -period 1.0 [get_ports CLK]
 set_propagated_clock [all_clocks]
-set_input_transition 0.026 [get_ports CLK]
-set_input_transition 0.022 [get_ports WE]
+set_input_transition 0.021 [get_ports CLK]
+set_input_transition 0.018 [get_ports WE]
 set_input_transition 0.068 [get_ports DN*]
 set_input_delay -clock clk 0.5 [get_ports {WE DN*}]
 set_output_delay -clock clk 0 [get_ports Q*]

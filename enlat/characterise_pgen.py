@@ -293,10 +293,10 @@ def largest_load(corner, build, bench=BENCH):
     try:
         waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
         edges, period = word.clock_edges(waves, corner["vdd"])
-        shape, _ = word.read_shape(folder / "word_shape.txt")
+        shape, times = word.read_shape(folder / "word_shape.txt")
         width, runs = word.read_load(folder / "word_load.txt")
-        largest, note = word.load_at_margin(shape, min(word.pulse_widths(waves, edges, period, corner["vdd"])),
-                                            width, runs)
+        least = min(word.pulse_widths(waves, edges, period, corner["vdd"]))
+        largest, note = word.load_at_margin(shape, times, least, width, runs)
     except word.BenchError as error:
         raise SpiceError(str(error)) from None
     if largest is None:

@@ -14,7 +14,7 @@ WARM_UP = 2
 CYCLES = 16
 CHANGES = 8
 GUARD = 30e-12
-SPACING = 0.01                           # share of the period by which a CLK edge may move
+SPACING = 5e-12                          # s by which a CLK edge may move, beyond 0.1% of the period
 WRITE_CHECK = 1e-9
 LEAST_STEPS = 14
 WE_STEPS = 13
@@ -25,13 +25,17 @@ FULL = 0.1                               # share of the supply within which a wr
 GROWTH = 1.1                             # CLK to Q of bit 7 may grow by 10% at the WE setup and hold
 
 WAVES = {
-    "word_1ghz.txt": ["v(clk)", "v(we)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)", "v(p7)", "v(pn7)",
-                      "i(vword)", "i(vsense_p)", "i(vsense_pn)", "i(vsense_clk)", "i(vsense_we)"],
+    "word_1ghz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)", "v(p7)", "v(pn7)",
+                      "i(vword)", "i(vsense_p)", "i(vsense_pn)", "i(vclk_drive)", "i(vclk_spare)", "i(vwe_drive)",
+                      "i(vwe_spare)"],
     "word_2ghz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)"],
     "word_100mhz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)"],
-    "word_idle.txt": ["v(clk)", "v(we)", "v(p7)", "v(pn7)", "i(vword)", "i(vsense_clk)", "i(vsense_we)"],
+    "word_idle.txt": ["v(clk)", "v(p7)", "v(pn7)", "i(vword)", "i(vclk_drive)", "i(vclk_spare)", "i(vwe_drive)",
+                      "i(vwe_spare)"],
 }
-PINS = ["i(vsense_clk)", "i(vsense_we)"]    # the word's driven pins, whose charge it pays
+# each driven pin's buffer supply and its unloaded twin's, whose difference the word pays
+PINS = {"clk": ("i(vclk_drive)", "i(vclk_spare)"), "we": ("i(vwe_drive)", "i(vwe_spare)")}
+SLEWS = ["clk_rise", "we_rise", "we_fall"]
 SHAPE = ["shape", "p_rise", "p_fall", "pn_fall", "pn_rise", "p_up", "p_down", "pn_down", "pn_up"]
 
 
@@ -137,12 +141,23 @@ def read_we(path):
     for words in rows(path, lines_of(path), header):
         if len(words) != len(header) or words[0] not in runs:
             raise BenchError(f"{path}: the row {' '.join(words)!r} is not a kind and {len(header) - 1} values")
-        values = [number(value, path) for value in words[2:-1]]
-        runs[words[0]].append(WeRun(values[0], values[1:-1], values[-1], flag(words[-1], path)))
+        values = [number(value, path) for value in words[1:-1]]
+        runs[words[0]].append(WeRun(values[1], values[2:-1], values[-1], flag(words[-1], path)))
     for kind, tried in runs.items():
         if len(tried) != WE_STEPS:
             raise BenchError(f"{path}: {len(tried)} runs for the {kind}, not {WE_STEPS}")
     return runs
+
+
+def read_slews(path):
+    """20% to 80% times of CLK rising and WE rising and falling at the generator's pins."""
+    lines = rows(path, lines_of(path), SLEWS)
+    if len(lines) != 1 or len(lines[0]) != len(SLEWS):
+        raise BenchError(f"{path} is not its header and one row of {len(SLEWS)} slews")
+    slews = {name: number(value, path) for name, value in zip(SLEWS, lines[0])}
+    if min(slews.values()) <= 0:
+        raise BenchError(f"{path}: a slew is not positive")
+    return slews
 
 
 def read_load(path):
@@ -201,7 +216,7 @@ def clock_edges(waves, vdd):
     edges = edges[:count]
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
     # the buffered clock's crossings move by a few ps with the output's time points
-    if np.max(np.abs(np.diff(edges) - period)) > SPACING * period:
+    if np.max(np.abs(np.diff(edges) - period)) > 1e-3 * period + SPACING:
         raise BenchError("the CLK edges are not evenly spaced")
     if waves["time"][-1] < edges[-1] + period - GUARD:
         raise BenchError("the run ends before the last cycle does")
@@ -355,54 +370,38 @@ def largest_load(runs):
     return largest
 
 
-def load_at_margin(shape, width, load_width, load_runs):
+def load_at_margin(shape, times, width, load_width, load_runs):
     """The largest loads on Q, by data level, that a pulse of width over MARGIN writes, or None and the reason.
 
-    The bench shortens the overlap of write 9, which must be the least width
-    of the run within 1%.
+    The bench shortens the overlap of write 9, which the shape gives, so the
+    two must agree to the printed digits, and write 9's overlap must be within
+    1% of the least of the run.
     """
     if shape == "nominal":
         return None, "bit 7 saw no measured pulse, so q_max_load_ff is not given"
-    if abs(load_width * MARGIN - width) > 0.01 * width:
+    tried = min(times["p_fall"], times["pn_rise"]) - max(times["p_rise"], times["pn_fall"])
+    if abs(load_width * MARGIN - tried) > 1e-3 * tried:
         raise BenchError(f"the load search shortened an overlap of {load_width * MARGIN * 1e12:.4g} ps, "
-                         f"not the least pulse width of {width * 1e12:.4g} ps")
+                         f"not write 9's {tried * 1e12:.4g} ps")
+    if width < 0.99 * tried:
+        return None, (f"the least overlap, {width * 1e12:.4g} ps, is more than 1% under write 9's, "
+                      f"{tried * 1e12:.4g} ps, so q_max_load_ff is not given")
     largest = largest_load(load_runs)
     if largest is None:
         return None, "the bisection of the load on Q did not bracket, so q_max_load_ff is not given"
     return largest, None
 
 
-def rise_time(time, wave, vdd, start):
-    """20% to 80% of the first rise after start."""
-    low = within(crossings(time, wave, 0.2 * vdd, rising=True), start, np.inf)
-    if not len(low):
-        raise BenchError("the wave does not rise after the start")
-    high = within(crossings(time, wave, 0.8 * vdd, rising=True), low[0], np.inf)
-    if not len(high):
-        raise BenchError("the wave does not reach 80% of the supply")
-    return high[0] - low[0]
+def pin_energy(waves, pin, vdd, start, stop):
+    """What a driven pin costs its buffer's supply: the supply's energy less that of the unloaded twin."""
+    drive, spare = PINS[pin]
+    return supply_energy(waves, drive, vdd, start, stop) - supply_energy(waves, spare, vdd, start, stop)
 
 
-def pin_energy(waves, column, vdd, start, stop, span):
-    """VDD times the charge that a driven pin takes on each of its rises from start to stop.
-
-    The charge is the signed integral from span before to span after each
-    rise at half the supply, so that the buffer's kick and the ringing of
-    the trapezoidal rule cancel.
-    """
-    time, current = waves["time"], waves[column]
-    voltage = waves["v(" + column[len("i(vsense_"):]]
-    total = 0.0
-    for rise in within(crossings(time, voltage, vdd / 2, rising=True), start, stop):
-        points = np.concatenate([[rise - span], time[(time > rise - span) & (time < rise + span)], [rise + span]])
-        total += vdd * float(np.trapezoid(np.interp(points, time, current), points))
-    return total
-
-
-def word_energy(waves, vdd, start, stop, period):
-    """The word's own supply and the charge that its driven pins take, per bit and cycle."""
+def word_energy(waves, vdd, start, stop):
+    """The word's own supply and what its driven pins cost, per bit and cycle."""
     drawn = supply_energy(waves, "i(vword)", vdd, start, stop)
-    drawn += sum(pin_energy(waves, pin, vdd, start, stop, period / 4) for pin in PINS)
+    drawn += sum(pin_energy(waves, pin, vdd, start, stop) for pin in PINS)
     return drawn / (BITS * CYCLES)
 
 
@@ -410,10 +409,11 @@ def word_energy(waves, vdd, start, stop, period):
 
 def figures(folder, vdd):
     waves = {name: read_waves(folder / name, columns) for name, columns in WAVES.items()}
-    shape, _ = read_shape(folder / "word_shape.txt")
+    shape, times = read_shape(folder / "word_shape.txt")
     runs = read_least(folder / "word_least.txt")
     we_runs = read_we(folder / "word_we.txt")
     load_width, load_runs = read_load(folder / "word_load.txt")
+    slews = read_slews(folder / "word_slews.txt")
     found, notes = {}, []
 
     # writes at 1 GHz
@@ -421,7 +421,7 @@ def figures(folder, vdd):
     edges, period = clock_edges(fast, vdd)
     start, stop = window(edges, period)
     per_bit = BITS * CYCLES
-    e_write = word_energy(fast, vdd, start, stop, period)
+    e_write = word_energy(fast, vdd, start, stop)
     e_line_p = line_energy(fast, "i(vsense_p)", vdd, start, stop) / per_bit
     e_line_pn = line_energy(fast, "i(vsense_pn)", vdd, start, stop) / per_bit
     rises, falls = clk_to_q(fast, edges, period, vdd)
@@ -449,7 +449,7 @@ def figures(folder, vdd):
         found["clk_q_ps"] = max(rises + falls) * 1e12
     found["e_write_fj"] = e_write * 1e15
     idle_start, idle_stop = window(idle_edges, idle_period)
-    e_idle = word_energy(idle, vdd, idle_start, idle_stop, idle_period)
+    e_idle = word_energy(idle, vdd, idle_start, idle_stop)
     found["e_idle_fj"] = e_idle * 1e15
     found["e_file_fj"] = (e_write + IDLE_WORDS * e_idle) * 1e15
 
@@ -460,7 +460,7 @@ def figures(folder, vdd):
             notes.append(f"the bisection of the WE {kind} did not bracket, so we_{kind}_ps is not given")
         else:
             found[f"we_{kind}_ps"] = lead * 1e12
-    largest, note = load_at_margin(shape, min(widths), load_width, load_runs)
+    largest, note = load_at_margin(shape, times, min(widths), load_width, load_runs)
     if largest is None:
         notes.append(note)
     else:
@@ -481,9 +481,9 @@ def figures(folder, vdd):
     if shape == "nominal":
         notes.append("P and PN at bit 7 did not swing past 20% and 80% on write 9, so the "
                      "least pulse was found with 30 ps edges and no skew")
-    found["e_clk_pin_fj"] = pin_energy(fast, "i(vsense_clk)", vdd, start, stop, period / 4) / per_bit * 1e15
-    found["clk_slew_ps"] = rise_time(fast["time"], fast["v(clk)"], vdd, start) * 1e12
-    found["we_slew_ps"] = rise_time(fast["time"], fast["v(we)"], vdd, 0.0) * 1e12
+    found["e_clk_pin_fj"] = pin_energy(fast, "clk", vdd, start, stop) / per_bit * 1e15
+    for name, value in slews.items():
+        found[f"{name}_slew_ps"] = value * 1e12
     if largest is not None:
         found["q_max_load_1_ff"] = largest[1] * 1e15
         found["q_max_load_0_ff"] = largest[0] * 1e15

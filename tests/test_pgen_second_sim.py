@@ -26,44 +26,46 @@ def bench_deck(corner, parts=("WRITES AT 1 GHZ",)):
     """Parts of the word bench at a corner on the extracted cells."""
     process, vdd, temp = CORNERS[corner]
     netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("enlat_bit", "enlat_pgen")]
-    for netlist in netlists:
-        assert netlist.is_file(), "run make first"
+    missing = [str(netlist) for netlist in netlists if not netlist.is_file()]
+    if missing:
+        # not an assertion, which an expected failure would take for its own
+        pytest.fail(f"no {', '.join(missing)}: run make first")
     return word.bench_deck(f"word bench at {corner}", {"process": process, "vdd": vdd, "temp": temp}, netlists,
                            list(parts), ROOT / "benches" / "word.sp")
 
 
-BUFFERED_CLK = "xclk_drive clk_drive clk_in vdd_drive 0 sg13g2_buf_2"
+BUFFERED_CLK = "xclk_drive clk clk_in vdd_clk 0 sg13g2_buf_2"
 RUNS = {}
 
 
 def straight_clock(deck):
     """The deck with the CLK buffer replaced by a copy of its ideal 30 ps ramp, as the Liberty's arcs assume."""
     assert deck.count(BUFFERED_CLK) == 1, "the bench no longer buffers CLK as this test expects"
-    return deck.replace(BUFFERED_CLK, "eclk_drive clk_drive 0 clk_in 0 1")
+    return deck.replace(BUFFERED_CLK, "eclk_drive clk 0 clk_in 0 1")
 
 
 def bench_run(corner, tmp_path_factory, straight=False):
     """The bench's figures at a corner, run once for every test that asks."""
     if (corner, straight) not in RUNS:
         folder = tmp_path_factory.mktemp(f"bench_{corner}") / "run"
-        deck = bench_deck(corner)
+        deck = bench_deck(corner, ["WRITES AT 1 GHZ", "PIN SLEWS"])
         run_deck(folder, straight_clock(deck) if straight else deck)
+        slews = word.read_slews(folder / "word_slews.txt")
         vdd = CORNERS[corner][1]
         waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
         edges, period = word.clock_edges(waves, vdd)
         shape, times = word.read_shape(folder / "word_shape.txt")
         assert shape == "measured"
         edge = edges[(edges > 9.9e-9) & (edges < 10.2e-9)][0]
-        # the CLK buffer's 20-80% slew at the generator's pin, in ns
-        slew = word.rise_time(waves["time"], waves["v(clk)"], vdd, edge - 0.2e-9) * 1e9
         RUNS[(corner, straight)] = {"corner": corner, "vdd": vdd, "waves": waves, "edges": edges,
-                                    "period": period, "edge": edge, "times": times, "slew": slew}
+                                    "period": period, "edge": edge, "times": times,
+                                    "slew": slews["clk_rise"] * 1e9}
     return RUNS[(corner, straight)]
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def bench(request, tmp_path_factory):
-    # the buffer's edge has tails that a straight ramp of the same slew lacks, 8% in PN's fall at ss
+    # the buffer's edge has tails that a straight ramp of the same slew lacks, 9% in PN's fall
     return bench_run(request.param, tmp_path_factory, straight=True)
 
 

@@ -44,8 +44,8 @@ def test_generator_never_pulses_patch_applies():
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("W2: with CLK and WE driven through kit buffers, the word takes 15.55 fJ a bit and cycle at tt, "
-            "1.04 fJ of it through the generator's CLK pin (signoff run of the word bench); pending row "
+    reason=("W2: with CLK and WE driven through kit buffers, the word takes 15.46 fJ a bit and cycle at tt, "
+            "0.95 fJ of it for the generator's CLK pin (signoff run of the word bench); pending row "
             "enlat:spec:e_write"))
 def test_write_energy_with_the_clock_pin_charge_at_tt(tmp_path):
     needs_cells()
@@ -61,11 +61,8 @@ def test_write_energy_with_the_clock_pin_charge_at_tt(tmp_path):
     per_bit = word.BITS * word.CYCLES
     e_word = word.supply_energy(waves, "i(vword)", 1.2, start, stop) / per_bit
 
-    # the CLK buffer's supply gives the pin this charge on each rising half-cycle; the sense
-    # source's current is positive into the pin, where spice.charge counts a supply's
-    clk_charge = -sum(spice.charge(waves["time"], waves["i(vsense_clk)"], edge - 50e-12,
-                                  edge + period / 2 - 50e-12) for edge in edges[word.WARM_UP:])
-    e_clk = 1.2 * clk_charge / per_bit
+    # what the CLK pin costs its buffer's supply, beyond the buffer's unloaded twin
+    e_clk = word.pin_energy(waves, "clk", 1.2, start, stop) / per_bit
     total = (e_word + e_clk) * 1e15
     assert total <= E_WRITE_LIMIT, (f"e_write {e_word * 1e15:.2f} fJ + CLK pin {e_clk * 1e15:.2f} fJ "
                                     f"= {total:.2f} fJ a bit and cycle")

@@ -89,18 +89,14 @@ def bisection(threshold):
     return rows
 
 
-def pin_current(period, edges, charge):
-    """The CLK pin's current: `charge` in 50 ps at each rise, the same out at each fall, and ringing of 2 uA."""
-    points = [(0, 0)]
+def buffer_supply(period, edges, charge):
+    """A CLK buffer's supply current: 1 uA of its own, and `charge` more in 50 ps at each rise."""
+    points = [(0, -1e-6)]
     for index in range(edges):
-        for at, sign in ((period * (index + 1), 1), (period * (index + 1.5), -1)):
-            points += [(at - 25e-12, 0), (at - 24e-12, sign * charge / 49e-12),
-                       (at + 24e-12, sign * charge / 49e-12), (at + 25e-12, 0)]
-    # the trapezoidal rule's ringing, which the pin's energy must not count
-    ringing = [(step * 20e-12, 2e-6 * (-1) ** step) for step in range(int(period * (edges + 1) / 20e-12))]
-    points = sorted(points + [(time, value) for time, value in ringing
-                              if all(abs(time - at) > 30e-12 for at, _ in points[1:])])
-    return points + [(period * (edges + 1), 0)]
+        at = period * (index + 1)
+        points += [(at - 25e-12, -1e-6), (at - 24e-12, -1e-6 - charge / 49e-12),
+                   (at + 24e-12, -1e-6 - charge / 49e-12), (at + 25e-12, -1e-6)]
+    return points + [(period * (edges + 1), -1e-6)]
 
 
 def we_runs(threshold, passing_end, failing_end, reference=140e-12, late=160e-12, skip=20e-12):
@@ -150,8 +146,8 @@ def load_text(width, largest):
 
 def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e-12, 55e-12),
              idle_peak=0.0, q0_settle=None, slow_q0_droop=None, setup=150e-12, hold=10e-12,
-             largest=(4e-15, 8e-15), load_width=None, clk_charge=5e-15):
-    """Write the eight files of a clean run; the keywords move one thing each."""
+             largest=(4e-15, 8e-15), load_width=None, clk_charge=5e-15, shape_shift=0.0):
+    """Write the nine files of a clean run; the keywords move one thing each."""
     levels_a = PATTERN
     levels_b = [1 - level for level in PATTERN]
     edges = len(PATTERN)
@@ -159,7 +155,6 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
     for name, period in runs.items():
         waves = {
             "v(clk)": clock(period, edges),
-            "v(we)": [(0, 0), (0.2e-9, 0), (0.23e-9, VDD), (period * (edges + 1), VDD)],
             "v(data_a)": data(period, levels_a),
             "v(data_b)": data(period, levels_b),
             "v(q0)": follower(period, levels_a, 100e-12, 90e-12, q0_settle if period == 1e-9 else None),
@@ -175,34 +170,38 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
             waves["i(vword)"] = [(0, -100e-6), (period * (edges + 1), -100e-6)]
             waves["i(vsense_p)"] = [(0, 10e-6), (period * (edges + 1), 10e-6)]
             waves["i(vsense_pn)"] = [(0, -10e-6), (period * (edges + 1), -10e-6)]
-            waves["i(vsense_clk)"] = pin_current(period, edges, clk_charge)
-            waves["i(vsense_we)"] = [(0, 0), (0.2e-9, 0), (0.21e-9, 20e-6), (0.22e-9, 0),
-                                     (period * (edges + 1), 0)]
+            waves["i(vclk_drive)"] = buffer_supply(period, edges, clk_charge)
+            waves["i(vclk_spare)"] = buffer_supply(period, edges, 0.0)
+            waves["i(vwe_drive)"] = waves["i(vwe_spare)"] = [(0, -0.5e-6), (period * (edges + 1), -0.5e-6)]
         names = word.WAVES[name]
         waves = {column: waves[column] for column in names}
         write_waves(folder / name, list(waves), sample(waves))
 
     idle = {
         "v(clk)": clock(1e-9, edges),
-        "v(we)": [(0, 0), (19e-9, 0)],
         "v(p7)": pulses(1e-9, edges, 90e-12, 210e-12, level=0) if not idle_peak
         else [(0, 0), (10.1e-9, 0), (10.15e-9, idle_peak), (10.2e-9, 0), (19e-9, 0)],
         "v(pn7)": [(0, VDD), (19e-9, VDD)],
         "i(vword)": [(0, -1e-6), (19e-9, -1e-6)],
-        "i(vsense_clk)": pin_current(1e-9, edges, clk_charge),
-        "i(vsense_we)": [(0, 0), (19e-9, 0)],
+        "i(vclk_drive)": buffer_supply(1e-9, edges, clk_charge),
+        "i(vclk_spare)": buffer_supply(1e-9, edges, 0.0),
+        "i(vwe_drive)": [(0, -0.5e-6), (19e-9, -0.5e-6)],
+        "i(vwe_spare)": [(0, -0.5e-6), (19e-9, -0.5e-6)],
     }
     write_waves(folder / "word_idle.txt", list(idle), sample(idle))
-    (folder / "word_shape.txt").write_text(" ".join(word.SHAPE) + "\n"
-                                           "measured 1.009e-08 1.0262e-08 1.0139e-08 1.0303e-08 9.8e-11 1.7e-10 7.7e-11 1.65e-10\n")
+    # write 9 at 10 ns, as the pulses above, with its trailing edges moved by shape_shift
+    edges_9 = (10.09e-9, 10.21e-9 + shape_shift, 10.09e-9 + skew[0], 10.21e-9 + skew[1] + shape_shift)
+    (folder / "word_shape.txt").write_text(" ".join(word.SHAPE) + "\nmeasured "
+                                           + " ".join(f"{time:.6e}" for time in edges_9)
+                                           + " 9.8e-11 1.7e-10 7.7e-11 1.65e-10\n")
+    (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 1.8e-11 1.7e-11\n")
     rows = [f"{level} {width:.6e} {int(wrote)}" for level, threshold in zip((1, 0), least)
             for width, wrote in bisection(threshold)]
     (folder / "word_least.txt").write_text("data overlap written\n" + "\n".join(rows) + "\n")
     (folder / "word_we.txt").write_text(we_text(we_runs(setup, 450e-12, -200e-12),
                                                 we_runs(hold, 450e-12, -450e-12)))
     if load_width is None:
-        # P is above half from 90 ps to 210 ps after each edge, and PN below it as skewed
-        load_width = (min(210e-12, 210e-12 + skew[1]) - max(90e-12, 90e-12 + skew[0])) / word.MARGIN
+        load_width = (min(edges_9[1], edges_9[3]) - max(edges_9[0], edges_9[2])) / word.MARGIN
     (folder / "word_load.txt").write_text(load_text(load_width, largest))
     return folder
 
@@ -229,12 +228,11 @@ def test_clean_run_gives_every_figure(tmp_path):
         assert name in found
     assert found["missed_writes"] == found["missed_writes_100mhz"] == found["missed_writes_2ghz"] == 0
     assert found["unwanted_pulses"] == 0
-    # 5 fC a rise of CLK at 1.2 V over eight bits; counted with the ringing, it would be 20% more
-    assert found["e_clk_pin_fj"] == pytest.approx(5e-15 * VDD / 8 * 1e15, rel=0.02)
-    assert found["e_write_fj"] == pytest.approx(100e-6 * VDD * 16e-9 / 128 * 1e15 + found["e_clk_pin_fj"],
-                                                rel=1e-6)
-    assert found["e_idle_fj"] == pytest.approx(1e-6 * VDD * 16e-9 / 128 * 1e15 + found["e_clk_pin_fj"],
-                                               rel=1e-3)
+    # 5 fC a rise of CLK at 1.2 V over eight bits, beyond the unloaded twin's supply
+    assert found["e_clk_pin_fj"] == pytest.approx(5e-15 * VDD / 8 * 1e15, rel=1e-6)
+    assert found["e_write_fj"] == pytest.approx(100e-6 * VDD * 16e-9 / 128 * 1e15 + 0.75, rel=1e-6)
+    assert found["e_idle_fj"] == pytest.approx(1e-6 * VDD * 16e-9 / 128 * 1e15 + 0.75, rel=1e-6)
+    assert found["clk_rise_slew_ps"] == pytest.approx(21) and found["we_fall_slew_ps"] == pytest.approx(17)
     assert found["e_file_fj"] == pytest.approx(found["e_write_fj"] + 15 * found["e_idle_fj"], rel=1e-5)
     assert found["e_line_p_fj"] == pytest.approx(10e-6 * VDD * 16e-9 / 128 * 1e15, rel=1e-6)
     assert found["e_line_pn_fj"] == 0
@@ -328,9 +326,12 @@ def cut(path):
     lambda folder: cut(folder / "word_load.txt"),
     lambda folder: (folder / "word_load.txt").write_text(
         (folder / "word_load.txt").read_text().replace("e-15", "x-15", 1)),
+    lambda folder: (folder / "word_slews.txt").unlink(),
+    lambda folder: (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 1.8e-11\n"),
+    lambda folder: (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 -1.8e-11 1.7e-11\n"),
 ], ids=["missing", "empty", "truncated", "truncated_100mhz", "truncated_bisection", "garbled",
         "extra_column", "nan", "shape", "we_missing", "we_truncated", "we_flag", "we_kind", "load_no_width",
-        "load_truncated", "load_garbled"])
+        "load_truncated", "load_garbled", "slews_missing", "slews_short", "slews_negative"])
 def test_bad_output_fails_and_prints_no_figure(tmp_path, damage):
     make_run(tmp_path)
     damage(tmp_path)
@@ -358,12 +359,12 @@ def clock_run(shift=0.0, extra=0):
     return {"time": time, "v(clk)": np.interp(time, *zip(*moved))}
 
 
-@pytest.mark.parametrize("shift, even", [(9.9e-12, True), (10.1e-12, False), (-9.9e-12, True), (-10.1e-12, False)])
-def test_clk_edges_may_move_by_just_under_1_percent(shift, even):
+@pytest.mark.parametrize("shift, even", [(5.9e-12, True), (6.1e-12, False), (-5.9e-12, True), (-6.1e-12, False)])
+def test_clk_edges_may_move_by_5_ps_and_a_thousandth_of_the_period(shift, even):
     waves = clock_run(shift)
     if even:
         edges, period = word.clock_edges(waves, VDD)
-        assert period == pytest.approx(1e-9, rel=1e-9)
+        assert period == pytest.approx(1e-9, rel=1e-9, abs=0)
     else:
         with pytest.raises(word.BenchError, match="not evenly spaced"):
             word.clock_edges(waves, VDD)
@@ -445,12 +446,20 @@ def test_q_max_load_takes_the_harder_level(tmp_path, largest):
     assert 3.96 < found["q_max_load_ff"] <= 4
 
 
-@pytest.mark.parametrize("share, fails", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
-def test_load_search_must_shorten_the_least_width(tmp_path, share, fails):
+@pytest.mark.parametrize("share, fails", [(1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)])
+def test_load_search_must_shorten_write_9s_overlap(tmp_path, share, fails):
     result = post(make_run(tmp_path, load_width=100e-12 * share / word.MARGIN))
     assert (result.returncode != 0) == fails
     if fails:
         assert "shortened an overlap" in result.stderr and not printed(result)
+
+
+@pytest.mark.parametrize("shift, given", [(0.99e-12, True), (1.02e-12, False)])
+def test_q_max_load_needs_write_9_within_1_percent_of_the_least_overlap(tmp_path, shift, given):
+    result = post(make_run(tmp_path, shape_shift=shift))
+    assert result.returncode == 0, result.stderr
+    assert ("q_max_load_ff" in printed(result)) == given
+    assert ("more than 1% under write 9's" in result.stderr) != given
 
 
 @pytest.mark.parametrize("largest", [(0.4e-15, 8e-15), (41e-15, 8e-15)], ids=["light_fails", "heavy_writes"])

@@ -19,24 +19,25 @@ def we_bench(corner, tmp_path_factory):
     """The bench's WE setup and hold at a corner, in ps, with its CLK and WE slews at the pins, in ns."""
     if corner not in WE_RUNS:
         folder = tmp_path_factory.mktemp(f"we_{corner}") / "run"
-        run_deck(folder, bench_deck(corner, ["WRITES AT 1 GHZ", "SETUP AND HOLD OF WE"]))
+        run_deck(folder, bench_deck(corner, ["PIN SLEWS", "SETUP AND HOLD OF WE"]))
         vdd = CORNERS[corner][1]
         runs = word.read_we(folder / "word_we.txt")
-        waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
-        edges, _ = word.clock_edges(waves, vdd)
+        slews = word.read_slews(folder / "word_slews.txt")
         found = {kind: word.we_boundary(runs[kind], vdd) for kind in ("setup", "hold")}
-        assert None not in found.values(), found
+        if None in found.values():
+            # not an assertion, which the listed miss would take for its own
+            pytest.fail(f"the bench's WE search did not bracket at {corner}: {found}")
         WE_RUNS[corner] = {"setup": found["setup"] * 1e12, "hold": found["hold"] * 1e12,
-                           "clk": word.rise_time(waves["time"], waves["v(clk)"], vdd, edges[0] - 0.2e-9) * 1e9,
-                           "we": word.rise_time(waves["time"], waves["v(we)"], vdd, 0.0) * 1e9}
+                           "clk": slews["clk_rise"] * 1e9, "we_rise": slews["we_rise"] * 1e9,
+                           "we_fall": slews["we_fall"] * 1e9}
     return WE_RUNS[corner]
 
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("listed miss: at the bench's slews the generator's Liberty reads a WE setup of 141 ps against the "
-            "bench's 146 ps at tt and 231 ps against 239 ps at ss, and a hold of 6 ps against 8 ps at tt and "
-            "11 ps against 21 ps at ss; with straight 18 ps ramps on CLK and WE the bench still gives a setup "
+    reason=("listed miss: at the bench's slews the generator's Liberty reads a WE setup of 142 ps against the "
+            "bench's 146 ps at tt and 230 ps against 239 ps at ss, and a hold of 7 ps against 8 ps at tt and "
+            "13 ps against 21 ps at ss; with straight 18 ps ramps on CLK and WE the bench still gives a setup "
             "of 148 ps and 241 ps, so the setup's difference is not the buffers' edges, and it has not been "
             "traced further"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -46,8 +47,8 @@ def test_liberty_we_setup_and_hold_are_no_smaller_than_the_bench(corner, tmp_pat
     setup = liberty.timing(text, "enlat_pgen", "WE", "CLK", "setup_rising")
     hold = liberty.timing(text, "enlat_pgen", "WE", "CLK", "hold_rising")
     # WE's slew runs along index_1 and CLK's along index_2
-    table = {"setup": lookup(setup, "rise_constraint", bench["we"], bench["clk"]) * 1000,
-             "hold": lookup(hold, "fall_constraint", bench["we"], bench["clk"]) * 1000}
+    table = {"setup": lookup(setup, "rise_constraint", bench["we_rise"], bench["clk"]) * 1000,
+             "hold": lookup(hold, "fall_constraint", bench["we_fall"], bench["clk"]) * 1000}
     short = {kind: (table[kind], bench[kind]) for kind in table if table[kind] < bench[kind]}
     assert not short, f"Liberty against the bench at {corner}, ps: {short}"
 
@@ -60,7 +61,7 @@ def test_file_energy_over_the_write_energy_is_fifteen_clk_pins(tmp_path):
     waves = word.read_waves(folder / "word_idle.txt", word.WAVES["word_idle.txt"])
     edges, period = word.clock_edges(waves, 1.2)
     start, stop = word.window(edges, period)
-    difference = word.IDLE_WORDS * word.word_energy(waves, 1.2, start, stop, period) * 1e15
+    difference = word.IDLE_WORDS * word.word_energy(waves, 1.2, start, stop) * 1e15
 
     # each idle word charges its CLK pin once a cycle, shared by its eight bits
     pin_ff = pin_capacitance(committed("tt"), "enlat_pgen", "CLK") * 1000
