@@ -166,7 +166,7 @@ Drawing the first cells changed the plan in four places: the order of the bit's 
    * - C12
      - CLK drives a NAND2 and a NAND3 in every word, close to the e_idle limit, and an ideal CLK source hides that energy.
      - medium
-     - Closed for the word bench. CLK, WE and DN are driven through kit buffers on a supply of their own, and the charge that the CLK and WE pins take is counted in e_write and e_idle. With it e_write at tt is 15.55 fJ, over its row (W2 below, pending row enlat:spec:e_write).
+     - Closed for the word bench. CLK, WE and DN are driven through kit buffers on a supply of their own, and what the CLK and WE pins cost those supplies is counted in e_write and e_idle. With it e_write at tt is 15.46 fJ, over its row (W2 below, pending row enlat:spec:e_write).
    * - C13
      - The new generator might not fit 20 sites.
      - low
@@ -192,7 +192,7 @@ The ten-transistor bit and the generator with a prepared enable, chosen in the n
    * - W2
      - e_write meets its row only because CLK is ideal. At tt the word draws 14.50 fJ a bit and cycle, and the CLK source gives the generator 5.7 fC on each rising edge, 0.84 fJ a bit, so 15.34 fJ with a driver's share.
      - high
-     - Measured. With CLK and WE driven through kit buffers (C12) e_write at tt is 15.55 fJ, 1.04 fJ of it through the CLK pin. The row stands in signoff/pending (enlat:spec:e_write) for the sizing loop, and the case stays as an expected failure.
+     - Measured. With CLK and WE driven through kit buffers (C12) e_write at tt is 15.46 fJ, 0.95 fJ of it for the CLK pin. The row stands in signoff/pending (enlat:spec:e_write) for the sizing loop, and the case stays as an expected failure.
    * - W3
      - WE must rise about 235 ps before CLK at ss and 148 ps at tt, because en is WE delayed by two gates and rises slowly into its load. With WE 200 ps ahead at ss, CLK to Q of bit 7 grows from 197 ps to 256 ps, and with WE 175 ps ahead no bit is written. No bench measures this setup, and it adds to the low phase of CLK that M2 measures in the slice.
      - medium
@@ -268,13 +268,13 @@ The circuit study's bit and generator, the column that writes DN alone and the g
    * - A2
      - The energy of record leaves out the CLK pin of every word, which a 16-word file writing one word a cycle pays sixteen times.
      - high
-     - The word bench drives CLK, WE and DN through kit buffers and counts the charge of the CLK and WE pins in e_write_fj and e_idle_fj, and it prints e_file_fj = e_write_fj + 15 x e_idle_fj. tests/test_word_rows.py holds 15 x e_idle_fj at tt within 20% of 15 times the Liberty's CLK pin capacitance times VDD squared over 8. The acceptance case of the sizing loop (a lower e_write from a wider CLK gate, rejected on e_file) comes with the loop.
-     - Measured: e_write 15.55 fJ, e_idle 0.79 fJ and e_file 27.4 fJ at tt. e_write is over its row (pending row enlat:spec:e_write). Loop case open.
+     - The word bench drives CLK, WE and DN through kit buffers and counts what the CLK and WE pins cost the buffers' supplies in e_write_fj and e_idle_fj, and it prints e_file_fj = e_write_fj + 15 x e_idle_fj. tests/test_word_rows.py holds 15 x e_idle_fj at tt within 20% of 15 times the Liberty's CLK pin capacitance times VDD squared over 8. The acceptance case of the sizing loop (a lower e_write from a wider CLK gate, rejected on e_file) comes with the loop.
+     - Measured: e_write 15.46 fJ, e_idle 0.88 fJ and e_file 28.7 fJ at tt. e_write is over its row (pending row enlat:spec:e_write). Loop case open.
    * - A3
      - max_capacitance on Q as the largest load that the pulse writes admits loads written with a margin under 1.3.
      - medium
      - The word bench's row q_max_load: the largest load on Q that a pulse of bit 7's width over 1.3 still writes, for both values. The bit's Liberty states the least over tt, ss and ff as max_capacitance on Q, and tests/test_word_rows.py compares it at ss with a lone bit. The margin at the macro's extracted Q load needs the slice.
-     - Measured: 4.32 fF at tt, 4.28 fF at ss and 4.70 fF at ff, under the 5 fF row (pending row enlat:spec:q_max_load). Slice part open.
+     - Measured: 4.32 fF at tt, 4.28 fF at ss and 4.74 fF at ff, under the 5 fF row (pending row enlat:spec:q_max_load). Slice part open.
    * - A4
      - OpenSTA's pulse-width check closes a pulse on the opposite clock edge, so it can't carry the pulse at the bits, and write_timing_model writes no pulse widths.
      - medium
@@ -285,3 +285,39 @@ The circuit study's bit and generator, the column that writes DN alone and the g
      - high
      - doc/ci_timing.rst on two cores at every landing. The slice's transistor count needs the slice.
      - CI time measured at this landing. Slice part open.
+
+Fault hunt in the word bench's new rows
+---------------------------------------
+
+The driven inputs, the WE setup and hold, the largest load on Q and the checks that came with them were read by a reviewer with no part in them, from the requirements and the change, with ngspice runs of its own on the extracted cells. It stopped at five faults. Each came with a failing case in tests/test_review_rows.py, and each case passes since the fault was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - X1
+     - The CLK pin's energy was the signed charge into the pin over a quarter period either side of its rise. The pulse's trailing edge falls outside that window and pushes charge back into the buffer, 1.2 fC a cycle at tt, so at ss the count read 1.11 fJ a bit where the buffer's supply paid 0.86 fJ, 30% high.
+     - medium
+     - Each of the CLK and WE buffers has a supply of its own and an unloaded twin, and the pin's cost is the difference of the two supplies' energy over the whole window.
+   * - X2
+     - The listed miss of the WE check took any assertion as its own failure, so a bench search that did not bracket, or missing extracted cells, passed as the known miss.
+     - medium
+     - Both now stop the case with pytest.fail, which the expected failure does not take.
+   * - X3
+     - One lost pulse at bit 7 ended the post script with an error, because the load search's overlap was held to the least overlap of the run, so a broken generator gave no figure at all.
+     - medium
+     - The load search's overlap is held to write 9's own overlap from the shape file. Where the least overlap is more than 1% under write 9's, only q_max_load_ff is left out, with a note.
+   * - X4
+     - The CLK and WE slews were read off the 1 GHz run's 19.7 ps time points, 26 ps and 22 ps at tt where a 2.9 ps step gives 21 ps and 18 ps, and the hold was looked up at WE's rising slew.
+     - low
+     - A short run with a 1 ps step measures CLK rising and WE rising and falling, and the hold is looked up at WE's falling slew.
+   * - X5
+     - The offset column of the WE search file was never read, so a garbled offset passed.
+     - low
+     - Every column is read as a number.
+
+The reviewer also found sound, in runs of its own at tt: the alignment of CLK and WE at the sources and the sign of the leads at the pins, the bookkeeping of both bisections, the Python judgement against all 26 of the bench's decisions, the reference CLK-to-Q against the 1 GHz run, the sign of the supply energies, the e_file hand calculation, the equivalence of a pulse of the width over 1.3 with a margin of 1.3, and the orientation of the Liberty's constraint tables. It did not run the WE and load searches at ss and ff, the characteriser or a whole signoff run. Two of its remarks were acted on outside the list: the spacing of the CLK edges may now move by 0.1% of the period and 5 ps, not 1%, and a test of the period no longer takes pytest's default absolute tolerance.

@@ -613,11 +613,11 @@ The rows F extracted in the tables above are the drawn pair at the start sizes. 
      - 4.6
      - 4.7
 
-With ideal inputs every row of the specification was met. The word bench now drives CLK, WE and DN through kit buffers and counts the charge of the CLK and WE pins (design review C12 and A2), and it measures the setup and hold of WE and the largest load on Q (note Word bench). From the signoff run at commit 5ee9fc8, two rows are open in signoff/pending. e_write at tt is 15.55 fJ, 1.04 fJ of it through the CLK pin, and the largest load on Q that keeps the margin is 4.28 fF at ss, against 5 fF. The WE setup (146 ps at tt, 239 ps at ss) and hold (8 ps and 21 ps) meet their rows. The sizing loop takes on the two open rows, with e_file_fj (27.4 fJ at tt) as its objective.
+With ideal inputs every row of the specification was met. The word bench now drives CLK, WE and DN through kit buffers and counts what the CLK and WE pins cost their buffers' supplies (design review C12 and A2), and it measures the setup and hold of WE and the largest load on Q (note Word bench). From the signoff run at commit f5e28dd, two rows are open in signoff/pending. e_write at tt is 15.46 fJ, 0.95 fJ of it for the CLK pin, and the largest load on Q that keeps the margin is 4.28 fF at ss, against 5 fF. The WE setup (146 ps at tt, 239 ps at ss) and hold (8 ps and 21 ps) meet their rows. The sizing loop takes on the two open rows, with e_file_fj (28.7 fJ at tt) as its objective.
 
 Timing through OpenSTA
 ----------------------
 
-benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: the 26 ps CLK slew that its buffer gives at tt, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit 5ee9fc8, CLK to Q of bit 7 is 146 ps: 77 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 140 ps on the slower, falling edge (signoff run at commit 5ee9fc8), so OpenSTA reads 4% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
+benches/word_sta.tcl reads the cell Liberty and a structural netlist of one word (benches/word.v, one enlat_pgen and eight enlat_bit), with the word bench's conditions: the 21 ps CLK slew that its buffer gives at tt, 2 fF on each Q, and 7.1 fF of Metal3 on each of P and PN as ``set_load``, to which OpenSTA adds the bits' pins. ``make sta`` runs it. CLK is a propagated clock, and OpenSTA carries it through the generator's positive-unate arc to P at each bit, where the bit is a latch enabled by P. Through the committed tt Liberty of commit 5ee9fc8, CLK to Q of bit 7 is 144 ps: 75 ps from CLK to P and 70 ps from P to a rising Q. The word bench gives 140 ps on the slower, falling edge (signoff run at commit f5e28dd), so OpenSTA reads 3% high, within the 10% that a test holds it to. OpenSTA's path ends on the bit's P-to-Q arc, which models P and PN as moving together, while the bench's Q waits for the line that its edge needs.
 
 ``report_check_types -min_pulse_width`` lists no pin of the word. OpenSTA closes a high pulse on the falling edge of its clock, and no arc of the generator leads from a falling CLK to P, so the check never meets the bits' P pins, with or without ``pulse_clock``. The generator's own least CLK phases are not checked either, because it has no register for OpenSTA to hang them on. The pulse at the bits is therefore held by the word bench (design review A4), and the least CLK phases of the generator's Liberty by our tests. A test keeps this report empty, so that a change in OpenSTA shows.
