@@ -38,11 +38,9 @@ PINS = {"clk": ("i(vclk_drive)", "i(vclk_spare)"), "we": ("i(vwe_drive)", "i(vwe
 SLEWS = ["clk_rise", "we_rise", "we_fall"]
 SHAPE = ["shape", "p_rise", "p_fall", "pn_fall", "pn_rise", "p_up", "p_down", "pn_down", "pn_up"]
 
-
 BENCH = Path("benches/word.sp")
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PART = re.compile(r"\* ([A-Z0-9][A-Z0-9 ]*)$")
-
+PART = re.compile(r"\* ([A-Z0-9][A-Z0-9 ]*)$")      # a part of the bench's control block
 
 WeRun = namedtuple("WeRun", "lead ends delay passed")
 
