@@ -31,7 +31,7 @@ The driven word bench added 11 minutes to the two-core run against 1209 s at com
 
 * The word bench at tt (``signoff sim signoff/enlat.toml word --corner tt``) took 119 s, one ngspice process, against about 45 s with ideal inputs. The setup and hold of WE (26 transients of 3.4 ns) and the search for the largest load on Q (24 transients of the spare bit) are most of the difference. The sign-off runs the bench at tt, ss and ff for the spec and logic checks, and once more in the faults check.
 * The search for the largest load on Q at tt, ss and ff, as ``make lib`` runs it (the bench's 1 GHz part and its load search, three processes on two slots), took 78 s of wall time and 116 s of CPU.
-* ``make check`` grew from 134 s to 285 s on two cores. The new tests run the bench's setup and hold part at tt and ss, its idle part at tt, a lone bit at 41 loads at ss, and the review's cases, which run the 1 GHz part twice at ss and the slews part at tt.
+* ``make check`` grew from 134 s to 285 s on two cores. The new tests run the bench's setup and hold part at tt and ss, its idle part at tt, a lone bit at 41 loads at ss, and the review's cases, which run the word twice at ss and its slews twice at tt.
 
 Characterisation is most of ``make``. It runs one ngspice process a core, with both corners and all three cells at once, and on many cores the longest table, a WE setup or hold table of the generator, sets the wall time. The circuit study (``make study``) and the kit comparison are not part of CI.
 
