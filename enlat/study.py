@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import subprocess
 import sys
 import tomllib
@@ -390,9 +389,10 @@ def fast_only(body):
 
 
 def header(title, corner):
-    kit = Path(os.environ.get("PDK_ROOT", "")) / word.KIT_CELLS
-    return [title, f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
-            f".param vdd={corner['vdd']}", f".include {kit}"]
+    try:
+        return word.header(title, corner)
+    except BenchError as error:
+        raise StudyError(str(error)) from None
 
 
 def word_deck(variant, corner, bit_netlist, generator_netlist, bench):

@@ -74,14 +74,18 @@ def bench_parts(names, bench=BENCH):
     return "\n".join(kept + lines[stop:])
 
 
-def bench_deck(title, corner, netlists, names, bench=BENCH):
-    """A deck of the named parts at a corner, on the given cell netlists and the kit's buffers."""
+def header(title, corner):
+    """Title, models, temperature, supply and the kit's buffers of a deck of the bench at a corner."""
     kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
     if not kit.is_file():
         raise BenchError(f"no {kit}: PDK_ROOT must hold ihp-sg13g2")
-    lines = [title, f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}", f".include {kit}"]
-    lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return [title, f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}", f".include {kit}"]
+
+
+def bench_deck(title, corner, netlists, names, bench=BENCH):
+    """A deck of the named parts at a corner, on the given cell netlists and the kit's buffers."""
+    lines = header(title, corner) + [f".include {Path(netlist).resolve()}" for netlist in netlists]
     return "\n".join(lines) + "\n" + bench_parts(names, bench)
 
 
