@@ -4,7 +4,6 @@ import math
 import os
 import shutil
 import subprocess
-import threading
 from pathlib import Path
 
 import numpy
@@ -12,13 +11,6 @@ import numpy
 
 class SpiceError(RuntimeError):
     """A run failed, or its output can't be measured; the message names the file."""
-
-
-# Every corner and cell runs its tables at once, and these slots keep ngspice to
-# one process a core. They live here, because `python3 -m enlat.characterise`
-# loads the characteriser twice, as __main__ and as the module that the
-# generator's characterisation imports.
-SLOTS = threading.BoundedSemaphore(1)
 
 
 # RUNS

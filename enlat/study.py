@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bit, pgen, spice, word
-from .characterise import LIMITS, corners as read_corners
+from .characterise.jobs import LIMITS, corners as read_corners
 from .spice import SpiceError
 from .word import BenchError
 

@@ -3,7 +3,8 @@ import re
 import numpy
 import pytest
 
-from enlat import characterise, liberty, spice, verilog
+from enlat import liberty, spice, verilog
+from enlat.characterise import bit, jobs, library, rport
 from enlat.spice import SpiceError
 
 VDD = 1.2
@@ -106,28 +107,28 @@ def arc_case(tmp_path, q_edge, delay=50e-12, leak=1e-9):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_arc_point_delay_slew_and_energy(tmp_path, edge):
     path = arc_case(tmp_path, edge)
-    delay, slew, energy = characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", edge, 0.0, 1200.0)
+    delay, slew, energy = jobs.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", edge, 0.0, 1200.0)
     assert delay == pytest.approx(0.05, abs=1e-4)
     assert slew == pytest.approx(0.06, abs=1e-4)
     assert energy == pytest.approx(0.002, rel=1e-2)
 
 
 def test_arc_point_takes_the_load_charge_off_a_rising_output_only(tmp_path):
-    rise = characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD,
+    rise = jobs.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD,
                                   "rise", "rise", 0.001, 1200.0)[2]
-    fall = characterise.arc_point(arc_case(tmp_path, "fall"), ["v(p)", "v(q)", "i(vdd)"], VDD,
+    fall = jobs.arc_point(arc_case(tmp_path, "fall"), ["v(p)", "v(q)", "i(vdd)"], VDD,
                                   "rise", "fall", 0.001, 1200.0)[2]
     assert fall - rise == pytest.approx(0.001 * VDD * VDD, rel=1e-3)
 
 
 def test_arc_point_with_the_wrong_output_edge_fails(tmp_path):
     with pytest.raises(SpiceError, match="no fall"):
-        characterise.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "fall", 0.0, 0.0)
+        jobs.arc_point(arc_case(tmp_path, "rise"), ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "fall", 0.0, 0.0)
 
 
 def test_arc_point_with_an_output_ahead_of_its_input_fails(tmp_path):
     with pytest.raises(SpiceError, match="before its input"):
-        characterise.arc_point(arc_case(tmp_path, "rise", delay=-0.06e-9), ["v(p)", "v(q)", "i(vdd)"],
+        jobs.arc_point(arc_case(tmp_path, "rise", delay=-0.06e-9), ["v(p)", "v(q)", "i(vdd)"],
                                VDD, "rise", "rise", 0.0, 0.0)
 
 
@@ -138,10 +139,10 @@ def test_arc_point_needs_the_output_within_two_percent_of_its_rail(tmp_path, end
     output = numpy.minimum(wave["v(q)"], end)
     write_wave(path, time, wave["v(p)"], output, wave["i(vdd)"])
     if settled:
-        characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "rise", 0.001, 1200.0)
+        jobs.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "rise", 0.001, 1200.0)
     else:
         with pytest.raises(SpiceError, match="still moving"):
-            characterise.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "rise", 0.001, 1200.0)
+            jobs.arc_point(path, ["v(p)", "v(q)", "i(vdd)"], VDD, "rise", "rise", 0.001, 1200.0)
 
 
 def test_tables_keep_slew_rows_and_load_columns(tmp_path):
@@ -152,8 +153,8 @@ def test_tables_keep_slew_rows_and_load_columns(tmp_path):
         folder = tmp_path / f"case_{index}"
         folder.mkdir()
         arc_case(folder, "rise", delay=delay).rename(tmp_path / f"point_{index}.txt")
-    sweep = characterise.Sweep("p_q", [], ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise")}, 3.0)
-    table = characterise.to_tables(sweep.measure(tmp_path, points, VDD, 0.0))["rise"]["delay"]
+    sweep = jobs.Sweep("p_q", [], ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise")}, 3.0)
+    table = jobs.to_tables(sweep.measure(tmp_path, points, VDD, 0.0))["rise"]["delay"]
     assert table["index_1"] == [0.01, 0.04] and table["index_2"] == [0.001, 0.002]
     assert numpy.allclose(table["values"], [[0.020, 0.025], [0.030, 0.035]], atol=1e-4)
 
@@ -169,47 +170,47 @@ def bent_entries(middle):
 
 def test_a_bend_just_past_the_limit_adds_both_midpoints():
     # at 1 fF the chord through its neighbours gives 0.1792 ns, and 0.170 ns is 5.4% under it
-    slews, loads = characterise.bends(bent_entries(0.160))
+    slews, loads = jobs.bends(bent_entries(0.160))
     assert slews == [0.055, 0.25] and loads == []
 
 
 def test_a_bend_just_short_of_the_limit_adds_nothing():
     # 0.1712 ns at 1 fF is 4.7% under the same chord, and the other loads are nearer theirs
-    assert characterise.bends(bent_entries(0.1612)) == ([], [])
+    assert jobs.bends(bent_entries(0.1612)) == ([], [])
 
 
 def test_a_bend_of_under_two_picoseconds_adds_nothing():
     entries = {"rise": {(slew, load): {"delay": value, "slew": 0.01}
                         for slew, value in ((0.01, 0.010), (0.1, 0.0115), (0.4, 0.010))
                         for load in (0.001, 0.002, 0.004)}}
-    assert characterise.bends(entries) == ([], [])
+    assert jobs.bends(entries) == ([], [])
 
 
 def test_a_bend_along_the_loads_adds_load_midpoints_in_either_table():
     for kind, other in (("delay", "slew"), ("slew", "delay")):
         entries = {"fall": {(slew, load): {kind: value, other: 0.05}
                             for slew in (0.01, 0.1) for load, value in ((0.001, 0.05), (0.002, 0.2), (0.004, 0.25))}}
-        assert characterise.bends(entries) == ([], [0.0015, 0.003])
+        assert jobs.bends(entries) == ([], [0.0015, 0.003])
 
 
 def test_a_table_with_a_missing_point_fails():
     with pytest.raises(SpiceError, match="not 2 by 2"):
-        characterise.grid({(0.01, 0.001): 1.0, (0.01, 0.002): 1.0, (0.04, 0.001): 1.0})
+        jobs.grid({(0.01, 0.001): 1.0, (0.01, 0.002): 1.0, (0.04, 0.001): 1.0})
 
 
 def test_capacitance_of_a_falling_pin_is_positive():
     time = numpy.linspace(0, 1e-9, 1001)
     current = numpy.where((time > 0.2e-9) & (time < 0.3e-9), 1.2e-15 / 0.1e-9, 0.0)
-    assert characterise.capacitance(time, current, VDD, 0.1e-9, 0.9e-9, rising=False) == pytest.approx(0.001, rel=1e-2)
+    assert jobs.capacitance(time, current, VDD, 0.1e-9, 0.9e-9, rising=False) == pytest.approx(0.001, rel=1e-2)
     with pytest.raises(SpiceError, match="capacitance"):
-        characterise.capacitance(time, current, VDD, 0.1e-9, 0.9e-9, rising=True)
+        jobs.capacitance(time, current, VDD, 0.1e-9, 0.9e-9, rising=True)
 
 
 # SEARCHES AND LEAKAGE
 
 def test_search_takes_the_passing_end():
     log = "end setup_rise_0_0 low 0\nend setup_rise_0_0 high 1\nresult setup_rise_0_0 4.0e-11 4.01e-11\n"
-    assert characterise.parse_searches(log, ["setup_rise_0_0"]) == {"setup_rise_0_0": pytest.approx(0.0401)}
+    assert jobs.parse_searches(log, ["setup_rise_0_0"]) == {"setup_rise_0_0": pytest.approx(0.0401)}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -223,12 +224,12 @@ def test_search_takes_the_passing_end():
 ])
 def test_search_output_that_can_not_be_trusted_fails(log, message):
     with pytest.raises(SpiceError, match=message):
-        characterise.parse_searches(log, ["s"])
+        jobs.parse_searches(log, ["s"])
 
 
 def test_leakage_of_each_state():
     log = "leak 0 5e-11\nleak 1 7.5e-11\n"
-    found = characterise.parse_leakage(log, ["!P&!DN&!Q", "!P&DN&!Q"], VDD)
+    found = jobs.parse_leakage(log, ["!P&!DN&!Q", "!P&DN&!Q"], VDD)
     assert found == {"!P&!DN&!Q": pytest.approx(60.0), "!P&DN&!Q": pytest.approx(90.0)}
 
 
@@ -241,15 +242,15 @@ def test_leakage_of_each_state():
 ])
 def test_leakage_output_that_can_not_be_trusted_fails(log, message):
     with pytest.raises(SpiceError, match=message):
-        characterise.parse_leakage(log, ["!P&!DN&!Q", "!P&DN&!Q"], VDD)
+        jobs.parse_leakage(log, ["!P&!DN&!Q", "!P&DN&!Q"], VDD)
 
 
 def test_states_are_products_of_distinct_pins():
-    assert characterise.levels("!RWL&A") == {"RWL": 0, "A": 1}
+    assert jobs.levels("!RWL&A") == {"RWL": 0, "A": 1}
     with pytest.raises(SpiceError):
-        characterise.levels("A&!A")
+        jobs.levels("A&!A")
     with pytest.raises(SpiceError):
-        characterise.levels("A|B")
+        jobs.levels("A|B")
 
 
 # BIT DECKS
@@ -259,11 +260,11 @@ CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
 
 def bit_decks(tmp_path):
     netlist = tmp_path / "enlat_bit.spice"
-    decks = {sweep.name: "\n".join(sweep.lines) for sweep in characterise.bit_sweeps(CORNER, netlist)}
-    for job in characterise.bit_search_job(CORNER, netlist, characterise.CONSTRAINT_SLEWS):
+    decks = {sweep.name: "\n".join(sweep.lines) for sweep in bit.sweeps(CORNER, netlist)}
+    for job in bit.search_jobs(CORNER, netlist, bit.CONSTRAINT_SLEWS):
         decks[job.name] = job.deck
-    decks["pins"] = characterise.bit_pin_job(CORNER, netlist).deck
-    decks["leakage"] = characterise.leakage_job("enlat_bit", CORNER, netlist, characterise.BIT_LEAKAGE).deck
+    decks["pins"] = bit.pin_job(CORNER, netlist).deck
+    decks["leakage"] = bit.leakage(CORNER, netlist).deck
     return decks
 
 
@@ -277,7 +278,7 @@ def test_every_bit_deck_drives_dn_and_no_d(tmp_path):
 
 
 def test_dn_to_q_is_negative_unate_and_p_to_q_follows_the_data(tmp_path):
-    sweeps = {sweep.name: sweep for sweep in characterise.bit_sweeps(CORNER, tmp_path / "bit.spice")}
+    sweeps = {sweep.name: sweep for sweep in bit.sweeps(CORNER, tmp_path / "bit.spice")}
     assert set(sweeps) == {"p_q", "dn_q"}
     for value, dn, q in ((1, "fall", "rise"), (0, "rise", "fall")):
         assert sweeps["dn_q"].edges[value] == (dn, q)
@@ -286,37 +287,38 @@ def test_dn_to_q_is_negative_unate_and_p_to_q_follows_the_data(tmp_path):
 
 def test_each_search_judges_q_against_the_dn_it_wrote(tmp_path, monkeypatch):
     found = []
-    real = characterise.search_control
+    real = bit.search_control
 
-    def record(searches, vdd, node, time):
+    def record(searches, *arguments):
         found.extend(searches)
-        return real(searches, vdd, node, time)
+        return real(searches, *arguments)
 
-    monkeypatch.setattr(characterise, "search_control", record)
-    characterise.bit_search_job(CORNER, tmp_path / "bit.spice", characterise.CONSTRAINT_SLEWS)
+    monkeypatch.setattr(bit, "search_control", record)
+    bit.search_jobs(CORNER, tmp_path / "bit.spice", bit.CONSTRAINT_SLEWS)
     kinds = {}
     for search in found:
-        name, point, param, _, written_high = search[:5]
-        kind, edge = name.split("_")[:2]
+        kind, edge = search.name.split("_")[:2]
+        point, measure, decision = search.point, search.judge[0], search.judge[-1]
         # a hold is judged from P's fall on, the others at the end
         if kind == "hold":
-            assert search[5] == pytest.approx(1.5 + point["wp"] * 1e9), name
+            assert f"from={1.5 + point['wp'] * 1e9:.6g}n" in measure, search.name
         else:
-            assert len(search) == 5, name
+            assert "find v(q) at=" in measure, search.name
         kinds[(kind, edge)] = kinds.get((kind, edge), 0) + 1
         # Q ends as the complement of the DN that the pulse saw
-        assert written_high == (point["n1"] == 0), name
+        written_high = " gt " in decision
+        assert written_high == (point["n1"] == 0), search.name
         moved = {"setup": (point["n0"], point["n1"]), "hold": (point["n1"], point["n2"])}.get(kind)
         if moved:
-            assert moved == ((0, 1) if edge == "rise" else (1, 0)), name
-        assert param == {"setup": "tsu", "hold": "th", "width": "wp"}[kind]
-    count = len(characterise.CONSTRAINT_SLEWS)
+            assert moved == ((0, 1) if edge == "rise" else (1, 0)), search.name
+        assert search.param == {"setup": "tsu", "hold": "th", "width": "wp"}[kind]
+    count = len(bit.CONSTRAINT_SLEWS)
     assert kinds == {("setup", "rise"): count ** 2, ("setup", "fall"): count ** 2, ("hold", "rise"): count ** 2,
                      ("hold", "fall"): count ** 2, ("width", "rise"): count, ("width", "fall"): count}
 
 
 def test_bit_leakage_states_with_p_high_hold_q_at_not_dn():
-    states = [characterise.levels(when) for when in characterise.BIT_LEAKAGE]
+    states = [jobs.levels(when) for when in bit.LEAKAGE]
     assert all(set(state) == {"P", "DN", "Q"} for state in states)
     assert len({tuple(sorted(state.items())) for state in states}) == len(states)
     assert all(state["Q"] != state["DN"] for state in states if state["P"])
@@ -448,9 +450,9 @@ def test_a_deck_that_ngspice_rejects_fails(tmp_path):
 
 
 def test_a_job_whose_points_wrote_nothing_fails(tmp_path):
-    job = characterise.Job("p_q", "empty deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n", count=2)
+    job = jobs.Job("p_q", "empty deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n", count=2)
     with pytest.raises(SpiceError, match=r"points \[0, 1\] wrote no data"):
-        characterise.run_job(job, tmp_path / "p_q")
+        jobs.run_job(job, tmp_path / "p_q")
 
 
 def test_release_before_rwl_is_half_way_is_a_negative_delay(tmp_path):
@@ -460,28 +462,22 @@ def test_release_before_rwl_is_half_way_is_a_negative_delay(tmp_path):
     rbl = numpy.clip((time - 1.2e-9) * 0.4e9, 0, VDD)
     write_wave(tmp_path / "point_0.txt", time, rwl, rbl, numpy.full_like(time, -1e-11),
                names=("v(rwl)", "v(rbl)", "i(vdd)"))
-    assert characterise.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(0.0, abs=0.002)
+    assert rport.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(0.0, abs=0.002)
     rbl = numpy.clip((time - 1.0e-9) * 0.4e9, 0, VDD)
     write_wave(tmp_path / "point_0.txt", time, rwl, rbl, numpy.full_like(time, -1e-11),
                names=("v(rwl)", "v(rbl)", "i(vdd)"))
-    assert characterise.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(-0.2, abs=0.002)
+    assert rport.release_point(tmp_path / "point_0.txt", VDD, "rise") == pytest.approx(-0.2, abs=0.002)
 
 
 def test_a_watched_search_judges_the_extreme_after_its_start():
-    watched = ("hold_rise_0_0", {"sp": 0.01}, "th", (-0.6, 0.4), True, 1.81)
-    text = "\n".join(characterise.search_control([watched], 1.2, "q", 4.5))
-    assert "meas tran qend min v(q) from=1.81n to=4.5n" in text
-    assert "find v(q)" not in text
-    low = watched[:4] + (False, 1.81)
-    assert "meas tran qend max v(q) from=1.81n to=4.5n" in "\n".join(
-        characterise.search_control([low], 1.2, "q", 4.5))
+    assert jobs.level_judge("q", 1.2, 4.5, True, 1.81) == [
+        "meas tran qend min v(q) from=1.81n to=4.5n", "let ok = qend gt 0.6"]
+    assert jobs.level_judge("q", 1.2, 4.5, False, 1.81) == [
+        "meas tran qend max v(q) from=1.81n to=4.5n", "let ok = qend lt 0.6"]
 
 
 def test_an_unwatched_search_judges_the_end():
-    text = "\n".join(characterise.search_control(
-        [("setup_rise_0_0", {"sp": 0.01}, "tsu", (-0.3, 1.2), True)], 1.2, "q", 4.5))
-    assert "meas tran qend find v(q) at=4.5n" in text
-    assert " min v(q)" not in text and " max v(q)" not in text
+    assert jobs.level_judge("q", 1.2, 4.5, True) == ["meas tran qend find v(q) at=4.5n", "let ok = qend gt 0.6"]
 
 
 # LARGEST LOAD ON Q OVER THE CORNERS
@@ -490,14 +486,13 @@ def test_an_unwatched_search_judges_the_end():
                                    {"tt": 4.2e-15, "ss": 4.7e-15, "ff": 4.3e-15}])
 def test_the_bit_takes_the_least_load_over_every_corner(tmp_path, monkeypatch, loads):
     import json
-    from enlat import characterise_pgen
-    monkeypatch.setattr(characterise, "characterise_bit", lambda corner, build: {"cell": "enlat_bit"})
-    monkeypatch.setattr(characterise, "characterise_rport", lambda corner, build: {"cell": "enlat_rport"})
-    monkeypatch.setattr(characterise_pgen, "characterise_pgen", lambda corner, build: {"cell": "enlat_pgen"})
-    monkeypatch.setattr(characterise_pgen, "largest_load", lambda corner, build: loads[corner["name"]])
-    known = characterise.corners()
+    monkeypatch.setitem(library.CELLS, "enlat_bit", lambda corner, build: {"cell": "enlat_bit"})
+    monkeypatch.setitem(library.CELLS, "enlat_rport", lambda corner, build: {"cell": "enlat_rport"})
+    monkeypatch.setitem(library.CELLS, "enlat_pgen", lambda corner, build: {"cell": "enlat_pgen"})
+    monkeypatch.setattr(bit, "search_q_load", lambda corner, build: loads[corner["name"]])
+    known = jobs.corners()
     assert set(known) == set(loads)
-    written = characterise.characterise([known["tt"], known["ss"]], tmp_path, workers=1)
+    written = library.characterise([known["tt"], known["ss"]], tmp_path, workers=1)
     for path in written:
         cells = json.loads(path.read_text())["cells"]
         assert cells[0]["max_capacitance"] == pytest.approx(4.2e-3)

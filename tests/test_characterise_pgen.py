@@ -3,7 +3,7 @@ import re
 import numpy
 import pytest
 
-from enlat import characterise, characterise_pgen as pgen
+from enlat.characterise import jobs, pgen
 from enlat.spice import SpiceError
 
 VDD = 1.2
@@ -117,10 +117,10 @@ def test_clk_capacitance_is_the_larger_of_its_two_states(tmp_path, first, second
 
 def test_a_constraint_table_with_a_missing_search_fails():
     found = {f"setup_rise_{i}_{j}": 0.1 for i in range(3) for j in range(3)}
-    assert pgen.constraint(found, "setup", "rise")["values"][2][2] == 0.1
+    assert jobs.constraint(found, "setup", "rise", pgen.WE_SLEWS, pgen.CLK_SLEWS)["values"][2][2] == 0.1
     del found["setup_rise_2_1"]
     with pytest.raises(SpiceError, match="setup_rise_2_1"):
-        pgen.constraint(found, "setup", "rise")
+        jobs.constraint(found, "setup", "rise", pgen.WE_SLEWS, pgen.CLK_SLEWS)
 
 
 def test_the_word_comes_from_the_bench_and_fails_without_its_sections(tmp_path):
@@ -140,7 +140,7 @@ def test_the_word_comes_from_the_bench_and_fails_without_its_sections(tmp_path):
 
 def test_least_pulse_fails_without_the_bench_output(tmp_path):
     with pytest.raises(SpiceError, match="missing"):
-        pgen.least_pulse(tmp_path)
+        pgen.read_least_pulse(tmp_path)
 
 
 def test_least_pulse_takes_the_harder_write(tmp_path):
@@ -149,7 +149,7 @@ def test_least_pulse_takes_the_harder_write(tmp_path):
         rows += [f"{level} 1e-12 0", f"{level} 4e-10 1"] + [f"{level} {least + step * 1e-12} 1"
                                                             for step in range(12)]
     (tmp_path / "word_least.txt").write_text("\n".join(rows) + "\n")
-    assert pgen.least_pulse(tmp_path) == pytest.approx(1.5e-10)
+    assert pgen.read_least_pulse(tmp_path) == pytest.approx(1.5e-10)
 
 
 def test_an_unknown_judge_fails():
@@ -188,9 +188,10 @@ def lines_p(lead_p=1.05e-9, lead_pn=1.06e-9, tail_p=0.02e-9, tail_pn=0.03e-9):
 
 def search(tmp_path, sources, judged, low=0.0, high=0.6):
     deck = ["judge test", ".param vdd=1.2 tx=0"] + sources
-    deck += pgen.word_search_control([("toy", {}, "tx", (low, high), judged)], pgen.WORD_PROBES)
-    job = characterise.Job("toy", "\n".join(deck), searches=["toy"])
-    return characterise.run_job(job, tmp_path / "toy")[1]["toy"]
+    deck += jobs.search_control([jobs.Search("toy", {}, "tx", (low, high), judged)], pgen.PROBES, pgen.RUN,
+                                pgen.WORD_STEPS)
+    job = jobs.Job("toy", "\n".join(deck), searches=["toy"])
+    return jobs.run_job(job, tmp_path / "toy")[1]["toy"]
 
 
 # bit 7 falls 100 ps after CLK, and 300 ps less tx later than that

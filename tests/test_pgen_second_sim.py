@@ -278,15 +278,15 @@ def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(tmp_path, leas
             "only to 0.30 V at tt and 0.26 V at ss, so the tables stop at 20 fF"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_the_pulse_swings_into_the_line_of_a_16_bit_word(tmp_path, corner):
-    from enlat import characterise, characterise_pgen
-    known = characterise.corners(str(ROOT / characterise.LIMITS))[corner]
-    sweep = characterise_pgen.PulseSweep(known, ROOT / "build" / "extracted" / "enlat_pgen.spice")
+    from enlat.characterise import jobs, pgen
+    known = jobs.corners(str(ROOT / jobs.LIMITS))[corner]
+    sweep = pgen.PulseSweep(known, ROOT / "build" / "extracted" / "enlat_pgen.spice")
     # the Metal3 of 16 bit pitches and the bits' P pins
     load = 2 * LINE + 16 * pin_capacitance(committed(corner), "enlat_bit", "P")
     job = sweep.job([{"slew": 0.01, "cl": f"{load:.5f}p", "we": 1}])
-    folder, _ = characterise.run_job(job, tmp_path / "run")
+    folder, _ = jobs.run_job(job, tmp_path / "run")
     try:
-        characterise_pgen.pulse_point(folder / "point_0.txt", known["vdd"], load, 0.0)
+        pgen.pulse_point(folder / "point_0.txt", known["vdd"], load, 0.0)
     except spice.SpiceError as error:
         assert "not within 10%" not in str(error), str(error)
         raise

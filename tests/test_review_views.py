@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from enlat import characterise, liberty, spice, verilog
+from enlat import liberty, spice, verilog
+from enlat.characterise import jobs, rport
 from enlat.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +45,7 @@ def test_arc_point_refuses_an_output_still_moving_at_the_end(tmp_path):
     path = tmp_path / "point_0.txt"
     write_wave(path, time, [source, output, current], names)
     with pytest.raises(SpiceError):
-        characterise.arc_point(path, names, VDD, "rise", "rise", 0.1, 12.0)
+        jobs.arc_point(path, names, VDD, "rise", "rise", 0.1, 12.0)
 
 
 @pytest.mark.parametrize("related", ["A", "RWL"])
@@ -71,7 +72,7 @@ def test_release_counts_from_the_driven_level(tmp_path):
     path = tmp_path / "point_0.txt"
     write_wave(path, time, [rwl, rbl, current], ["v(rwl)", "v(rbl)", "i(vdd)"])
     # 0.12 V above the driven level at 1.8 ns, 0.3 ns after RWL's 50% point
-    assert characterise.release_point(path, VDD, "rise") == pytest.approx(0.3, abs=0.005)
+    assert rport.release_point(path, VDD, "rise") == pytest.approx(0.3, abs=0.005)
 
 
 # WAVE FILE HEADERS

@@ -1,0 +1,56 @@
+import argparse
+import json
+import os
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..spice import SpiceError
+from . import bit, jobs, pgen, rport
+
+CELLS = {"enlat_bit": bit.characterise, "enlat_rport": rport.characterise, "enlat_pgen": pgen.characterise}
+
+
+def characterise(chosen, build="build", workers=None):
+    """Every cell at every chosen corner, all at once; one JSON file per corner."""
+    # the cores this process may use, which taskset and CI runners can make fewer than the machine's
+    jobs.SLOTS = threading.BoundedSemaphore(workers or len(os.sched_getaffinity(0)))
+    # the bit's largest load holds at every corner of the specification, Liberty or not
+    every = jobs.corners()
+    with ThreadPoolExecutor(max_workers=len(CELLS) * len(chosen) + len(every)) as pool:
+        loads = [pool.submit(bit.search_q_load, corner, build) for corner in every.values()]
+        futures = {(corner["name"], cell): pool.submit(function, corner, build)
+                   for corner in chosen for cell, function in CELLS.items()}
+        results = {key: future.result() for key, future in futures.items()}
+        largest = min(future.result() for future in loads)
+    written = []
+    for corner in chosen:
+        results[(corner["name"], "enlat_bit")]["max_capacitance"] = largest * 1e12
+        data = {"corner": corner, "thresholds": {"lower": jobs.LOWER * 100, "upper": jobs.UPPER * 100},
+                "cells": [results[(corner["name"], cell)] for cell in CELLS]}
+        out = Path(build) / "characterise" / f"{corner['name']}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(data, indent=1))
+        written.append(out)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="enlat.characterise")
+    parser.add_argument("--corner", action="append", help="default: tt and ss")
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        known = jobs.corners()
+        names = args.corner or ["tt", "ss"]
+        missing = [name for name in names if name not in known]
+        if missing:
+            raise SpiceError(f"no corner {', '.join(missing)} in {jobs.LIMITS}")
+        for out in characterise([known[name] for name in names], args.out, args.jobs):
+            print(f"characterised {out}")
+    except (SpiceError, OSError) as error:
+        print(f"enlat.characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
