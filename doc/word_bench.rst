@@ -114,7 +114,7 @@ From ``signoff run signoff/enlat.toml`` at commit f5e28dd on 2026-12-20, on the 
 
 Falling Q is the slower edge at every corner. It waits for P, which is two gates from CLK, while rising Q waits for PN, one gate from CLK, so PN leads P at bit 7. Writing a 1 needs the longer pulse, because the write PMOS stack is weaker than the NMOS, and for the same reason writing a 1 sets the largest load on Q. The P and PN lines take 42 to 44% of the write energy, and tests/test_word.py holds the measured line energy between a hand figure for the wires alone and one with every gate's full oxide capacitance. The generator loses 16 writes at 2 GHz at ss, where the specification does not ask for 2 GHz.
 
-The driven inputs cost 5 ps of CLK to Q at tt and 13 ps at ss against the ideal 30 ps edges of the previous bench (135 ps and 216 ps, signoff run of commit 00bb1ea), because the buffered CLK is slower at the pin. e_write grows by what the CLK pin costs, 0.95 fJ at tt, and passes its 15 fJ row, which stays in signoff/pending for the sizing loop. e_idle is almost all CLK pin, since the idle word's own supply draws 0.007 fJ a bit and cycle. The DN lines are charged by the column, once for all 16 words, so they are left out of e_write and e_idle. At the 1.32 fF of a DN pin and 50% activity they would add about 0.48 fJ a bit and cycle.
+The driven inputs cost 5 ps of CLK to Q at tt and 13 ps at ss against the ideal 30 ps edges of the previous bench (135 ps and 216 ps, signoff run of commit 00bb1ea), because the buffered CLK is slower at the pin. e_write grows by what the CLK pin costs, 0.95 fJ at tt, and exceeds its 15 fJ row, which stands in signoff/pending for the sizing loop. e_idle is almost all CLK pin, since the idle word's own supply draws 0.007 fJ a bit and cycle. The DN lines are charged by the column, once for all 16 words, so they are left out of e_write and e_idle. At the 1.32 fF of a DN pin and 50% activity they would add about 0.48 fJ a bit and cycle.
 
 The largest load on Q, 4.28 fF at ss, misses the 5 fF row and stays in signoff/pending. In the register file Q drives one read port, whose A pin takes 1.8 fF, and a short wire.
 
