@@ -1,12 +1,3 @@
-"""Verilog models of enlat_bit, enlat_rport and enlat_pgen, their specify values read from the Liberty file.
-
-    python3 -m enlat.verilog [--lib build/lib/enlat_tt.lib] [--out build/verilog]
-
-Each delay is the table entry at 0.04 ns into 2 fF for the bit, into 15 fF
-for the read port and into 18 fF on each line for the generator, and each
-constraint the entry at 0.1 ns on both pins, the worse of rise and fall.
-"""
-
 import argparse
 import sys
 from pathlib import Path
