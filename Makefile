@@ -48,7 +48,7 @@ verilog: lib
 # CLK TO Q OF A WORD THROUGH THE COMMITTED TT LIBERTY
 sta:
 	mkdir -p build/sta
-	sta -no_init -exit benches/word_sta.tcl | tee build/sta/word.rpt
+	sta -no_init -exit benches/word_sta.tcl > build/sta/word.rpt; status=$$?; cat build/sta/word.rpt; exit $$status
 
 check: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
