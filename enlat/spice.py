@@ -4,6 +4,7 @@ import math
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy
@@ -29,28 +30,56 @@ def prepare(folder):
 
 
 def run(folder, deck, ngspice="ngspice", limit=1800):
-    """Run deck text in folder with one thread; return the log text."""
+    """Run deck text in folder with one thread; return the log text.
+
+    The process's own CPU time, user and system, goes to cpu_seconds in the folder.
+    """
     folder = Path(folder)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / "run.log"
     try:
         with open(log, "w") as handle:
-            result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    env=environment, timeout=limit)
+            process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
     except FileNotFoundError:
         raise SpiceError(f"{ngspice} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish; see {log}") from None
+    # wait4 reaps the process with its own resource use, which Popen.wait would not give
+    timer = threading.Timer(limit, process.kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     text = log.read_text(errors="replace")
-    if result.returncode:
-        raise SpiceError(f"ngspice ended with status {result.returncode}; see {log}")
+    if process.returncode < 0:
+        raise SpiceError(f"ngspice did not finish; see {log}")
+    if process.returncode:
+        raise SpiceError(f"ngspice ended with status {process.returncode}; see {log}")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or " error" in lowered or "failed" in lowered:
             raise SpiceError(f"ngspice reported '{line.strip()}'; see {log}")
     return text
+
+
+def cpu_seconds(folder):
+    """CPU time of every ngspice run under folder; a folder without a finished run fails."""
+    decks = sorted(Path(folder).rglob("deck.sp"))
+    if not decks:
+        raise SpiceError(f"no ngspice run under {folder}")
+    total = 0.0
+    for deck in decks:
+        path = deck.parent / "cpu_seconds"
+        try:
+            total += number(path.read_text())
+        except FileNotFoundError:
+            raise SpiceError(f"{deck.parent} has no cpu_seconds: its run did not end") from None
+        except ValueError:
+            raise SpiceError(f"{path} is not a number of seconds") from None
+    return total
 
 
 # WAVEFORMS

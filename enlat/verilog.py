@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .liberty import LibertyError, entry, timing
+from .liberty import LibertyError, entry, timing, values
 
 SLEW = 0.04
 LOADS = {"enlat_bit": 0.002, "enlat_rport": 0.015, "enlat_pgen": 0.018}
@@ -25,6 +25,12 @@ def check(text, cell, pin, related, timing_type):
     group = timing(text, cell, pin, related, timing_type)
     return max(entry(group, "rise_constraint", CONSTRAINT_SLEW, CONSTRAINT_SLEW),
                entry(group, "fall_constraint", CONSTRAINT_SLEW, CONSTRAINT_SLEW))
+
+
+def worst_check(text, cell, pin, related, timing_type):
+    """The largest entry of both constraint tables, for a table without the point at CONSTRAINT_SLEW."""
+    group = timing(text, cell, pin, related, timing_type)
+    return max(values(group, "rise_constraint") + values(group, "fall_constraint"))
 
 
 def bit(text, source):
@@ -94,8 +100,8 @@ endmodule
 def pgen(text, source):
     p_rise, p_fall = pulse_edges(text, "P")
     pn_rise, pn_fall = pulse_edges(text, "PN")
-    setup = check(text, "enlat_pgen", "WE", "CLK", "setup_rising")
-    hold = check(text, "enlat_pgen", "WE", "CLK", "hold_rising")
+    setup = worst_check(text, "enlat_pgen", "WE", "CLK", "setup_rising")
+    hold = worst_check(text, "enlat_pgen", "WE", "CLK", "hold_rising")
     widths = timing(text, "enlat_pgen", "CLK", "CLK", "min_pulse_width")
     high = entry(widths, "rise_constraint", CONSTRAINT_SLEW)
     low = entry(widths, "fall_constraint", CONSTRAINT_SLEW)

@@ -298,12 +298,16 @@ def test_each_search_judges_q_against_the_dn_it_wrote(tmp_path, monkeypatch):
     kinds = {}
     for search in found:
         kind, edge = search.name.split("_")[:2]
-        point, measure, decision = search.point, search.judge[0], search.judge[-1]
+        point = {words[1]: float(words[3]) for words in map(str.split, search.point)}
+        measure, decision = search.judge[0], search.judge[-1]
         # a hold is judged from P's fall on, the others at the end
         if kind == "hold":
-            assert f"from={1.5 + point['wp'] * 1e9:.6g}n" in measure, search.name
+            assert "from=$&watch" in measure, search.name
+            watch = next(line for line in search.apply if line.startswith("let watch"))
+            fall = next(line for line in search.apply if line.startswith("let p_at")).split()[-1]
+            assert float(watch.split()[-1]) == pytest.approx(float(fall) + point["wp"]), search.name
         else:
-            assert "find v(q) at=" in measure, search.name
+            assert "v(q)[length(v(q)) - 1]" in measure, search.name
         kinds[(kind, edge)] = kinds.get((kind, edge), 0) + 1
         # Q ends as the complement of the DN that the pulse saw
         written_high = " gt " in decision
@@ -311,7 +315,8 @@ def test_each_search_judges_q_against_the_dn_it_wrote(tmp_path, monkeypatch):
         moved = {"setup": (point["n0"], point["n1"]), "hold": (point["n1"], point["n2"])}.get(kind)
         if moved:
             assert moved == ((0, 1) if edge == "rise" else (1, 0)), search.name
-        assert search.param == {"setup": "tsu", "hold": "th", "width": "wp"}[kind]
+        searched = {"setup": "dn_at", "hold": "dn_back", "width": "wp"}[kind]
+        assert any(line.startswith(f"let {searched} =") and "value" in line for line in search.apply), search.name
     count = len(bit.CONSTRAINT_SLEWS)
     assert kinds == {("setup", "rise"): count ** 2, ("setup", "fall"): count ** 2, ("hold", "rise"): count ** 2,
                      ("hold", "fall"): count ** 2, ("width", "rise"): count, ("width", "fall"): count}
@@ -470,14 +475,14 @@ def test_release_before_rwl_is_half_way_is_a_negative_delay(tmp_path):
 
 
 def test_a_watched_search_judges_the_extreme_after_its_start():
-    assert jobs.level_judge("q", 1.2, 4.5, True, 1.81) == [
-        "meas tran qend min v(q) from=1.81n to=4.5n", "let ok = qend gt 0.6"]
-    assert jobs.level_judge("q", 1.2, 4.5, False, 1.81) == [
-        "meas tran qend max v(q) from=1.81n to=4.5n", "let ok = qend lt 0.6"]
+    assert jobs.level_judge("q", 1.2, True, "watch") == [
+        "meas tran qend min v(q) from=$&watch", "let ok = qend gt 0.6"]
+    assert jobs.level_judge("q", 1.2, False, "watch") == [
+        "meas tran qend max v(q) from=$&watch", "let ok = qend lt 0.6"]
 
 
-def test_an_unwatched_search_judges_the_end():
-    assert jobs.level_judge("q", 1.2, 4.5, True) == ["meas tran qend find v(q) at=4.5n", "let ok = qend gt 0.6"]
+def test_an_unwatched_search_judges_the_last_sample():
+    assert jobs.level_judge("q", 1.2, True) == ["let qend = v(q)[length(v(q)) - 1]", "let ok = qend gt 0.6"]
 
 
 # LARGEST LOAD ON Q OVER THE CORNERS
@@ -496,3 +501,110 @@ def test_the_bit_takes_the_least_load_over_every_corner(tmp_path, monkeypatch, l
     for path in written:
         cells = json.loads(path.read_text())["cells"]
         assert cells[0]["max_capacitance"] == pytest.approx(4.2e-3)
+
+
+# BISECTIONS WITH AND WITHOUT A GUESS
+# A toy whose run passes once the searched param tx is above 290 ps.
+
+TOY = ["toy search", ".param tx=0", "bq q 0 v = {tx > 2.9e-10 ? 1.2 : 0}", "rq q 0 1k"]
+
+
+def toy_search(tmp_path, searches, tolerance=(1.0, 0.0)):
+    deck = TOY + jobs.search_control(searches, ["v(q)"], ["tran 10p 0.1n"], tolerance)
+    folder, found = jobs.run_job(jobs.Job("toy", "\n".join(deck), searches=[one.name for one in searches]),
+                                 tmp_path / "toy")
+    runs = (folder / "run.log").read_text().count("Initial Transient Solution")
+    return found, runs
+
+
+def toy(name, span=(0.0, 0.6), guess=None, window=None):
+    return jobs.Search(name, [], ["alterparam tx = $&value", "reset"], span, jobs.level_judge("q", 1.2, True),
+                       guess, window)
+
+
+def test_a_search_without_a_guess_ends_within_a_picosecond_above_the_boundary(tmp_path):
+    found, _ = toy_search(tmp_path, [toy("plain")])
+    assert 0.29 <= found["plain"] <= 0.291
+
+
+@pytest.mark.parametrize("guess", ["2.8e-10", "1e-10", "5e-10", "7e-10", "-1e-9"],
+                         ids=["close", "below", "above", "past_the_high_end", "past_the_low_end"])
+def test_a_guess_close_or_far_finds_the_same_boundary(tmp_path, guess):
+    found, _ = toy_search(tmp_path, [toy("guessed", guess=guess, window=0.05)])
+    assert 0.29 <= found["guessed"] <= 0.291
+
+
+def test_a_close_guess_takes_fewer_runs_than_none(tmp_path):
+    _, plain = toy_search(tmp_path / "plain", [toy("plain")])
+    _, close = toy_search(tmp_path / "close", [toy("close", guess="2.85e-10", window=0.02)])
+    assert close < plain - 2
+
+
+def test_a_guess_from_an_earlier_result(tmp_path):
+    found, _ = toy_search(tmp_path, [toy("first"), toy("second", guess="r_first", window=0.01)])
+    assert found["second"] == pytest.approx(found["first"], abs=0.001)
+
+
+@pytest.mark.parametrize("guess", [None, "2e-10"])
+def test_a_boundary_beyond_the_range_is_no_result(tmp_path, guess):
+    with pytest.raises(SpiceError, match="did not bracket"):
+        toy_search(tmp_path, [toy("short", span=(0.0, 0.25), guess=guess, window=None if guess is None else 0.02)])
+
+
+@pytest.mark.parametrize("share, room", [(0.0, 1e-3), (0.05, 0.0145)])
+def test_a_bisection_stops_once_its_bracket_is_within_the_larger_tolerance(tmp_path, share, room):
+    deck = TOY + jobs.search_control([toy("plain")], ["v(q)"], ["tran 10p 0.1n"], (1.0, share))
+    folder = jobs.spice.prepare(tmp_path / "toy")
+    log = jobs.spice.run(folder, "\n".join(deck))
+    low, high = (float(word) * 1e9 for word in next(line for line in log.splitlines()
+                                                    if line.startswith("result")).split()[2:])
+    # one halving more would have been within half the room
+    assert room / 2 < high - low <= room * 1.0001
+
+
+def test_guesses_follow_the_rows_and_columns_of_a_table():
+    names = [["a0", "a1"], ["b0", "b1"]]
+    found = jobs.guesses(names, 0.15, 0.03)
+    assert found["a0"] == (None, None)
+    assert found["a1"] == ("r_a0", 0.15) and found["b0"] == ("r_a0", 0.15)
+    assert found["b1"] == ("r_a1 + r_b0 - r_a0", 0.03)
+    assert jobs.guesses(names, 0.15, 0.03, fresh=("a1",))["a1"] == (None, None)
+
+
+# CPU TIME OF THE RUNS
+
+def test_a_run_records_its_own_cpu_time(tmp_path):
+    folder = spice.prepare(tmp_path / "run")
+    spice.run(folder, "cpu\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    assert 0 <= spice.cpu_seconds(tmp_path) < 60
+
+
+def test_cpu_time_adds_up_every_run_below_a_folder(tmp_path):
+    for name, seconds in (("one", "1.5"), ("two/deep", "2.25")):
+        (tmp_path / name).mkdir(parents=True)
+        (tmp_path / name / "deck.sp").write_text("title\n.end\n")
+        (tmp_path / name / "cpu_seconds").write_text(seconds + "\n")
+    assert spice.cpu_seconds(tmp_path) == pytest.approx(3.75)
+
+
+@pytest.mark.parametrize("written", [None, "1.5 s", "nan"], ids=["missing", "garbled", "not_finite"])
+def test_cpu_time_of_an_unfinished_or_garbled_run_fails(tmp_path, written):
+    (tmp_path / "deck.sp").write_text("title\n.end\n")
+    if written is not None:
+        (tmp_path / "cpu_seconds").write_text(written)
+    with pytest.raises(SpiceError):
+        spice.cpu_seconds(tmp_path)
+
+
+def test_cpu_time_of_a_folder_without_runs_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no ngspice run"):
+        spice.cpu_seconds(tmp_path)
+
+
+def test_a_run_past_its_limit_is_stopped_and_fails(tmp_path):
+    script = tmp_path / "slow-ngspice"
+    script.write_text("#!/bin/sh\nsleep 30\n")
+    script.chmod(0o755)
+    folder = spice.prepare(tmp_path / "run")
+    with pytest.raises(SpiceError, match="did not finish"):
+        spice.run(folder, "title\n.end\n", ngspice=str(script), limit=0.5)

@@ -116,10 +116,10 @@ def test_clk_capacitance_is_the_larger_of_its_two_states(tmp_path, first, second
 # TABLES
 
 def test_a_constraint_table_with_a_missing_search_fails():
-    found = {f"setup_rise_{i}_{j}": 0.1 for i in range(3) for j in range(3)}
-    assert jobs.constraint(found, "setup", "rise", pgen.WE_SLEWS, pgen.CLK_SLEWS)["values"][2][2] == 0.1
-    del found["setup_rise_2_1"]
-    with pytest.raises(SpiceError, match="setup_rise_2_1"):
+    found = {f"setup_rise_{i}_{j}": 0.1 for i in range(2) for j in range(2)}
+    assert jobs.constraint(found, "setup", "rise", pgen.WE_SLEWS, pgen.CLK_SLEWS)["values"][1][1] == 0.1
+    del found["setup_rise_1_0"]
+    with pytest.raises(SpiceError, match="setup_rise_1_0"):
         jobs.constraint(found, "setup", "rise", pgen.WE_SLEWS, pgen.CLK_SLEWS)
 
 
@@ -188,8 +188,8 @@ def lines_p(lead_p=1.05e-9, lead_pn=1.06e-9, tail_p=0.02e-9, tail_pn=0.03e-9):
 
 def search(tmp_path, sources, judged, low=0.0, high=0.6):
     deck = ["judge test", ".param vdd=1.2 tx=0"] + sources
-    deck += jobs.search_control([jobs.Search("toy", {}, "tx", (low, high), judged)], pgen.PROBES, pgen.RUN,
-                                pgen.WORD_STEPS)
+    toy = jobs.Search("toy", ["let ref = 0"], ["alterparam tx = $&value", "reset"], (low, high), judged)
+    deck += jobs.search_control([toy], pgen.PROBES, ["tran 10p 3.0n"], (1.0, 0.0))
     job = jobs.Job("toy", "\n".join(deck), searches=["toy"])
     return jobs.run_job(job, tmp_path / "toy")[1]["toy"]
 

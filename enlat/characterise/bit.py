@@ -3,16 +3,20 @@ from pathlib import Path
 from .. import spice, word
 from ..spice import SpiceError
 from .jobs import (BENCH, RAMP, Job, Search, Sweep, area, bench_job, capacitance, cell_header, constraint, extracted,
-                   leakage_job, level_judge, parse_leakage, pwl, refine, run_all, run_job, search_control, step,
-                   sweep_control, sweep_points, switching_energy)
+                   guesses, leakage_job, level_judge, parse_leakage, pwl, refine, run_all, run_job, search_control,
+                   set_params, step, sweep_control, sweep_points, switching_energy)
 
 SLEWS = [0.01, 0.04, 0.1, 0.25, 0.6]     # ns, 20-80%
 LOADS = [0.0005, 0.002, 0.005, 0.012, 0.03]         # pF on Q
 CONSTRAINT_SLEWS = [0.01, 0.1, 0.4]      # ns, data and enable
-SEARCH_STEPS = 14                        # bisection steps, 0.06 ps resolution on 1 ns
+TOLERANCE = (1.0, 0.05)                  # ps and share of the value within which a bisection stops
+WINDOW, NEAR = 0.15, 0.05                # ns either side of a guess from one and from three neighbours
+STEP = 5                                 # ps, the longest time step of the arc runs and searches
 SEARCH_RANGE = {"setup": (-0.3, 1.2), "hold": (-0.6, 0.4), "width": (0.0, 1.0)}   # ns
 FLAT_TOP = 0.3                           # ns of P held high in setup and hold runs
-JUDGE_TIME = 4.5                         # ns
+SET_END = 0.25e-9                        # s, the set pulse of Q is over
+DN_LEAD = 0.5e-9                         # s by which DN moves ahead of P in hold and width runs
+SETTLE = 0.8e-9                          # s from the last edge to the end of a run
 LEAKAGE = ["!P&!DN&!Q", "!P&DN&!Q", "!P&!DN&Q", "!P&DN&Q", "P&DN&!Q", "P&!DN&Q"]
 INSTANCE = "xdut DN P PN Q VDD VSS enlat_bit"
 
@@ -31,8 +35,10 @@ def sweeps(corner, netlist):
         "vp P 0 {vdd}", "vpn PN 0 0",
         INSTANCE, "cl Q 0 {cl}"]
     stop = 1.0 + max(SLEWS) * RAMP + 2.0
-    return [Sweep("p_q", enable, ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("rise", "fall")}, stop),
-            Sweep("dn_q", data, ["v(dn)", "v(q)", "i(vdd)"], "dv", {1: ("fall", "rise"), 0: ("rise", "fall")}, stop)]
+    return [Sweep("p_q", enable, ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("rise", "fall")}, stop,
+                  STEP),
+            Sweep("dn_q", data, ["v(dn)", "v(q)", "i(vdd)"], "dv", {1: ("fall", "rise"), 0: ("rise", "fall")}, stop,
+                  STEP)]
 
 
 def search_jobs(corner, netlist, slews):
@@ -40,15 +46,17 @@ def search_jobs(corner, netlist, slews):
 
     P and DN are B-sources built from straight ramps, so that each edge keeps its
     50% point where it is set however short the pulse. P first sets Q to !n0
-    until 0.2 ns, then rises at 1.5 ns and falls wp later. DN moves from n0 to n1
-    tsu before P falls and to n2 th after it. Tables are named by DN's edge.
+    until 0.2 ns, then rises at p_at and falls wp later. DN moves from n0 to n1
+    at dn_at and to n2 at dn_back. Each run places these edges as early as its
+    value allows and ends SETTLE after the last of them. Tables are named by
+    DN's edge.
     """
-    params = {"sd": 0.04, "sp": 0.04, "n0": 0, "n1": 1, "n2": 1, "tsu": 1.4e-9, "th": 2e-9, "wp": 0.4e-9}
-    fall = "1.5e-9+wp"
+    params = {"sd": 0.04, "sp": 0.04, "n0": 0, "n1": 1, "n2": 1, "p_at": 1e-9, "wp": 0.4e-9, "dn_at": 0.5e-9,
+              "dn_back": 2e-9}
     p_wave = (f"{{vdd}} * (1 - {step('0.2e-9', 0.01)}"
-              f" + min({step('1.5e-9', '{sp}')}, 1 - {step('{' + fall + '}', '{sp}')}))")
-    dn_wave = (f"{{vdd}} * ({{n0}} + ({{n1}}-{{n0}}) * {step('{' + fall + '-tsu}', '{sd}')}"
-               f" + ({{n2}}-{{n1}}) * {step('{' + fall + '+th}', '{sd}')})")
+              f" + min({step('{p_at}', '{sp}')}, 1 - {step('{p_at+wp}', '{sp}')}))")
+    dn_wave = (f"{{vdd}} * ({{n0}} + ({{n1}}-{{n0}}) * {step('{dn_at}', '{sd}')}"
+               f" + ({{n2}}-{{n1}}) * {step('{dn_back}', '{sd}')})")
     lines = cell_header("enlat_bit characterisation at " + corner["name"], corner, [netlist], params) + [
         f"bp P 0 v = {p_wave}", "bpn PN 0 v = {vdd} - v(P)", f"bdn DN 0 v = {dn_wave}",
         INSTANCE, f"cl Q 0 {LOADS[0]}p"]
@@ -56,30 +64,67 @@ def search_jobs(corner, netlist, slews):
     tables = {}
     for value in (1, 0):
         edge = "rise" if value else "fall"
-        for i, sd in enumerate(slews):
-            for j, sp in enumerate(slews):
-                # a slow P needs its whole ramp on top of the flat top to write at ss
-                wp = (FLAT_TOP + sp * RAMP) * 1e-9
-                # setup: Q goes from value to !value only if DN came early enough
-                point = {"sd": sd, "sp": sp, "wp": wp, "n0": 1 - value, "n1": value, "n2": value, "th": 2e-9}
-                tables.setdefault(f"setup_{edge}", []).append(Search(
-                    f"setup_{edge}_{i}_{j}", point, "tsu", SEARCH_RANGE["setup"],
-                    level_judge("q", vdd, JUDGE_TIME, not value)))
-                # hold: DN written as !value, then moves to value; Q must stay value
-                point = {"sd": sd, "sp": sp, "wp": wp, "n0": value, "n1": 1 - value, "n2": value,
-                         "tsu": wp + 1.0e-9}
-                tables.setdefault(f"hold_{edge}", []).append(Search(
-                    f"hold_{edge}_{i}_{j}", point, "th", SEARCH_RANGE["hold"],
-                    level_judge("q", vdd, JUDGE_TIME, bool(value), 1.5 + wp * 1e9)))
+        for kind in ("setup", "hold"):
+            names = [[f"{kind}_{edge}_{i}_{j}" for j in range(len(slews))] for i in range(len(slews))]
+            guessed = guesses(names, WINDOW, NEAR)
+            for i, sd in enumerate(slews):
+                for j, sp in enumerate(slews):
+                    # a slow P needs its whole ramp on top of the flat top to write at ss
+                    wp = (FLAT_TOP + sp * RAMP) * 1e-9
+                    if kind == "setup":
+                        # Q goes from value to !value only if DN came early enough
+                        point = {"sd": sd, "sp": sp, "wp": wp, "n0": 1 - value, "n1": value, "n2": value}
+                        apply, judge = setup_run(sd, sp, wp), level_judge("q", vdd, not value)
+                    else:
+                        # DN written as !value, then moves to value; Q must stay value
+                        point = {"sd": sd, "sp": sp, "wp": wp, "n0": value, "n1": 1 - value, "n2": value}
+                        apply, judge = hold_run(sd, sp, wp), level_judge("q", vdd, bool(value), "watch")
+                    tables.setdefault(f"{kind}_{edge}", []).append(Search(
+                        names[i][j], set_params(point), apply, SEARCH_RANGE[kind], judge, *guessed[names[i][j]]))
+        names = [[f"width_{edge}_{j}" for j in range(len(slews))]]
+        guessed = guesses(names, WINDOW, NEAR)
         for j, sp in enumerate(slews):
-            point = {"sd": 0.04, "sp": sp, "n0": 1 - value, "n1": value, "n2": value, "tsu": 1.0e-9, "th": 2e-9}
+            point = {"sd": 0.04, "sp": sp, "n0": 1 - value, "n1": value, "n2": value}
             tables.setdefault("width", []).append(Search(
-                f"width_{edge}_{j}", point, "wp", SEARCH_RANGE["width"],
-                level_judge("q", vdd, JUDGE_TIME, not value)))
-    run = ["reset", f"tran 0.5p {JUDGE_TIME + 0.1}n 0 2p"]
-    return [Job(name, "\n".join(lines + search_control(searches, ["v(q)"], run, SEARCH_STEPS)),
+                names[0][j], set_params(point), width_run(0.04, sp), SEARCH_RANGE["width"],
+                level_judge("q", vdd, not value), *guessed[names[0][j]]))
+    run = [f"tran 0.5p $&finish 0 {STEP}p"]
+    return [Job(name, "\n".join(lines + search_control(searches, ["v(q)"], run, TOLERANCE)),
                 searches=[search.name for search in searches])
             for name, searches in tables.items()]
+
+
+def half(slew):
+    return slew * RAMP / 2 * 1e-9
+
+
+def timed(**times):
+    """Control lines that set the edge times, each given as an expression of `value`, and reset."""
+    lines = [f"let {name} = {expression}" for name, expression in times.items() if name != expression]
+    return lines + [f"alterparam {name} = $&{name}" for name in times if name != "finish"] + ["reset"]
+
+
+def setup_run(sd, sp, wp):
+    # P rises once the set pulse is over, or later where DN must move tsu before P falls
+    lines = [f"let p_at = {SET_END + half(sp):.6g}", f"let later = {SET_END + half(sd) - wp:.6g} + value",
+             "if later gt p_at", "  let p_at = later", "end"]
+    return lines + timed(p_at="p_at", dn_at=f"p_at + {wp:.6g} - value",
+                         finish=f"p_at + {wp + half(sp) + SETTLE:.6g}")
+
+
+def hold_run(sd, sp, wp):
+    # DN moves to n1 DN_LEAD before P rises and back th after P falls; Q is watched from P's fall
+    p_at = SET_END + max(half(sp), half(sd)) + DN_LEAD
+    fall = p_at + wp
+    lines = [f"let watch = {fall:.6g}"]
+    return lines + timed(p_at=f"{p_at:.6g}", dn_at=f"{p_at - DN_LEAD:.6g}", dn_back=f"{fall:.6g} + value",
+                         finish=f"{fall + half(sd) + SETTLE:.6g} + value * (value gt 0)")
+
+
+def width_run(sd, sp):
+    p_at = SET_END + max(half(sp), half(sd)) + DN_LEAD
+    return timed(p_at=f"{p_at:.6g}", dn_at=f"{p_at - DN_LEAD:.6g}", wp="value",
+                 finish=f"{p_at + half(sp) + SETTLE:.6g} + value")
 
 
 def pin_job(corner, netlist):

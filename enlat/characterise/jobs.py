@@ -78,58 +78,105 @@ def pwl(name, node, events, slew=PIN_SLEW, window=(0.9e-9, 4.5e-9)):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def sweep_control(points, probes, tstop):
+def sweep_control(points, probes, tstop, step=2):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
     for index, point in enumerate(points):
         lines += [f"alterparam {name} = {value}" for name, value in point.items()]
-        lines += ["reset", f"tran 0.5p {tstop}n 0 2p",
+        lines += ["reset", f"tran 0.5p {tstop}n 0 {step}p",
                   f"wrdata point_{index}.txt {' '.join(probes)}", "destroy all"]
     return lines + [".endc", ".end", ""]
 
 
 class Search:
-    """One bisection: a point's parameters, the searched one and its range in ns, and the judge.
+    """One bisection: control lines that set up its point, lines that apply the value held in the vector
+    `value`, the range in ns, and judge lines that leave 1 in `ok` where a run passes.
 
-    judge holds ngspice lines that leave 1 in `ok` where the run passes. A
-    larger value of the param passes, so the low end must fail and the high end pass.
+    A larger value passes, so the low end must fail and the high end pass. A
+    search with a guess, an expression of earlier results r_NAME in s, first
+    tries a bracket of window ns either side of it.
     """
 
-    def __init__(self, name, point, param, span, judge):
-        self.name, self.point, self.param, self.span, self.judge = name, point, param, span, judge
+    def __init__(self, name, point, apply, span, judge, guess=None, window=None):
+        self.name, self.point, self.apply, self.span, self.judge = name, point, apply, span, judge
+        self.guess, self.window = guess, window
 
 
-def search_control(searches, probes, run, steps):
-    """Bisections in one ngspice process, the high end of each first, so that its run can set a reference.
+def set_params(point):
+    return [f"alterparam {key} = {value}" for key, value in point.items()]
 
-    Both ends are echoed, so that a search that did not bracket its boundary is
-    seen by the caller and not taken as a figure. `ref` is zeroed before each
-    search for judges that compare with the passing end.
+
+def guesses(names, window, near, fresh=()):
+    """(guess, window) for each search of a table laid out as rows of names.
+
+    A search takes the result of its neighbour before it in its row or column
+    within window, and one with both neighbours the plane through three
+    results within near. Searches named in fresh, and the first, take none.
     """
+    found = {}
+    for i, row in enumerate(names):
+        for j, name in enumerate(row):
+            if name in fresh or i == j == 0:
+                found[name] = (None, None)
+            elif i and j:
+                found[name] = (f"r_{names[i - 1][j]} + r_{row[j - 1]} - r_{names[i - 1][j - 1]}", near)
+            else:
+                found[name] = (f"r_{names[i - 1][j] if i else row[j - 1]}", window)
+    return found
+
+
+def search_control(searches, probes, run, tolerance):
+    """Bisections in one ngspice process, each stopped once its bracket is within tolerance.
+
+    tolerance is (ps, share): the bracket may be no wider than the larger of
+    the two, the share taken of the passing end. Without a guess the high end
+    runs first, so that its run can set a reference in `ref`. The ends of the
+    final bracket are echoed as tested, so that a search that did not bracket
+    its boundary is seen by the caller and not taken as a figure.
+    """
+    least, share = tolerance
     lines = [".control", "save " + " ".join(probes), "setplot const"]
     for search in searches:
         low, high = search.span
-        lines += ["let ref = 0"] + [f"alterparam {key} = {value}" for key, value in search.point.items()]
-        for end, value in (("high", high), ("low", low)):
-            lines += [f"alterparam {search.param} = {value}e-9"] + run + search.judge
-            lines += [f"echo \"end {search.name} {end} $&ok\"", "destroy all"]
-        lines += [f"let lo = {low}e-9", f"let hi = {high}e-9", "let step = 0",
-                  f"while step < {steps}", "  let mid = (lo + hi) / 2", f"  alterparam {search.param} = $&mid"]
-        lines += ["  " + line for line in run + search.judge]
-        lines += ["  if ok", "    let const.hi = const.mid", "  else", "    let const.lo = const.mid", "  end",
-                  "  destroy all", "  let step = step + 1", "end", f"echo \"result {search.name} $&lo $&hi\""]
+        trial = search.apply + run + search.judge
+        lines += search.point + [f"let lo = {low}e-9", f"let hi = {high}e-9"]
+        if search.guess is None:
+            for end in ("hi", "lo"):
+                lines += [f"let value = {end}"] + trial
+                lines += [f"echo \"end {search.name} {'high' if end == 'hi' else 'low'} $&ok\"", "destroy all"]
+        else:
+            lines += ["let hi_known = 0", "let lo_known = 0", f"let centre = {search.guess}"]
+            for side, beyond in (("+", "lt hi"), ("-", "gt lo")):
+                lines += [f"let value = centre {side} {search.window}e-9", f"if value {beyond}"]
+                lines += ["  " + line for line in trial]
+                lines += ["  if ok", "    let const.hi = const.value", "    let const.hi_known = 1", "  else",
+                          "    let const.lo = const.value", "    let const.lo_known = 1", "  end", "  destroy all",
+                          "end"]
+            for end, known, failed in (("hi", "hi_known", "high"), ("lo", "lo_known", "low")):
+                lines += [f"if {known} eq 0", f"  let value = {end}"] + ["  " + line for line in trial]
+                lines += [f"  echo \"end {search.name} {failed} $&ok\"", "  destroy all", "else",
+                          f"  echo \"end {search.name} {failed} {1 if end == 'hi' else 0}\"", "end"]
+        lines += [*_room(least, share), "while hi - lo gt room", "  let value = (lo + hi) / 2"]
+        lines += ["  " + line for line in trial]
+        lines += ["  if ok", "    let const.hi = const.value", "  else", "    let const.lo = const.value", "  end",
+                  "  destroy all"] + ["  " + line for line in _room(least, share)]
+        lines += ["end", f"echo \"result {search.name} $&lo $&hi\"", f"let r_{search.name} = hi"]
     return lines + [".endc", ".end", ""]
 
 
-def level_judge(node, vdd, at, written_high, watch=None):
+def _room(least, share):
+    return [f"let room = {share} * abs(hi)", f"if room lt {least}e-12", f"  let room = {least}e-12", "end"]
+
+
+def level_judge(node, vdd, written_high, watch=None):
     """`ok` where node ends above half the supply (written_high) or below it.
 
-    With watch, a time in ns, the level may not cross half the supply even for
-    a moment from then on.
+    With watch, the name of a vector holding a time, the level may not cross
+    half the supply even for a moment from then on.
     """
     if watch is None:
-        measure = f"meas tran qend find v({node}) at={at}n"
+        measure = f"let qend = v({node})[length(v({node})) - 1]"
     else:
-        measure = f"meas tran qend {'min' if written_high else 'max'} v({node}) from={watch:.6g}n to={at}n"
+        measure = f"meas tran qend {'min' if written_high else 'max'} v({node}) from=$&{watch}"
     return [measure, f"let ok = qend {'gt' if written_high else 'lt'} {vdd / 2}"]
 
 
@@ -292,12 +339,12 @@ def switching_energy(time, current, vdd, start, leak_pw):
 class Sweep:
     """One arc table's deck, what it probes, and which edges its key selects."""
 
-    def __init__(self, name, lines, probes, key, edges, stop):
+    def __init__(self, name, lines, probes, key, edges, stop, step=2):
         self.name, self.lines, self.probes, self.key = name, lines, probes, key
-        self.edges, self.stop = edges, stop
+        self.edges, self.stop, self.step = edges, stop, step
 
     def job(self, points, suffix=""):
-        deck = "\n".join(self.lines + sweep_control(points, self.probes, self.stop))
+        deck = "\n".join(self.lines + sweep_control(points, self.probes, self.stop, self.step))
         return Job(self.name + suffix, deck, len(points))
 
     def entry(self, path, point, vdd, leak_pw):

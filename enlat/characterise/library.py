@@ -6,6 +6,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import spice
 from ..spice import SpiceError
 from . import bit, jobs, pgen, rport
 
@@ -36,6 +37,16 @@ def characterise(chosen, build="build", workers=None):
     return written
 
 
+def cpu_times(chosen, build="build"):
+    """CPU seconds of each characterised cell at each chosen corner, and of the load search at every corner."""
+    folder = Path(build) / "characterise"
+    found = {corner["name"]: {cell: spice.cpu_seconds(folder / corner["name"] / cell) for cell in CELLS}
+             for corner in chosen}
+    for corner in jobs.corners():
+        found.setdefault(corner, {})["q_load"] = spice.cpu_seconds(folder / corner / "q_load")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enlat.characterise")
     parser.add_argument("--corner", action="append", help="default: tt and ss")
@@ -48,8 +59,13 @@ def main(argv=None):
         missing = [name for name in names if name not in known]
         if missing:
             raise SpiceError(f"no corner {', '.join(missing)} in {jobs.LIMITS}")
-        for out in characterise([known[name] for name in names], args.out, args.jobs):
+        chosen = [known[name] for name in names]
+        for out in characterise(chosen, args.out, args.jobs):
             print(f"characterised {out}")
+        cpu = cpu_times(chosen, args.out)
+        (Path(args.out) / "characterise" / "cpu.json").write_text(json.dumps(cpu, indent=1))
+        for corner, cells in cpu.items():
+            print(f"CPU at {corner}: " + ", ".join(f"{cell} {seconds:.0f} s" for cell, seconds in cells.items()))
     except (SpiceError, OSError) as error:
         print(f"enlat.characterise: {error}", file=sys.stderr)
         return 1

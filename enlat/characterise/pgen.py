@@ -6,23 +6,24 @@ import numpy
 from .. import spice, word
 from ..spice import SpiceError
 from .jobs import (BENCH, RAMP, SETTLED, Job, Search, Sweep, area, bench_job, capacitance, cell_header, constraint,
-                   extracted, leakage_job, load, parse_leakage, pwl, refine, run_all, search_control, step,
+                   extracted, guesses, leakage_job, load, parse_leakage, pwl, refine, run_all, search_control,
                    sweep_control, sweep_points, switching_energy)
 
 SLEWS = [0.01, 0.04, 0.1, 0.25]         # ns on CLK, 20-80%
 LOADS = [0.004, 0.008, 0.012, 0.018, 0.02]          # pF on each of P and PN
 SWING = 0.1                              # share of the supply each line must come within of its far rail
-WE_SLEWS = [0.01, 0.1, 0.4]              # ns at the word
-CLK_SLEWS = [0.01, 0.1, 0.25]            # ns at the word, within the CLK transitions the arcs cover
+WE_SLEWS = [0.01, 0.4]                   # ns at the word
+CLK_SLEWS = [0.01, 0.25]                 # ns at the word, within the CLK transitions the arcs cover
+WIDTH_SLEWS = [0.01, 0.1, 0.25]          # ns of CLK in the width runs
 LINE_LOAD = 0.02                         # pF on P and PN in the pin runs
 STATES = ["!CLK&WE", "!CLK&!WE", "CLK&WE", "CLK&!WE"]
 EDGES = {"p": ("rise", "fall"), "pn": ("fall", "rise")}     # each output's leading and trailing edge
-WORD_STEPS = 10                          # bisection steps, 1.2 ps on 1.2 ns
+TOLERANCE = (1.0, 0.05)                  # ps and share of the value within which a bisection stops
+WINDOW, NEAR = 0.15, 0.03                # ns either side of a guess from one and from three neighbours
 WORD_RANGE = (-0.6, 0.6)                 # ns, WE from CLK rising
 WIDTH_RANGE = (0.0, 0.8)                 # ns, CLK high or low
-CLK_EDGE = 1.5                           # ns, the judged rising CLK in the WE runs
-WIDTH_EDGE = 1.0                         # ns, the edge that starts the judged phase in the width runs
-STOP = 3.0                               # ns
+LEAD = 0.05                              # ns from the start of a run to the first edge
+AFTER = 1.0                              # ns from the judged rising CLK to the end of a run
 INSTANCE = "xdut CLK WE P PN VDD VSS enlat_pgen"
 
 
@@ -141,12 +142,12 @@ def word_netlist(bench=BENCH):
     return [wires.group(0), "vword vdd_word 0 {vdd}"] + lines + [body, f".ic {levels}"]
 
 
-def judge(kind, vdd, least=None):
+def judge(kind, vdd, least=None, reference="ref"):
     """ngspice lines that leave 1 or 0 in `ok` after a run of the word.
 
     write: every bit has flipped to within word.FULL of its rail, and bit 7's Q
-    fell no later after CLK rose than word.GROWTH times the reference in
-    const.ref. quiet: no Q crossed half the supply. margin: the time with P
+    fell no later after CLK rose than word.GROWTH times the reference, which
+    the first written run sets where it is zero. quiet: no Q crossed half the supply. margin: the time with P
     above half and PN below it at bit 7 is at least word.MARGIN times the least pulse.
     """
     half = vdd / 2
@@ -161,8 +162,8 @@ def judge(kind, vdd, least=None):
         return ["let last = length(time) - 1", "let ok = " + " * ".join(terms), "if ok",
                 f"  meas tran tclk when v(clk)={half} rise=1",
                 f"  meas tran tq when v(q7)={half} fall=1",
-                "  let delay = tq - tclk", "  if const.ref eq 0", "    let const.ref = delay", "  end",
-                f"  let ok = delay le {word.GROWTH} * const.ref", "end"]
+                "  let delay = tq - tclk", f"  if const.{reference} eq 0", f"    let const.{reference} = delay",
+                "  end", f"  let ok = delay le {word.GROWTH} * const.{reference}", "end"]
     if kind == "margin":
         return ["let ok = 0", "let p_peak = vecmax(v(p7))", "let pn_least = vecmin(v(pn7))",
                 f"if (p_peak gt {half}) & (pn_least lt {half})",
@@ -176,51 +177,87 @@ def judge(kind, vdd, least=None):
 
 PROBES = ["v(clk)", "v(p7)", "v(pn7)"] + [f"v(q{bit})" for bit in range(word.BITS)]
 # a longer step than 10 ps moves the bit's CLK-to-Q, and with it the boundary, by several ps
-RUN = ["reset", f"tran 10p {STOP}n"]
+RUN = ["tran 10p $&finish"]
 
 
-def word_deck(corner, netlists, params, sources, searches):
-    lines = cell_header("enlat word characterisation at " + corner["name"], corner, netlists, params) + sources
-    return "\n".join(lines + word_netlist() + search_control(searches, PROBES, RUN, WORD_STEPS))
+def word_deck(corner, netlists, sources, searches):
+    lines = cell_header("enlat word characterisation at " + corner["name"], corner, netlists, {}) + sources
+    return "\n".join(lines + word_netlist() + search_control(searches, PROBES, RUN, TOLERANCE))
+
+
+def half_ramp(name, slew):
+    """A vector holding half the full swing of a straight ramp with a 20-80% slew in ns, in s."""
+    return f"let {name} = {slew * RAMP / 2:.6g}e-9"
 
 
 def we_jobs(corner, netlists):
     """Setup and hold of WE against CLK rising, one table a job, named by WE's edge.
 
     WE moves from w0 to w1 at tsu before, or th after, CLK rises. A rising WE
-    must write in full, and a falling one must leave every bit alone.
+    must write in full, and a falling one must leave every bit alone. Each run
+    starts LEAD before the first edge and stops AFTER the rising CLK, and the
+    sources are set with alter, so that no run needs a reset of the word.
     """
-    params = {"sw": 0.04, "sc": 0.04, "w0": 0, "w1": 1, "tsu": 0, "th": 0}
-    clk = step(f"{CLK_EDGE}e-9", "{sc}")
-    we = step(f"{{{CLK_EDGE}e-9-tsu+th}}", "{sw}")
-    sources = [f"bclk clk 0 v = {{vdd}} * {clk}", f"bwe we 0 v = {{vdd}} * ({{w0}} + ({{w1}}-{{w0}}) * {we})"]
+    vdd = corner["vdd"]
+    sources = ["vclk clk 0 pwl(0 0 0.1n 0 0.2n {vdd})", "vwe we 0 pwl(0 0 0.1n 0 0.2n 0)"]
     jobs = []
-    for kind, param in (("setup", "tsu"), ("hold", "th")):
+    for kind, sense in (("setup", -1), ("hold", 1)):
         for edge, (w0, w1) in (("rise", (0, 1)), ("fall", (1, 0))):
             # setup_rise and hold_fall write; setup_fall and hold_rise must not
             writes = (kind == "setup") == (edge == "rise")
-            judged = judge("write" if writes else "quiet", corner["vdd"])
-            searches = [Search(f"{kind}_{edge}_{i}_{j}", {"sw": we_slew, "sc": clk_slew, "w0": w0, "w1": w1,
-                                                          "tsu": 0, "th": 0}, param, WORD_RANGE, judged)
-                        for i, we_slew in enumerate(WE_SLEWS) for j, clk_slew in enumerate(CLK_SLEWS)]
-            jobs.append(Job(f"{kind}_{edge}", word_deck(corner, netlists, params, sources, searches),
+            apply = [f"let offset = {sense} * value", f"let clk_at = clk_half + {LEAD}e-9",
+                     f"let we_first = we_half - offset + {LEAD}e-9", "if we_first gt clk_at",
+                     "  let clk_at = we_first", "end",
+                     "let clk_a = clk_at - clk_half", "let clk_b = clk_at + clk_half",
+                     "let we_a = clk_at + offset - we_half", "let we_b = clk_at + offset + we_half",
+                     f"let finish = clk_at + {AFTER}e-9",
+                     f"alter @vclk[pwl] = [ 0 0 $&clk_a 0 $&clk_b {vdd} ]",
+                     f"alter @vwe[pwl] = [ 0 {w0 * vdd} $&we_a {w0 * vdd} $&we_b {w1 * vdd} ]"]
+            names = [[f"{kind}_{edge}_{i}_{j}" for j in range(len(CLK_SLEWS))] for i in range(len(WE_SLEWS))]
+            # a written table's first search at each CLK slew runs its far end first, which sets the reference
+            fresh = names[0] if writes else ()
+            guessed = guesses(names, WINDOW, NEAR, fresh)
+            searches = []
+            for i, we_slew in enumerate(WE_SLEWS):
+                for j, clk_slew in enumerate(CLK_SLEWS):
+                    name = names[i][j]
+                    point = [half_ramp("we_half", we_slew), half_ramp("clk_half", clk_slew)]
+                    point += [f"let ref_{j} = 0"] * (name in fresh)
+                    judged = judge("write", vdd, reference=f"ref_{j}") if writes else judge("quiet", vdd)
+                    searches.append(Search(name, point, apply, WORD_RANGE, judged, *guessed[name]))
+            jobs.append(Job(f"{kind}_{edge}", word_deck(corner, netlists, sources, searches),
                             searches=[search.name for search in searches]))
     return jobs
 
 
 def width_job(corner, netlists, phase, least=None):
-    """Least high phase of CLK that keeps bit 7's margin, or least low phase that writes in full."""
-    params = {"sc": 0.04, "wh": 0.5e-9, "wl": 0.5e-9}
-    if phase == "high":
-        clk = f"({step(f'{WIDTH_EDGE}e-9', '{sc}')} - {step(f'{{{WIDTH_EDGE}e-9+wh}}', '{sc}')})"
-        param, judged = "wh", judge("margin", corner["vdd"], least)
-    else:
-        clk = f"(1 - {step(f'{WIDTH_EDGE}e-9', '{sc}')} + {step(f'{{{WIDTH_EDGE}e-9+wl}}', '{sc}')})"
-        param, judged = "wl", judge("write", corner["vdd"])
-    sources = [f"bclk clk 0 v = {{vdd}} * {clk}", "vwe we 0 {vdd}"]
-    searches = [Search(f"width_{phase}_{j}", {"sc": slew}, param, WIDTH_RANGE, judged)
-                for j, slew in enumerate(CLK_SLEWS)]
-    return Job(f"width_{phase}", word_deck(corner, netlists, params, sources, searches),
+    """Least high phase of CLK that keeps bit 7's margin, or least low phase that writes in full.
+
+    A phase shorter than CLK's full ramp is a trapezoid that does not reach
+    the far rail, as two overlapping straight ramps give.
+    """
+    vdd = corner["vdd"]
+    judged = judge("margin", vdd, least) if phase == "high" else judge("write", vdd)
+    start, far = (0, vdd) if phase == "high" else (vdd, 0)
+    apply = [f"let clk_a = {LEAD}e-9", "let short = value lt 2 * clk_half",
+             "let clk_b = clk_a + value * short + 2 * clk_half * (1 - short)",
+             "let clk_c = clk_a + 2 * clk_half * short + value * (1 - short)",
+             "let clk_d = clk_a + value + 2 * clk_half",
+             "let height = value / (2 * clk_half)", "if height gt 1", "  let height = 1", "end",
+             f"let level = {start} + ({far} - {start}) * height",
+             # equal times would stop the source, so a phase of zero keeps a sliver
+             "if clk_b le clk_a", "  let clk_b = clk_a + 1e-14", "end",
+             "if clk_c le clk_b", "  let clk_c = clk_b + 1e-14", "end",
+             "if clk_d le clk_c", "  let clk_d = clk_c + 1e-14", "end",
+             f"let finish = clk_d + {AFTER}e-9",
+             f"alter @vclk[pwl] = [ 0 {start} $&clk_a {start} $&clk_b $&level $&clk_c $&level $&clk_d {start} ]"]
+    sources = [f"vclk clk 0 pwl(0 {start} 0.1n {start} 0.2n {far} 0.3n {far} 0.4n {start})", "vwe we 0 {vdd}"]
+    names = [[f"width_{phase}_{j}" for j in range(len(WIDTH_SLEWS))]]
+    # a written search runs its far end first, which sets its reference
+    guessed = guesses(names, WINDOW, NEAR, names[0] if phase == "low" else ())
+    searches = [Search(names[0][j], [half_ramp("clk_half", slew), "let ref = 0"], apply, WIDTH_RANGE, judged,
+                       *guessed[names[0][j]]) for j, slew in enumerate(WIDTH_SLEWS)]
+    return Job(f"width_{phase}", word_deck(corner, netlists, sources, searches),
                searches=[search.name for search in searches])
 
 
@@ -262,8 +299,8 @@ def characterise(corner, build):
         searched.update(done[name][1])
     for kind in ("setup", "hold"):
         result[kind] = {edge: constraint(searched, kind, edge, WE_SLEWS, CLK_SLEWS) for edge in ("rise", "fall")}
-    result["width"] = {phase: {"index_1": CLK_SLEWS,
-                               "values": [searched[f"width_{phase}_{j}"] for j in range(len(CLK_SLEWS))]}
+    result["width"] = {phase: {"index_1": WIDTH_SLEWS,
+                               "values": [searched[f"width_{phase}_{j}"] for j in range(len(WIDTH_SLEWS))]}
                        for phase in ("high", "low")}
     result["least_pulse"] = least * 1e9
     result["capacitance"], result["pin_energy"] = pin_figures(done["pins"][0] / "point_0.txt", vdd,

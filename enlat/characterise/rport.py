@@ -60,11 +60,13 @@ def sweeps(corner, netlist):
         f"vrwln RWLN 0 pwl(0 0 1n 0 {edge} {{vdd}})",
         INSTANCE, "cl RBL 0 {cl}", "vpull PULL 0 {av*vdd}", f"rpull RBL PULL {PULL}"]
     stop = 1.0 + max(SLEWS) * RAMP + 6.0
+    # a released RBL has crossed its level 1.4 ns after RWL at the most, and no energy is taken
+    released = 1.0 + max(SLEWS) * RAMP + 2.0
     return [Sweep("a_rbl", data, ["v(a)", "v(rbl)", "i(vdd)"], "av", {0: ("fall", "rise"), 1: ("rise", "fall")}, stop),
             Sweep("rwl_rbl", enable, ["v(rwl)", "v(rbl)", "i(vdd)"], "av",
                   {0: ("rise", "rise"), 1: ("rise", "fall")}, stop),
             ReleaseSweep("rwl_rbl_off", disable, ["v(rwl)", "v(rbl)", "i(vdd)"], "av",
-                         {0: ("fall", "fall"), 1: ("fall", "rise")}, stop)]
+                         {0: ("fall", "fall"), 1: ("fall", "rise")}, released)]
 
 
 def pin_jobs(corner, netlist):
