@@ -1,8 +1,3 @@
-"""Build cells: schematic from the sizes, layout through Magic, GDS and LEF.
-
-    python3 -m enlat.build [--sizes sizes/start.toml] [--out build] [CELL ...]
-"""
-
 import argparse
 import shutil
 import sys

@@ -1,8 +1,3 @@
-"""signoff extract for each cell, logged, stopping on the first failure.
-
-    python3 -m enlat.extract [--config signoff/enlat.toml] [CELL ...]
-"""
-
 import argparse
 import subprocess
 import sys

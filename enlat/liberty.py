@@ -1,8 +1,3 @@
-"""Liberty from the characteriser's figures, and the few table lookups the Verilog models need.
-
-    python3 -m enlat.liberty [--corner tt] [--out build]
-"""
-
 import argparse
 import json
 import re
