@@ -274,7 +274,7 @@ def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(tmp_path, leas
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("pending row enlat_pgen:drive_16bit: into 36.7 fF, the P line of a 16-bit word, PN comes down "
+    reason=("pending row enlat_pgen:drive_16bit: into the P line of a 16-bit word, 36.3 fF at tt and 35.8 fF at ss, PN comes down "
             "only to 0.30 V at tt and 0.26 V at ss, so the tables stop at 20 fF"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_the_pulse_swings_into_the_line_of_a_16_bit_word(tmp_path, corner):
