@@ -5,7 +5,7 @@ CONFIG = signoff/enlat.toml
 PACKAGES = build/requirements.stamp
 REQUIREMENTS = $(shell sed 's/#.*//' requirements.txt)
 
-.PHONY: all cells views extract lib verilog sta check signoff first-cells kit-comparison study clean
+.PHONY: all cells views extract lib verilog sta check signoff first-cells kit-comparison study constraint-points clean
 
 all: $(PACKAGES) cells lib verilog
 
@@ -71,3 +71,7 @@ kit-comparison: extract $(PACKAGES)
 # circuit study of the word's bit and generator variants, not part of make or CI
 study: $(PACKAGES)
 	$(PYTHON) -m enlat.study --sizes $(SIZES)
+
+# every constraint and width point of the bit and the generator at tt and ss on what make built, not part of make or CI
+constraint-points: $(PACKAGES)
+	$(PYTHON) -m enlat.constraint_points
