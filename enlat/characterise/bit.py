@@ -76,7 +76,10 @@ def search_jobs(corner, netlist, slews):
                         point = {"sd": sd, "sp": sp, "wp": wp, "n0": 1 - value, "n1": value, "n2": value}
                         apply, judge = setup_run(sd, sp, wp), level_judge("q", vdd, not value)
                     else:
-                        # DN written as !value, then moves to value; Q must stay value
+                        # DN written as !value, then moves to value; Q must stay value. DN's return ramp
+                        # may start before P rises unless P also stays high for the whole of it, and
+                        # then the hold would be set by a half-written Q.
+                        wp += sd * RAMP * 1e-9
                         point = {"sd": sd, "sp": sp, "wp": wp, "n0": value, "n1": 1 - value, "n2": value}
                         apply, judge = hold_run(sd, sp, wp), level_judge("q", vdd, bool(value), "watch")
                     tables.setdefault(f"{kind}_{edge}", []).append(Search(
