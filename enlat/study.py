@@ -634,9 +634,9 @@ def main(argv=None):
         corners = read_corners(args.limits)
         with open(args.sizes, "rb") as handle:
             sizes = tomllib.load(handle)
-        bench = Path(args.bench).read_text()
+        bench = word.bench_text(args.bench)
         run = run_id()
-    except (OSError, StudyError, SpiceError, tomllib.TOMLDecodeError) as error:
+    except (OSError, StudyError, SpiceError, BenchError, tomllib.TOMLDecodeError) as error:
         print(f"enlat.study: {error}", file=sys.stderr)
         return 2
     jobs = []

@@ -16,13 +16,14 @@ CHANGES = 8
 GUARD = 30e-12
 SPACING = 5e-12                          # s by which a CLK edge may move, beyond 0.1% of the period
 WRITE_CHECK = 1e-9
-LEAST_STEPS = 14
-WE_STEPS = 13
-LOAD_STEPS = 12
+LEAST_STEPS = 12
+WE_STEPS = 12
+LOAD_STEPS = 11
 IDLE_WORDS = 15                          # the other words of a 16-word file
 MARGIN = 1.3
 FULL = 0.1                               # share of the supply within which a written bit ends
 GROWTH = 1.1                             # CLK to Q of bit 7 may grow by 10% at the WE setup and hold
+CONSTANTS = {"margin": MARGIN, "growth": GROWTH, "full": FULL}     # as the benches' .csparam lines name them
 
 WAVES = {
     "word_1ghz.txt": ["v(clk)", "v(data_a)", "v(data_b)", "v(q0)", "v(q7)", "v(p7)", "v(pn7)",
@@ -39,8 +40,11 @@ SLEWS = ["clk_rise", "we_rise", "we_fall"]
 SHAPE = ["shape", "p_rise", "p_fall", "pn_fall", "pn_rise", "p_up", "p_down", "pn_down", "pn_up"]
 
 BENCH = Path("benches/word.sp")
+TIMING_BENCH = Path("benches/word_timing.sp")
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PART = re.compile(r"\* ([A-Z0-9][A-Z0-9 ]*)$")      # a part of the bench's control block
+INCLUDE = re.compile(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.I)
+CSPARAM = re.compile(r"\s*\.csparam\s+(.*)$", re.I)
 
 WeRun = namedtuple("WeRun", "lead ends delay passed")
 
@@ -51,27 +55,82 @@ class BenchError(Exception):
 
 # PARTS OF THE BENCH
 
+def bench_text(bench=BENCH, within=()):
+    """The bench with the project files that it includes read in, as signoff reads it."""
+    path = Path(bench)
+    if path.resolve() in within:
+        raise BenchError(f"{path} includes itself")
+    try:
+        lines = path.read_text().split("\n")
+    except OSError:
+        raise BenchError(f"no {path}") from None
+    found = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            found += bench_text(path.parent / match[1], within + (path.resolve(),)).rstrip("\n").split("\n")
+        else:
+            found.append(line)
+    return "\n".join(found)
+
+
 def bench_parts(names, bench=BENCH):
     """The bench after its title line, with only the named parts of its control block.
 
     A part starts at a comment in capitals inside the control block and runs
     to the next one. The netlist and the settings ahead of the first part stay.
+    Benches that include the same circuit and settings can be given together,
+    and each part is then taken from the first bench that holds it.
     """
-    try:
-        lines = Path(bench).read_text().split("\n")[1:]
-        start, stop = lines.index(".control"), lines.index(".endc")
-    except (OSError, ValueError):
-        raise BenchError(f"{bench} is missing or has no control block") from None
-    marks = [index for index in range(start, stop) if PART.match(lines[index])]
-    found = [PART.match(lines[index])[1] for index in marks]
-    missing = [name for name in names if name not in found]
+    benches = [bench] if isinstance(bench, (str, Path)) else list(bench)
+    head = tail = None
+    parts = {}
+    for one in benches:
+        lines = bench_text(one).split("\n")[1:]
+        try:
+            start, stop = lines.index(".control"), lines.index(".endc")
+        except ValueError:
+            raise BenchError(f"{one} has no control block") from None
+        marks = [index for index in range(start, stop) if PART.match(lines[index])]
+        first = marks[0] if marks else stop
+        if head is None:
+            head, tail = lines[:first], lines[stop:]
+        elif (head, tail) != (lines[:first], lines[stop:]):
+            raise BenchError(f"{one} does not share its circuit and settings with {benches[0]}")
+        for mark, end in zip(marks, marks[1:] + [stop]):
+            parts.setdefault(PART.match(lines[mark])[1], lines[mark:end])
+    missing = [name for name in names if name not in parts]
     if missing:
-        raise BenchError(f"{bench} has no part {', '.join(missing)}")
-    kept = lines[:marks[0]]
-    for mark, end, name in zip(marks, marks[1:] + [stop], found):
-        if name in names:
-            kept += lines[mark:end]
-    return "\n".join(kept + lines[stop:])
+        raise BenchError(f"{', '.join(map(str, benches))} has no part {', '.join(missing)}")
+    kept = [line for name, text in parts.items() if name in names for line in text]
+    return "\n".join(head + kept + tail)
+
+
+def bench_constants(bench=BENCH):
+    """The acceptance constants that the bench's .csparam lines give, by name."""
+    found = {}
+    for line in bench_text(bench).split("\n"):
+        match = CSPARAM.match(line)
+        for item in match[1].split() if match else []:
+            name, _, value = item.partition("=")
+            if name not in CONSTANTS:
+                continue
+            if name in found:
+                raise BenchError(f"{bench} gives {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise BenchError(f"{bench}: {item!r} is not a number") from None
+    return found
+
+
+def check_constants(bench=BENCH):
+    """The bench must judge with the margin, growth and write level that this module judges with."""
+    found = bench_constants(bench)
+    wrong = [f"{name} = {found.get(name, 'nothing')} against {value}" for name, value in CONSTANTS.items()
+             if found.get(name) != value]
+    if wrong:
+        raise BenchError(f"{bench} gives {', '.join(wrong)} in enlat.word")
 
 
 def header(title, corner):
@@ -115,7 +174,7 @@ def read_shape(path):
 
 def read_least(path):
     """{data level: [(overlap, written)]} in the order the bisection ran."""
-    return level_runs(path, lines_of(path), ["data", "overlap", "written"], LEAST_STEPS)
+    return level_runs(path, lines_of(path), ["data", "overlap", "start", "written"], LEAST_STEPS)
 
 
 def lines_of(path):
@@ -167,15 +226,20 @@ def read_load(path):
     lines = lines_of(path)
     if not lines or len(lines[0]) != 2 or lines[0][0] != "width":
         raise BenchError(f"{path} does not start with the overlap that it tried")
-    return number(lines[0][1], path), level_runs(path, lines[1:], ["data", "load", "written"], LOAD_STEPS)
+    return number(lines[0][1], path), level_runs(path, lines[1:], ["data", "load", "start", "written"], LOAD_STEPS)
 
 
 def level_runs(path, lines, header, steps):
+    """Runs of the spare bit by data level. Each must have started within FULL of the other rail."""
     runs = {1: [], 0: []}
     for words in rows(path, lines, header):
-        if len(words) != 3 or words[0] not in ("0", "1"):
-            raise BenchError(f"{path}: the row {' '.join(words)!r} is not a level, a value and 0 or 1")
-        runs[int(words[0])].append((number(words[1], path), flag(words[2], path)))
+        if len(words) != 4 or words[0] not in ("0", "1"):
+            raise BenchError(f"{path}: the row {' '.join(words)!r} is not a level, a value, a start and 0 or 1")
+        level, start = int(words[0]), number(words[2], path)
+        if abs(start - (1 - level)) > FULL:
+            raise BenchError(f"{path}: the spare bit started at {start:.3g} of the supply before writing {level}, "
+                             f"not within {FULL:g} of {1 - level}")
+        runs[level].append((number(words[1], path), flag(words[3], path)))
     for level, tried in runs.items():
         if len(tried) != steps:
             raise BenchError(f"{path}: {len(tried)} runs for data {level}, not {steps}")
@@ -411,10 +475,8 @@ def word_energy(waves, vdd, start, stop):
 
 def figures(folder, vdd):
     waves = {name: read_waves(folder / name, columns) for name, columns in WAVES.items()}
-    shape, times = read_shape(folder / "word_shape.txt")
+    shape, _ = read_shape(folder / "word_shape.txt")
     runs = read_least(folder / "word_least.txt")
-    we_runs = read_we(folder / "word_we.txt")
-    load_width, load_runs = read_load(folder / "word_load.txt")
     slews = read_slews(folder / "word_slews.txt")
     found, notes = {}, []
 
@@ -455,19 +517,6 @@ def figures(folder, vdd):
     found["e_idle_fj"] = e_idle * 1e15
     found["e_file_fj"] = (e_write + IDLE_WORDS * e_idle) * 1e15
 
-    # setup and hold of WE, and the largest load on Q
-    for kind in ("setup", "hold"):
-        lead = we_boundary(we_runs[kind], vdd)
-        if lead is None:
-            notes.append(f"the bisection of the WE {kind} did not bracket, so we_{kind}_ps is not given")
-        else:
-            found[f"we_{kind}_ps"] = lead * 1e12
-    largest, note = load_at_margin(shape, times, min(widths), load_width, load_runs)
-    if largest is None:
-        notes.append(note)
-    else:
-        found["q_max_load_ff"] = min(largest.values()) * 1e15
-
     # informative
     if "clk_q_ps" in found:
         found["clk_q_rise_ps"] = max(rises) * 1e12
@@ -486,16 +535,47 @@ def figures(folder, vdd):
     found["e_clk_pin_fj"] = pin_energy(fast, "clk", vdd, start, stop) / per_bit * 1e15
     for name, value in slews.items():
         found[f"{name}_slew_ps"] = value * 1e12
-    if largest is not None:
-        found["q_max_load_1_ff"] = largest[1] * 1e15
-        found["q_max_load_0_ff"] = largest[0] * 1e15
     found["e_line_p_fj"] = e_line_p * 1e15
     found["e_line_pn_fj"] = e_line_pn * 1e15
     found["line_share"] = (e_line_p + e_line_pn) / e_write
     return found, notes
 
 
-def main():
+def timing_figures(folder, vdd):
+    """Setup and hold of WE, and the largest load on Q, from a run of the timing bench."""
+    fast = read_waves(folder / "word_1ghz.txt", WAVES["word_1ghz.txt"])
+    shape, times = read_shape(folder / "word_shape.txt")
+    we_runs = read_we(folder / "word_we.txt")
+    load_width, load_runs = read_load(folder / "word_load.txt")
+    edges, period = clock_edges(fast, vdd)
+    found, notes = {}, []
+
+    for kind in ("setup", "hold"):
+        lead = we_boundary(we_runs[kind], vdd)
+        if lead is None:
+            notes.append(f"the bisection of the WE {kind} did not bracket, so we_{kind}_ps is not given")
+        else:
+            found[f"we_{kind}_ps"] = lead * 1e12
+
+    largest, note = load_at_margin(shape, times, min(pulse_widths(fast, edges, period, vdd)), load_width, load_runs)
+    if largest is None:
+        notes.append(note)
+    else:
+        found["q_max_load_ff"] = min(largest.values()) * 1e15
+        found["q_max_load_1_ff"] = largest[1] * 1e15
+        found["q_max_load_0_ff"] = largest[0] * 1e15
+    return found, notes
+
+
+POSTS = {(): (BENCH, figures), ("timing",): (TIMING_BENCH, timing_figures)}
+
+
+def main(argv=None):
+    post = POSTS.get(tuple(sys.argv[1:] if argv is None else argv))
+    if post is None:
+        print("enlat.word: give no argument for the word bench, or timing for the timing bench", file=sys.stderr)
+        return 2
+    bench, measure = post
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -504,7 +584,8 @@ def main():
               file=sys.stderr)
         return 2
     try:
-        found, notes = figures(folder, vdd)
+        check_constants(bench)
+        found, notes = measure(folder, vdd)
     except BenchError as error:
         print(f"enlat.word: {error}", file=sys.stderr)
         return 1

@@ -32,7 +32,7 @@ def bench_deck(corner, parts=("WRITES AT 1 GHZ",)):
         # not an assertion, which an expected failure would take for its own
         pytest.fail(f"no {', '.join(missing)}: run make first")
     return word.bench_deck(f"word bench at {corner}", {"process": process, "vdd": vdd, "temp": temp}, netlists,
-                           list(parts), ROOT / "benches" / "word.sp")
+                           list(parts), [ROOT / "benches" / "word.sp", ROOT / "benches" / "word_timing.sp"])
 
 
 BUFFERED_CLK = "xclk_drive clk clk_in vdd_clk 0 sg13g2_buf_2"

@@ -170,6 +170,6 @@ def test_garbled_we_offset_fails_and_prints_no_figure(tmp_path):
     # first setup offset
     assert "\nsetup 4.500000e-10 " in text
     path.write_text(text.replace("\nsetup 4.500000e-10 ", "\nsetup 4.5OOOOOe-1O ", 1))
-    result = post(tmp_path)
+    result = post(tmp_path, "timing")
     assert result.returncode != 0
     assert not printed(result)

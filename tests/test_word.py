@@ -137,17 +137,35 @@ def load_runs(threshold):
     return rows
 
 
-def load_text(width, largest):
-    lines = [f"width {width:.6e}", "data load written"]
-    lines += [f"{level} {load:.6e} {int(wrote)}" for level, threshold in zip((1, 0), largest)
-              for load, wrote in load_runs(threshold)]
+def spare_rows(level, runs, starts):
+    """Rows of the spare bit's runs for a data level; starts holds Q's share of the supply by step."""
+    return [f"{level} {value:.6e} {starts.get(step, 1 - level):.6e} {int(wrote)}"
+            for step, (value, wrote) in enumerate(runs)]
+
+
+def load_text(width, largest, starts=None):
+    lines = [f"width {width:.6e}", "data load start written"]
+    for level, threshold in zip((1, 0), largest):
+        lines += spare_rows(level, load_runs(threshold), (starts or {}).get(level, {}))
+    return "\n".join(lines) + "\n"
+
+
+def least_text(least, starts=None):
+    lines = ["data overlap start written"]
+    for level, threshold in zip((1, 0), least):
+        lines += spare_rows(level, bisection(threshold), (starts or {}).get(level, {}))
     return "\n".join(lines) + "\n"
 
 
 def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e-12, 55e-12),
              idle_peak=0.0, q0_settle=None, slow_q0_droop=None, setup=150e-12, hold=10e-12,
-             largest=(4e-15, 8e-15), load_width=None, clk_charge=5e-15, shape_shift=0.0):
-    """Write the nine files of a clean run; the keywords move one thing each."""
+             largest=(4e-15, 8e-15), load_width=None, clk_charge=5e-15, shape_shift=0.0,
+             least_starts=None, load_starts=None):
+    """Write the files of a clean run of both benches; the keywords move one thing each.
+
+    least_starts and load_starts map a data level to {step: Q's share of the
+    supply before the spare bit's pulse}.
+    """
     levels_a = PATTERN
     levels_b = [1 - level for level in PATTERN]
     edges = len(PATTERN)
@@ -195,20 +213,19 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
                                            + " ".join(f"{time:.6e}" for time in edges_9)
                                            + " 9.8e-11 1.7e-10 7.7e-11 1.65e-10\n")
     (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 1.8e-11 1.7e-11\n")
-    rows = [f"{level} {width:.6e} {int(wrote)}" for level, threshold in zip((1, 0), least)
-            for width, wrote in bisection(threshold)]
-    (folder / "word_least.txt").write_text("data overlap written\n" + "\n".join(rows) + "\n")
+    (folder / "word_least.txt").write_text(least_text(least, least_starts))
     (folder / "word_we.txt").write_text(we_text(we_runs(setup, 450e-12, -200e-12),
                                                 we_runs(hold, 450e-12, -450e-12)))
     if load_width is None:
         load_width = (min(edges_9[1], edges_9[3]) - max(edges_9[0], edges_9[2])) / word.MARGIN
-    (folder / "word_load.txt").write_text(load_text(load_width, largest))
+    (folder / "word_load.txt").write_text(load_text(load_width, largest, load_starts))
     return folder
 
 
-def post(folder):
+def post(folder, *bench):
+    """The word bench's post script on folder, or with "timing" the timing bench's."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, "-m", "enlat.word"], env=environment,
+    return subprocess.run([sys.executable, "-m", "enlat.word", *bench], env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -223,9 +240,9 @@ def test_clean_run_gives_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     found = printed(result)
     for name in ("pulse_margin", "missed_writes", "missed_writes_100mhz", "missed_writes_2ghz",
-                 "unwanted_pulses", "clk_q_ps", "e_write_fj", "e_idle_fj", "e_file_fj", "we_setup_ps",
-                 "we_hold_ps", "q_max_load_ff", "pn_skew_ps", "line_share"):
+                 "unwanted_pulses", "clk_q_ps", "e_write_fj", "e_idle_fj", "e_file_fj", "pn_skew_ps", "line_share"):
         assert name in found
+    assert not {"we_setup_ps", "we_hold_ps", "q_max_load_ff"} & set(found)
     assert found["missed_writes"] == found["missed_writes_100mhz"] == found["missed_writes_2ghz"] == 0
     assert found["unwanted_pulses"] == 0
     # 5 fC a rise of CLK at 1.2 V over eight bits, beyond the unloaded twin's supply
@@ -236,6 +253,20 @@ def test_clean_run_gives_every_figure(tmp_path):
     assert found["e_file_fj"] == pytest.approx(found["e_write_fj"] + 15 * found["e_idle_fj"], rel=1e-5)
     assert found["e_line_p_fj"] == pytest.approx(10e-6 * VDD * 16e-9 / 128 * 1e15, rel=1e-6)
     assert found["e_line_pn_fj"] == 0
+
+
+def test_clean_run_gives_every_timing_figure(tmp_path):
+    result = post(make_run(tmp_path), "timing")
+    assert result.returncode == 0, result.stderr
+    found = printed(result)
+    assert set(found) == {"we_setup_ps", "we_hold_ps", "q_max_load_ff", "q_max_load_1_ff", "q_max_load_0_ff"}
+
+
+@pytest.mark.parametrize("bench", [["word"], ["timing", "word"], ["--timing"]])
+def test_an_unknown_bench_fails(tmp_path, bench):
+    result = post(make_run(tmp_path), *bench)
+    assert result.returncode == 2
+    assert not printed(result)
 
 
 # LIMITS
@@ -271,7 +302,8 @@ def test_clk_q_takes_the_slower_edge(tmp_path, rise, fall):
 @pytest.mark.parametrize("least", [(70e-12, 50e-12), (50e-12, 70e-12)])
 def test_least_pulse_takes_the_harder_write(tmp_path, least):
     found = printed(post(make_run(tmp_path, least=least)))
-    assert found["least_pulse_ps"] == pytest.approx(70, abs=0.1)
+    # the halvings of 399 ps, from the writing side
+    assert 70 <= found["least_pulse_ps"] < 70 + 399 / 2 ** (word.LEAST_STEPS - 2)
 
 
 @pytest.mark.parametrize("skew, worst", [((30e-12, -10e-12), 30), ((-30e-12, 10e-12), -30)])
@@ -302,42 +334,73 @@ def cut(path):
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
 
 
-@pytest.mark.parametrize("damage", [
-    lambda folder: (folder / "word_2ghz.txt").unlink(),
-    lambda folder: (folder / "word_idle.txt").write_text(""),
-    lambda folder: cut(folder / "word_1ghz.txt"),
-    lambda folder: cut(folder / "word_100mhz.txt"),
-    lambda folder: cut(folder / "word_least.txt"),
-    lambda folder: (folder / "word_1ghz.txt").write_text(
-        (folder / "word_1ghz.txt").read_text().replace("e-", "x-", 1)),
-    lambda folder: (folder / "word_idle.txt").write_text(
-        (folder / "word_idle.txt").read_text().replace("e+00", "e+00 ?", 3)),
-    lambda folder: (folder / "word_1ghz.txt").write_text(
+def replace(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+SHARED_DAMAGE = {
+    "truncated": lambda folder: cut(folder / "word_1ghz.txt"),
+    "garbled": lambda folder: replace(folder / "word_1ghz.txt", "e-", "x-"),
+    "nan": lambda folder: (folder / "word_1ghz.txt").write_text(
         re.sub(r"(?m)^(\S+ \S+ \S+ \S+) \S+", r"\1 nan", (folder / "word_1ghz.txt").read_text(), count=40)),
-    lambda folder: (folder / "word_shape.txt").write_text("shape\n"),
-    lambda folder: (folder / "word_we.txt").unlink(),
-    lambda folder: cut(folder / "word_we.txt"),
-    lambda folder: (folder / "word_we.txt").write_text(
-        (folder / "word_we.txt").read_text().replace(" 1\n", " yes\n", 1)),
-    lambda folder: (folder / "word_we.txt").write_text(
-        (folder / "word_we.txt").read_text().replace("setup", "hold", 1)),
-    lambda folder: (folder / "word_load.txt").write_text(
+    "shape": lambda folder: (folder / "word_shape.txt").write_text("shape\n"),
+    "shape_missing": lambda folder: (folder / "word_shape.txt").unlink(),
+}
+WORD_DAMAGE = {
+    "missing": lambda folder: (folder / "word_2ghz.txt").unlink(),
+    "empty": lambda folder: (folder / "word_idle.txt").write_text(""),
+    "truncated_100mhz": lambda folder: cut(folder / "word_100mhz.txt"),
+    "truncated_bisection": lambda folder: cut(folder / "word_least.txt"),
+    "least_missing": lambda folder: (folder / "word_least.txt").unlink(),
+    "least_no_start": lambda folder: (folder / "word_least.txt").write_text(
+        re.sub(r"(?m)^(\S+ \S+) \S+ (\S+)$", r"\1 \2", (folder / "word_least.txt").read_text())),
+    "least_garbled_start": lambda folder: replace(folder / "word_least.txt", " 0.000000e+00 ", " 0.0OOOOOe+00 "),
+    "extra_column": lambda folder: (folder / "word_idle.txt").write_text(
+        (folder / "word_idle.txt").read_text().replace("e+00", "e+00 ?", 3)),
+    "slews_missing": lambda folder: (folder / "word_slews.txt").unlink(),
+    "slews_short": lambda folder: (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 1.8e-11\n"),
+    "slews_negative": lambda folder: (folder / "word_slews.txt").write_text(
+        " ".join(word.SLEWS) + "\n2.1e-11 -1.8e-11 1.7e-11\n"),
+}
+TIMING_DAMAGE = {
+    "we_missing": lambda folder: (folder / "word_we.txt").unlink(),
+    "we_truncated": lambda folder: cut(folder / "word_we.txt"),
+    "we_flag": lambda folder: replace(folder / "word_we.txt", " 1\n", " yes\n"),
+    "we_kind": lambda folder: replace(folder / "word_we.txt", "setup", "hold"),
+    "load_missing": lambda folder: (folder / "word_load.txt").unlink(),
+    "load_no_width": lambda folder: (folder / "word_load.txt").write_text(
         "\n".join((folder / "word_load.txt").read_text().split("\n")[1:])),
-    lambda folder: cut(folder / "word_load.txt"),
-    lambda folder: (folder / "word_load.txt").write_text(
-        (folder / "word_load.txt").read_text().replace("e-15", "x-15", 1)),
-    lambda folder: (folder / "word_slews.txt").unlink(),
-    lambda folder: (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 1.8e-11\n"),
-    lambda folder: (folder / "word_slews.txt").write_text(" ".join(word.SLEWS) + "\n2.1e-11 -1.8e-11 1.7e-11\n"),
-], ids=["missing", "empty", "truncated", "truncated_100mhz", "truncated_bisection", "garbled",
-        "extra_column", "nan", "shape", "we_missing", "we_truncated", "we_flag", "we_kind", "load_no_width",
-        "load_truncated", "load_garbled", "slews_missing", "slews_short", "slews_negative"])
-def test_bad_output_fails_and_prints_no_figure(tmp_path, damage):
+    "load_truncated": lambda folder: cut(folder / "word_load.txt"),
+    "load_garbled": lambda folder: replace(folder / "word_load.txt", "e-15", "x-15"),
+    "load_no_start": lambda folder: (folder / "word_load.txt").write_text(
+        re.sub(r"(?m)^(\d \S+) \S+ (\S+)$", r"\1 \2", (folder / "word_load.txt").read_text())),
+}
+DAMAGE = ([(name, damage, []) for name, damage in {**SHARED_DAMAGE, **WORD_DAMAGE}.items()]
+          + [(name, damage, ["timing"]) for name, damage in {**SHARED_DAMAGE, **TIMING_DAMAGE}.items()])
+
+
+@pytest.mark.parametrize("damage, bench", [(damage, bench) for _, damage, bench in DAMAGE],
+                         ids=[f"{bench[0] if bench else 'word'}_{name}" for name, _, bench in DAMAGE])
+def test_bad_output_fails_and_prints_no_figure(tmp_path, damage, bench):
     make_run(tmp_path)
     damage(tmp_path)
-    result = post(tmp_path)
+    result = post(tmp_path, *bench)
     assert result.returncode != 0
     assert not printed(result)
+
+
+@pytest.mark.parametrize("bench, others", [
+    ([], ["word_we.txt", "word_load.txt"]),
+    (["timing"], ["word_2ghz.txt", "word_100mhz.txt", "word_idle.txt", "word_least.txt", "word_slews.txt"]),
+], ids=["word", "timing"])
+def test_each_bench_reads_only_its_own_files(tmp_path, bench, others):
+    make_run(tmp_path)
+    for name in others:
+        (tmp_path / name).unlink()
+    result = post(tmp_path, *bench)
+    assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("least", [(0.5e-12, 60e-12), (60e-12, 500e-12)])
@@ -392,10 +455,11 @@ def runs_of(*rows):
 
 
 def test_we_setup_and_hold_are_the_least_passing_leads(tmp_path):
-    found = printed(post(make_run(tmp_path, setup=150e-12, hold=-20e-12)))
-    # eleven halvings of 650 ps and of 900 ps, from the passing side
-    assert 150 <= found["we_setup_ps"] < 150.35
-    assert -20 <= found["we_hold_ps"] < -19.55
+    found = printed(post(make_run(tmp_path, setup=150e-12, hold=-20e-12), "timing"))
+    # the halvings of 650 ps and of 900 ps, from the passing side
+    halvings = word.WE_STEPS - 2
+    assert 150 <= found["we_setup_ps"] < 150 + 650 / 2 ** halvings
+    assert -20 <= found["we_hold_ps"] < -20 + 900 / 2 ** halvings
 
 
 @pytest.mark.parametrize("delay, passed", [(153.9e-12, True), (154.1e-12, False)])
@@ -430,25 +494,25 @@ def test_we_takes_the_least_passing_lead_in_either_order(first, second):
 
 @pytest.mark.parametrize("setup", [500e-12, -300e-12], ids=["passing_end_fails", "failing_end_passes"])
 def test_we_bisection_that_did_not_bracket_gives_no_figure(tmp_path, setup):
-    result = post(make_run(tmp_path, setup=setup))
+    result = post(make_run(tmp_path, setup=setup), "timing")
     assert result.returncode == 0, result.stderr
     assert "the bisection of the WE setup did not bracket" in result.stderr
     found = printed(result)
-    assert "we_setup_ps" not in found and "we_hold_ps" in found and "pulse_margin" in found
+    assert "we_setup_ps" not in found and "we_hold_ps" in found and "q_max_load_ff" in found
 
 
 # LARGEST LOAD ON Q
 
 @pytest.mark.parametrize("largest", [(4e-15, 8e-15), (8e-15, 4e-15)])
 def test_q_max_load_takes_the_harder_level(tmp_path, largest):
-    found = printed(post(make_run(tmp_path, largest=largest)))
-    # ten halvings of 39.5 fF, from the written side
-    assert 3.96 < found["q_max_load_ff"] <= 4
+    found = printed(post(make_run(tmp_path, largest=largest), "timing"))
+    # the halvings of 39.5 fF, from the written side
+    assert 4 - 39.5 / 2 ** (word.LOAD_STEPS - 2) < found["q_max_load_ff"] <= 4
 
 
 @pytest.mark.parametrize("share, fails", [(1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)])
 def test_load_search_must_shorten_write_9s_overlap(tmp_path, share, fails):
-    result = post(make_run(tmp_path, load_width=100e-12 * share / word.MARGIN))
+    result = post(make_run(tmp_path, load_width=100e-12 * share / word.MARGIN), "timing")
     assert (result.returncode != 0) == fails
     if fails:
         assert "shortened an overlap" in result.stderr and not printed(result)
@@ -456,7 +520,7 @@ def test_load_search_must_shorten_write_9s_overlap(tmp_path, share, fails):
 
 @pytest.mark.parametrize("shift, given", [(0.99e-12, True), (1.02e-12, False)])
 def test_q_max_load_needs_write_9_within_1_percent_of_the_least_overlap(tmp_path, shift, given):
-    result = post(make_run(tmp_path, shape_shift=shift))
+    result = post(make_run(tmp_path, shape_shift=shift), "timing")
     assert result.returncode == 0, result.stderr
     assert ("q_max_load_ff" in printed(result)) == given
     assert ("more than 1% under write 9's" in result.stderr) != given
@@ -464,13 +528,36 @@ def test_q_max_load_needs_write_9_within_1_percent_of_the_least_overlap(tmp_path
 
 @pytest.mark.parametrize("largest", [(0.4e-15, 8e-15), (41e-15, 8e-15)], ids=["light_fails", "heavy_writes"])
 def test_load_bisection_that_did_not_bracket_gives_no_figure(tmp_path, largest):
-    result = post(make_run(tmp_path, largest=largest))
+    result = post(make_run(tmp_path, largest=largest), "timing")
     assert result.returncode == 0, result.stderr
     assert "the load on Q did not bracket" in result.stderr
     assert "q_max_load_ff" not in printed(result)
 
 
+# START OF THE SPARE BIT
+# Q's share of the supply before the pulse may lie within FULL of the other rail.
+
+@pytest.mark.parametrize("level, start, fails", [
+    (1, word.FULL - 0.002, False), (1, word.FULL + 0.002, True),
+    (0, 1 - word.FULL + 0.002, False), (0, 1 - word.FULL - 0.002, True),
+])
+@pytest.mark.parametrize("search", ["least", "load"])
+def test_spare_bit_must_start_at_the_other_rail(tmp_path, search, level, start, fails):
+    # the fifth run of that level's bisection
+    starts = {level: {4: start}}
+    make_run(tmp_path, **{f"{search}_starts": starts})
+    result = post(tmp_path, *(["timing"] if search == "load" else []))
+    assert (result.returncode != 0) == fails, result.stderr
+    if fails:
+        assert "the spare bit started at" in result.stderr and not printed(result)
+
+
 # PARTS OF THE BENCH
+
+def copy_benches(folder):
+    for name in ("word.sp", "word_timing.sp", "word_circuit.inc", "word_pulse.inc", "word_spare_run.inc"):
+        (folder / name).write_text((word.BENCH.parent / name).read_text())
+
 
 def test_bench_parts_keep_the_netlist_and_only_the_named_parts():
     text = word.bench_parts(["IDLE AT 1 GHZ"])
@@ -487,6 +574,79 @@ def test_bench_parts_fail_on_a_missing_part_or_control_block(tmp_path):
     bench.write_text("title\nr1 a 0 1k\n.end\n")
     with pytest.raises(word.BenchError, match="no control block"):
         word.bench_parts(["IDLE AT 1 GHZ"], bench)
+
+
+def test_bench_parts_read_in_the_included_files():
+    text = word.bench_parts(["WRITES AT 1 GHZ", "SPARE BIT", "LARGEST LOAD ON Q"], word.TIMING_BENCH)
+    assert ".include" not in text
+    assert "xgen clk we pg png vdd_word 0 enlat_pgen" in text and "alter cqx = $load" in text
+    # the spare bit's run is read in inside the loop
+    loop = text[text.index("* LARGEST LOAD ON Q"):]
+    assert "tran 9.7p $&stop" in loop and "* SETUP AND HOLD OF WE" not in loop
+
+
+def test_bench_parts_take_each_part_from_the_first_bench_that_holds_it():
+    text = word.bench_parts(["PIN SLEWS", "SETUP AND HOLD OF WE"], [word.BENCH, word.TIMING_BENCH])
+    assert text.index("* PIN SLEWS") < text.index("* SETUP AND HOLD OF WE")
+    assert "word_1ghz.txt" not in text and text.count(".control") == 1
+    alone = word.bench_parts(["WRITES AT 1 GHZ"], word.BENCH)
+    assert word.bench_parts(["WRITES AT 1 GHZ"], [word.BENCH, word.TIMING_BENCH]) == alone
+
+
+def test_benches_with_another_circuit_can_not_give_parts_together(tmp_path):
+    copy_benches(tmp_path)
+    replace(tmp_path / "word_timing.sp", ".include word_circuit.inc", ".include word_circuit.inc\ncq8 q7 0 1f")
+    with pytest.raises(word.BenchError, match="does not share"):
+        word.bench_parts(["PIN SLEWS", "SETUP AND HOLD OF WE"], [tmp_path / "word.sp", tmp_path / "word_timing.sp"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\n.include absent.inc\n", "no .*absent.inc"),
+    ("title\n.include word.sp\n", "includes itself"),
+], ids=["missing", "itself"])
+def test_a_bench_whose_includes_can_not_be_read_fails(tmp_path, text, message):
+    (tmp_path / "word.sp").write_text(text)
+    with pytest.raises(word.BenchError, match=message):
+        word.bench_text(tmp_path / "word.sp")
+
+
+# ACCEPTANCE CONSTANTS
+
+@pytest.mark.parametrize("bench", [word.BENCH, word.TIMING_BENCH], ids=["word", "timing"])
+def test_the_benches_judge_with_the_constants_of_the_post_script(bench):
+    assert word.bench_constants(bench) == {"margin": word.MARGIN, "growth": word.GROWTH, "full": word.FULL}
+    word.check_constants(bench)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("margin=1.3", "margin=1.35", "margin = 1.35 against 1.3"),
+    ("growth=1.1", "growth=1.05", "growth = 1.05 against 1.1"),
+    (" full=0.1", " full=0.11", "full = 0.11 against 0.1"),
+    (" full=0.1", "", "full = nothing against 0.1"),
+    ("margin=1.3", "margin=1.3x", "is not a number"),
+    ("margin=1.3", "margin=1.3 margin=1.3", "margin twice"),
+], ids=["margin", "growth", "full", "missing", "garbled", "twice"])
+def test_a_changed_bench_constant_is_caught(tmp_path, old, new, message):
+    copy_benches(tmp_path)
+    replace(tmp_path / "word_circuit.inc", old, new)
+    with pytest.raises(word.BenchError, match=message):
+        word.check_constants(tmp_path / "word.sp")
+
+
+@pytest.mark.parametrize("bench, measure", [((), word.figures), (("timing",), word.timing_figures)],
+                         ids=["word", "timing"])
+def test_the_post_script_refuses_a_bench_with_other_constants(tmp_path, monkeypatch, capsys, bench, measure):
+    run = tmp_path / "run"
+    run.mkdir()
+    make_run(run)
+    copy_benches(tmp_path)
+    replace(tmp_path / "word_circuit.inc", "growth=1.1", "growth=1.2")
+    monkeypatch.setitem(word.POSTS, bench, (tmp_path / ("word_timing.sp" if bench else "word.sp"), measure))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert word.main(list(bench)) == 1
+    captured = capsys.readouterr()
+    assert "growth = 1.2 against 1.1" in captured.err and not captured.out
 
 
 # LINE ENERGY AGAINST A HAND CALCULATION

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from .. import spice, word
 from ..spice import SpiceError
-from .jobs import (BENCH, RAMP, Job, Search, Sweep, area, bench_job, capacitance, cell_header, constraint, extracted,
+from .jobs import (RAMP, Job, Search, Sweep, area, bench_job, capacitance, cell_header, constraint, extracted,
                    guesses, leakage_job, level_judge, parse_leakage, pwl, refine, run_all, run_job, search_control,
                    set_params, step, sweep_control, sweep_points, switching_energy)
 
@@ -152,8 +152,8 @@ def leakage(corner, netlist):
     return leakage_job(lines, LEAKAGE)
 
 
-def search_q_load(corner, build, bench=BENCH):
-    """The largest load on Q that keeps bit 7's margin at a corner, in F, as the word bench finds it."""
+def search_q_load(corner, build, bench=word.TIMING_BENCH):
+    """The largest load on Q that keeps bit 7's margin at a corner, in F, as the timing bench finds it."""
     netlists = [extracted(build, "enlat_bit"), extracted(build, "enlat_pgen")]
     parts = ["WRITES AT 1 GHZ", "SPARE BIT", "LARGEST LOAD ON Q"]
     job = bench_job("q_load", corner, netlists, parts, bench)

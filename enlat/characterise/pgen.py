@@ -129,9 +129,9 @@ def leakage(corner, netlist):
 def word_netlist(bench=BENCH):
     """The word bench's Metal3 lines, generator and eight bits with their loads on Q."""
     try:
-        text = Path(bench).read_text()
-    except FileNotFoundError:
-        raise SpiceError(f"no {bench}") from None
+        text = word.bench_text(bench)
+    except word.BenchError as error:
+        raise SpiceError(str(error)) from None
     wires = re.search(r"^\.param m3_sheet=.*$", text, re.M)
     if not wires or "* WORD LINE" not in text or "* SPARE BIT" not in text:
         raise SpiceError(f"{bench} lacks its Metal3 parameters, its WORD LINE or its SPARE BIT section")
