@@ -3,6 +3,7 @@ import re
 import numpy
 import pytest
 
+from enlat import word
 from enlat.characterise import jobs, pgen
 from enlat.spice import SpiceError
 
@@ -144,10 +145,10 @@ def test_least_pulse_fails_without_the_bench_output(tmp_path):
 
 
 def test_least_pulse_takes_the_harder_write(tmp_path):
-    rows = ["data overlap written"]
+    rows = ["data overlap start written"]
     for level, least in ((1, 1.2e-10), (0, 1.5e-10)):
-        rows += [f"{level} 1e-12 0", f"{level} 4e-10 1"] + [f"{level} {least + step * 1e-12} 1"
-                                                            for step in range(12)]
+        rows += [f"{level} 1e-12 {1 - level} 0", f"{level} 4e-10 {1 - level} 1"] + [
+            f"{level} {least + step * 1e-12} {1 - level} 1" for step in range(word.LEAST_STEPS - 2)]
     (tmp_path / "word_least.txt").write_text("\n".join(rows) + "\n")
     assert pgen.read_least_pulse(tmp_path) == pytest.approx(1.5e-10)
 
