@@ -78,9 +78,11 @@ def bench_parts(names, bench=BENCH):
     """The bench after its title line, with only the named parts of its control block.
 
     A part starts at a comment in capitals inside the control block and runs
-    to the next one. The netlist and the settings ahead of the first part stay.
-    Benches that include the same circuit and settings can be given together,
-    and each part is then taken from the first bench that holds it.
+    to the next one. The netlist and the settings ahead of the first part stay,
+    and the parts follow in the order named, since each leaves the settings
+    that the next one finds. Benches that include the same circuit and settings
+    can be given together, and each part is then taken from the first bench
+    that holds it.
     """
     benches = [bench] if isinstance(bench, (str, Path)) else list(bench)
     head = tail = None
@@ -102,7 +104,9 @@ def bench_parts(names, bench=BENCH):
     missing = [name for name in names if name not in parts]
     if missing:
         raise BenchError(f"{', '.join(map(str, benches))} has no part {', '.join(missing)}")
-    kept = [line for name, text in parts.items() if name in names for line in text]
+    if len(set(names)) != len(names):
+        raise BenchError(f"a part is named twice in {', '.join(names)}")
+    kept = [line for name in names for line in parts[name]]
     return "\n".join(head + kept + tail)
 
 

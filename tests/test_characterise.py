@@ -493,8 +493,9 @@ def test_the_bit_takes_the_least_load_over_every_corner(tmp_path, monkeypatch, l
     import json
     monkeypatch.setitem(library.CELLS, "enlat_bit", lambda corner, build: {"cell": "enlat_bit"})
     monkeypatch.setitem(library.CELLS, "enlat_rport", lambda corner, build: {"cell": "enlat_rport"})
-    monkeypatch.setitem(library.CELLS, "enlat_pgen", lambda corner, build: {"cell": "enlat_pgen"})
-    monkeypatch.setattr(bit, "search_q_load", lambda corner, build: loads[corner["name"]])
+    monkeypatch.setitem(library.CELLS, "enlat_pgen", lambda corner, build, run: {"cell": "enlat_pgen"})
+    monkeypatch.setattr(library, "word_run", lambda corner, build, parts: corner["name"])
+    monkeypatch.setattr(bit, "q_load_limit", lambda folder, corner: loads[folder])
     known = jobs.corners()
     assert set(known) == set(loads)
     written = library.characterise([known["tt"], known["ss"]], tmp_path, workers=1)

@@ -727,3 +727,13 @@ def test_least_pulse_against_the_liberty_pulse_width(tmp_path):
     widths = liberty.values(group, "rise_constraint")
     liberty_ps = float(np.interp(slew_ns, index, widths)) * 1000
     assert liberty_ps == pytest.approx(bench_ps, rel=0.35)
+
+
+def test_bench_parts_follow_the_order_named_and_a_part_named_twice_fails():
+    both = [word.BENCH, word.TIMING_BENCH]
+    text = word.bench_parts(["LARGEST LOAD ON Q", "PIN SLEWS"], both)
+    assert text.index("* LARGEST LOAD ON Q") < text.index("* PIN SLEWS")
+    text = word.bench_parts(["PIN SLEWS", "LARGEST LOAD ON Q"], both)
+    assert text.index("* PIN SLEWS") < text.index("* LARGEST LOAD ON Q")
+    with pytest.raises(word.BenchError, match="twice"):
+        word.bench_parts(["PIN SLEWS", "PIN SLEWS"], both)

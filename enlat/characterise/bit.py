@@ -2,8 +2,8 @@ from pathlib import Path
 
 from .. import spice, word
 from ..spice import SpiceError
-from .jobs import (RAMP, Job, Search, Sweep, area, bench_job, capacitance, cell_header, constraint, extracted,
-                   guesses, leakage_job, level_judge, parse_leakage, pwl, refine, run_all, run_job, search_control,
+from .jobs import (RAMP, Job, Search, Sweep, area, capacitance, cell_header, constraint, extracted,
+                   guesses, leakage_job, level_judge, parse_leakage, pwl, refine, run_all, search_control,
                    set_params, step, sweep_control, sweep_points, switching_energy)
 
 SLEWS = [0.01, 0.04, 0.1, 0.25, 0.6]     # ns, 20-80%
@@ -152,12 +152,8 @@ def leakage(corner, netlist):
     return leakage_job(lines, LEAKAGE)
 
 
-def search_q_load(corner, build, bench=word.TIMING_BENCH):
-    """The largest load on Q that keeps bit 7's margin at a corner, in F, as the timing bench finds it."""
-    netlists = [extracted(build, "enlat_bit"), extracted(build, "enlat_pgen")]
-    parts = ["WRITES AT 1 GHZ", "SPARE BIT", "LARGEST LOAD ON Q"]
-    job = bench_job("q_load", corner, netlists, parts, bench)
-    folder, _ = run_job(job, Path(build) / "characterise" / corner["name"] / "q_load")
+def q_load_limit(folder, corner):
+    """The largest load on Q that keeps bit 7's margin, in F, from the timing bench's run in folder."""
     try:
         waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
         edges, period = word.clock_edges(waves, corner["vdd"])

@@ -15,6 +15,7 @@ PIN_SLEW = 0.04                          # ns, for capacitance and pin energy
 SETTLED = 0.02                           # share of the supply an arc's output may lack at the end
 BEND = 0.05                              # a point this far off its neighbours' chord is a bend
 BENCH = "benches/word.sp"
+BENCHES = ["benches/word.sp", "benches/word_timing.sp"]
 
 # ngspice processes at once; the main sets it to the cores this process may use
 SLOTS = threading.BoundedSemaphore(1)
@@ -241,8 +242,8 @@ def constraint(found, kind, edge, index_1, index_2):
     return {"index_1": index_1, "index_2": index_2, "values": [[found[name] for name in row] for row in names]}
 
 
-def bench_job(name, corner, netlists, parts, bench=BENCH):
-    """Parts of the word bench's own deck, run by the characteriser."""
+def bench_job(name, corner, netlists, parts, bench=BENCHES):
+    """Parts of the word and timing benches' own decks, run by the characteriser."""
     try:
         deck = word.bench_deck(f"enlat word, {name}", corner, netlists, parts, bench)
     except word.BenchError as error:

@@ -5,7 +5,7 @@ import numpy
 
 from .. import spice, word
 from ..spice import SpiceError
-from .jobs import (BENCH, RAMP, SETTLED, Job, Search, Sweep, area, bench_job, capacitance, cell_header, constraint,
+from .jobs import (BENCH, RAMP, SETTLED, Job, Search, Sweep, area, capacitance, cell_header, constraint,
                    extracted, guesses, leakage_job, load, parse_leakage, pwl, refine, run_all, search_control,
                    sweep_control, sweep_points, switching_energy)
 
@@ -261,11 +261,6 @@ def width_job(corner, netlists, phase, least=None):
                searches=[search.name for search in searches])
 
 
-def least_job(corner, netlists, bench=BENCH):
-    """The word bench's 1 GHz run and its least-pulse bisection."""
-    return bench_job("least", corner, netlists, ["WRITES AT 1 GHZ", "SPARE BIT", "LEAST PULSE"], bench)
-
-
 def read_least_pulse(folder):
     """The longer of the least pulses writing 1 and 0, in seconds, from the word bench's record in folder."""
     try:
@@ -276,15 +271,14 @@ def read_least_pulse(folder):
 
 # THE CELL
 
-def characterise(corner, build):
+def characterise(corner, build, least):
+    """The generator at a corner; least is bit 7's least pulse at that corner, in s, from the word bench."""
     vdd = corner["vdd"]
     pgen, bit = extracted(build, "enlat_pgen"), extracted(build, "enlat_bit")
     folder = Path(build) / "characterise" / corner["name"] / "enlat_pgen"
     sweep = PulseSweep(corner, pgen)
     points = sweep_points("we", (1,), SLEWS, LOADS)
 
-    # the high width needs the least pulse, so it runs with the second batch
-    least = read_least_pulse(run_all([least_job(corner, [bit, pgen])], folder)["least"][0])
     done = run_all(we_jobs(corner, [pgen, bit]) + [
         width_job(corner, [pgen, bit], "low"), width_job(corner, [pgen, bit], "high", least), sweep.job(points),
         pin_job(corner, pgen), leakage(corner, pgen)], folder)
