@@ -29,17 +29,17 @@ module enlat_pgen (CLK, WE, P, PN);
     end
   endtask
 
-  // WE moving between 0.1418 ns before the edge and 0.0000 ns after it, an
-  // unknown WE or CLK, or a low phase under 0.2023 ns gives an unknown pulse;
+  // WE moving between 0.2578 ns before the edge and 0.0984 ns after it, an
+  // unknown WE or CLK, or a low phase under 0.2062 ns gives an unknown pulse;
   // a WE that moved after the hold time before the edge is taken at its old level
   always @(posedge CLK) begin
     rose = $realtime;
-    taken = (rose - moved <= -(0.0000)) ? old_we : WE;
-    if (rose - moved < 0.1418 && rose - moved > -(0.0000))
+    taken = (rose - moved <= -(0.0984)) ? old_we : WE;
+    if (rose - moved < 0.2578 && rose - moved > -(0.0984))
       start(1'bx);
     else if (taken === 1'b0)
       ;
-    else if (CLK === 1'b1 && taken === 1'b1 && rose - fell >= 0.2023)
+    else if (CLK === 1'b1 && taken === 1'b1 && rose - fell >= 0.2062)
       start(1'b1);
     else
       start(1'bx);
@@ -48,7 +48,7 @@ module enlat_pgen (CLK, WE, P, PN);
   always @(WE) begin
     moved = $realtime;
     old_we = ~WE;
-    if (moved - rose < 0.0000 && moved - rose < 0.2016)
+    if (moved - rose < 0.0984 && moved - rose < 0.2016)
       spoil;
   end
 
@@ -65,9 +65,9 @@ module enlat_pgen (CLK, WE, P, PN);
   specify
     (CLK => P) = (0.0819, 0.2835);
     (CLK => PN) = (0.2808, 0.0576);
-    $setuphold(posedge CLK, WE, 0.1418, 0.0000);
+    $setuphold(posedge CLK, WE, 0.2578, 0.0984);
     $width(posedge CLK, 0.1641);
-    $width(negedge CLK, 0.2023);
+    $width(negedge CLK, 0.2062);
   endspecify
 endmodule
 `endcelldefine
