@@ -137,7 +137,7 @@ def q_load(text):
 
 def least_pulse(build, corner):
     """The longer of the word bench's least pulses writing 1 and 0 at a corner, in s."""
-    path = Path(build) / "characterise" / corner / PGEN / "least" / "word_least.txt"
+    path = Path(build) / "characterise" / corner / "word" / "word_least.txt"
     try:
         least = max(word.least_pulse(word.read_least(path)).values())
     except word.BenchError as error:

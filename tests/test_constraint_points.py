@@ -143,12 +143,14 @@ def test_a_q_load_that_is_missing_or_not_positive_fails(text):
 
 def write_least(folder, one, zero):
     """A bracketing record of the word bench's least-pulse bisection, with the given least pulses in s."""
-    path = folder / "characterise" / "tt" / "enlat_pgen" / "least" / "word_least.txt"
+    path = folder / "characterise" / "tt" / "word" / "word_least.txt"
     path.parent.mkdir(parents=True)
-    lines = ["data overlap written"]
+    lines = ["data overlap start written"]
     for level, least in ((1, one), (0, zero)):
-        tried = [(1e-12, 0), (4e-10, 1)] + [(least - (12 - step) * 1e-13, 0) for step in range(11)] + [(least, 1)]
-        lines += [f"{level} {width:.6g} {wrote}" for width, wrote in tried]
+        halvings = word.LEAST_STEPS - 3
+        tried = [(1e-12, 0), (4e-10, 1)] + [(least - (halvings - step) * 1e-13, 0) for step in range(halvings)]
+        # the spare bit starts at the complement of the level it is written to
+        lines += [f"{level} {width:.6g} {1 - level} {wrote}" for width, wrote in tried + [(least, 1)]]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -165,7 +167,7 @@ def test_a_missing_least_pulse_fails(tmp_path):
 
 def test_a_garbled_least_pulse_fails(tmp_path):
     write_least(tmp_path, 1.2e-10, 1.0e-10)
-    path = tmp_path / "characterise" / "tt" / "enlat_pgen" / "least" / "word_least.txt"
+    path = tmp_path / "characterise" / "tt" / "word" / "word_least.txt"
     path.write_text(path.read_text().replace("4e-10 1", "4e-10 yes", 1))
     with pytest.raises(PointError):
         points.least_pulse(tmp_path, "tt")
