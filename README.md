@@ -37,7 +37,8 @@ On a fresh machine two commands do the whole job:
 | `make check` | runs the tests. The word-line energy test and the second simulations of the Liberty run ngspice on the extracted cells, so `make` must run first |
 | `make views` | copies the built schematics, LEF, Liberty and Verilog into cells/, lef/, lib/ and verilog/, where they are committed |
 | `make extract` | runs `signoff extract` on every cell and writes build/extracted/CELL.spice |
-| `make lib` | characterises the extracted enlat_bit, enlat_rport and enlat_pgen in ngspice and writes build/lib/enlat_tt.lib and enlat_ss.lib |
+| `make lib` | characterises the extracted enlat_bit, enlat_rport and enlat_pgen in ngspice and writes build/lib/enlat_tt.lib and enlat_ss.lib. It also runs the parts of the word and timing benches that the Liberty needs (the bit's largest load on Q at tt, ss and ff, the least pulse at tt and ss) together with those that the tests read, once a corner in build/characterise/CORNER/word/, and writes the CPU time of each cell and corner to build/characterise/cpu.json |
+| `make constraint-points` | holds every setup, hold and width point of the committed Liberty to the rule of signoff's arcs check in decks of our own, and writes runs/constraint_points/report.txt. It takes about 4 CPU minutes and is not part of `make` or CI |
 | `make sta` | times CLK to Q of one word (benches/word.v) through the committed tt Liberty with OpenSTA (`sta`), and writes build/sta/word.rpt |
 | `make verilog` | writes build/verilog/CELL.v, with specify values taken from the tt Liberty |
 | `make signoff` | runs `signoff run signoff/enlat.toml` on the built library |
