@@ -111,12 +111,17 @@ def bench_parts(names, bench=BENCH):
 
 
 def bench_constants(bench=BENCH):
-    """The acceptance constants that the bench's .csparam lines give, by name."""
+    """The acceptance constants that the bench's .csparam lines give, by name.
+
+    ngspice takes a name in any case and the last line that gives it, so a
+    name is compared in lower case and may be given once only.
+    """
     found = {}
     for line in bench_text(bench).split("\n"):
         match = CSPARAM.match(line)
         for item in match[1].split() if match else []:
             name, _, value = item.partition("=")
+            name = name.strip().lower()
             if name not in CONSTANTS:
                 continue
             if name in found:

@@ -44,9 +44,10 @@ def make(folder, *arguments, path=None, **extra):
 
 
 def missing_package(python, module):
-    probe = subprocess.run([str(python), "-c", f"import {module}"], cwd=ROOT,
+    # run as make runs it, since a package's own __init__ may import nothing
+    probe = subprocess.run([str(python), "-m", module, "--help"], cwd=ROOT,
                            capture_output=True, text=True)
-    found = re.search(r"No module named '([\w.]+)'", probe.stderr)
+    found = re.search(r"No module named '?([\w.]+)", probe.stderr)
     return found.group(1).split(".")[0] if found else None
 
 

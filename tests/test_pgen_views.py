@@ -119,11 +119,11 @@ def test_committed_verilog_values_are_the_entries_they_claim():
         values = (liberty.entry(rise, "cell_rise", verilog.SLEW, load),
                   liberty.entry(fall, "cell_fall", verilog.SLEW, load))
         assert f"(CLK => {pin}) = ({values[0]:.4f}, {values[1]:.4f});" in model
+    # the 2 by 2 tables have no point at the bit's constraint slew, so the model takes their largest entry
     checks = []
     for kind in ("setup_rising", "hold_rising"):
         group = liberty.timing(text, "enlat_pgen", "WE", "CLK", kind)
-        checks.append(max(liberty.entry(group, table, verilog.CONSTRAINT_SLEW, verilog.CONSTRAINT_SLEW)
-                          for table in ("rise_constraint", "fall_constraint")))
+        checks.append(max(liberty.values(group, "rise_constraint") + liberty.values(group, "fall_constraint")))
     assert f"$setuphold(posedge CLK, WE, {checks[0]:.4f}, {checks[1]:.4f});" in model
 
 
@@ -210,3 +210,31 @@ def test_specify_places_both_edges_of_both_lines_after_clk(tmp_path):
     found = simulate(tmp_path, verilog.pgen(library_text(), "lib/enlat_tt.lib"), rows, probes, specify=True)
     # PN falls at 0.05 and rises at 0.27, P rises at 0.08 and falls at 0.28
     assert found == [("0", "1"), ("0", "0"), ("0", "0"), ("1", "0"), ("1", "0"), ("1", "1"), ("0", "1")]
+
+
+# LARGEST ENTRY OF A SMALL CONSTRAINT TABLE
+
+def setup_tables(rise, fall):
+    def table(kind, values):
+        rows = ", ".join(f'"{row}"' for row in values)
+        return (f'{kind} (constraint_template) {{ index_1 ("0.01, 0.4"); index_2 ("0.01, 0.25"); '
+                f'values ({rows}); }}')
+    body = " ".join(table(kind, values) for kind, values in (("rise_constraint", rise), ("fall_constraint", fall))
+                    if values)
+    return ('library (small) { cell (enlat_pgen) { pin (WE) { direction : input; timing () { related_pin : "CLK"; '
+            f'timing_type : setup_rising; {body} }} }} }} }}')
+
+
+@pytest.mark.parametrize("rise, fall, largest", [
+    (["0.1, 0.2", "0.3, 0.4"], ["0.5, 0.1", "0.1, 0.1"], 0.5),
+    (["0.5, 0.1", "0.1, 0.1"], ["0.1, 0.2", "0.3, 0.4"], 0.5),
+    (["-0.3, -0.2", "-0.1, -0.4"], ["-0.5, -0.6", "-0.7, -0.8"], -0.1)])
+def test_the_generator_model_takes_the_largest_entry_of_either_table(rise, fall, largest):
+    text = setup_tables(rise, fall)
+    assert verilog.worst_check(text, "enlat_pgen", "WE", "CLK", "setup_rising") == pytest.approx(largest)
+
+
+def test_a_missing_constraint_table_fails():
+    with pytest.raises(liberty.LibertyError):
+        verilog.worst_check(setup_tables(["0.1, 0.2", "0.3, 0.4"], None), "enlat_pgen", "WE", "CLK",
+                            "setup_rising")

@@ -93,12 +93,6 @@ def test_a_bit_that_hangs_near_half_the_supply_is_not_written(tmp_path):
 
 # THE PROBE OF MAKE'S STEPS
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C3: make lib runs python3 -m enlat.characterise, which needs numpy, but "
-            "enlat.characterise is now a package with an empty __init__.py, so the probe of "
-            "tests/test_packages.py imports it without numpy and finds no step of make that needs a package "
-            "of requirements.txt, so test_install_comes_before_the_first_step_that_needs_a_package[all] fails"))
 def test_the_characteriser_that_make_runs_names_numpy_when_it_is_missing(tmp_path):
     python = test_packages.fresh_venv(tmp_path / "venv", pip=False) / "python"
     assert test_packages.missing_package(python, "enlat.characterise") == "numpy"
@@ -118,12 +112,6 @@ def least_record(folder, one, zero):
     return path
 
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C4: make writes the word bench's least-pulse record to "
-            "build/characterise/CORNER/word/, but make constraint-points still reads it from "
-            "build/characterise/CORNER/enlat_pgen/least/, so on what make builds every point of the CLK high "
-            "width at tt and ss is an error row. Its own test writes a record without the start column"))
 def test_the_every_point_check_reads_the_least_pulse_where_make_writes_it(tmp_path):
     least_record(tmp_path, 1.2e-10, 1.0e-10)
     assert pgen.read_least_pulse(tmp_path / "characterise" / "tt" / "word") == pytest.approx(1.2e-10)
@@ -134,11 +122,6 @@ def test_the_every_point_check_reads_the_least_pulse_where_make_writes_it(tmp_pa
     assert found == pytest.approx(1.2e-10), found
 
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C5: runs/constraint_points/report.txt, which doc/views.rst quotes (119 of 122 "
-            "points), was made on the Liberty of 799f103. The bit's holds at a 0.4 ns DN slew have since "
-            "moved by up to 23% at tt, and the report's sha256 is not that of either committed Liberty"))
 def test_the_committed_every_point_report_is_of_the_committed_liberty():
     header = (ROOT / "runs" / "constraint_points" / "report.txt").read_text().split("\n")[0]
     stated = dict(re.findall(r"(lib/enlat_\w+\.lib) \(sha256 (\w+)\)", header))
@@ -149,11 +132,6 @@ def test_the_committed_every_point_report_is_of_the_committed_liberty():
 
 # ACCEPTANCE CONSTANTS OF THE BENCHES
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C6: ngspice takes .csparam names without regard to case, and a later line wins, so a "
-            "bench that adds .csparam GROWTH=1.5 after growth=1.1 judges with 1.5, while the post script's "
-            "check skips the name it does not know and passes the bench"))
 def test_a_bench_that_restates_a_constant_in_capitals_is_refused(tmp_path):
     bench = tmp_path / "bench.sp"
     bench.write_text("\n".join(["constants", ".csparam margin=1.3 growth=1.1 full=0.1", ".csparam GROWTH=1.5",
@@ -174,12 +152,6 @@ def test_a_bench_that_restates_a_constant_in_capitals_is_refused(tmp_path):
 
 # TIME STEP OF THE BIT'S ARCS
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C7: with the 5 ps longest step the bit's P to Q fall at a 0.01 ns slew into 0.5 fF "
-            "comes out 32.9 ps at tt, 1.9% under the 33.5 ps of a 0.5 ps step and 1.5% under the 33.4 ps "
-            "of the Liberty of b4987ed, past the 1% within which unchanged tables were to stay. The rebuilt "
-            "check compares two runs of the same step and signoff's arcs check allows 2 ps"))
 def test_the_fastest_bit_arc_is_within_one_percent_of_a_fine_step(tmp_path):
     needs_build(BUILD / "extracted" / "enlat_bit.spice")
     corner = jobs.corners()["tt"]
@@ -188,20 +160,17 @@ def test_the_fastest_bit_arc_is_within_one_percent_of_a_fine_step(tmp_path):
     # The step's error shows only in a run of the cell, so one point of the P to Q table runs twice, about a
     # second each.
     delays = {}
-    for step in (bit.STEP, 0.5):
+    own = bit.sweeps(corner, jobs.extracted(BUILD, "enlat_bit"))[0].step
+    for step in (own, 0.5):
         sweep = bit.sweeps(corner, jobs.extracted(BUILD, "enlat_bit"))[0]
         sweep.step = step
         folder, _ = jobs.run_job(sweep.job(point), tmp_path / f"step_{step}")
         delays[step] = sweep.entry(folder / "point_0.txt", point[0], corner["vdd"], 0.0)[1]["delay"] * 1000
-    assert delays[bit.STEP] == pytest.approx(delays[0.5], rel=0.01), delays
+    assert delays[own] == pytest.approx(delays[0.5], rel=0.01), delays
 
 
 # CORNERS OF THE CHARACTERISER
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C8: python3 -m enlat.characterise --corner tt --corner tt characterises every cell "
-            "of tt twice at once, both runs clearing and filling the same folders under build/characterise/tt"))
 def test_a_corner_named_twice_is_refused(tmp_path, monkeypatch):
     asked = []
     monkeypatch.setattr(library, "characterise", lambda chosen, build, workers: asked.append(chosen) or [])

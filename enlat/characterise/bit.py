@@ -11,7 +11,7 @@ LOADS = [0.0005, 0.002, 0.005, 0.012, 0.03]         # pF on Q
 CONSTRAINT_SLEWS = [0.01, 0.1, 0.4]      # ns, data and enable
 TOLERANCE = (1.0, 0.05)                  # ps and share of the value within which a bisection stops
 WINDOW, NEAR = 0.15, 0.05                # ns either side of a guess from one and from three neighbours
-STEP = 5                                 # ps, the longest time step of the arc runs and searches
+STEP = 5                                 # ps, the longest time step of a search run
 SEARCH_RANGE = {"setup": (-0.3, 1.2), "hold": (-0.6, 0.4), "width": (0.0, 1.0)}   # ns
 FLAT_TOP = 0.3                           # ns of P held high in setup and hold runs
 SET_END = 0.25e-9                        # s, the set pulse of Q is over
@@ -35,10 +35,8 @@ def sweeps(corner, netlist):
         "vp P 0 {vdd}", "vpn PN 0 0",
         INSTANCE, "cl Q 0 {cl}"]
     stop = 1.0 + max(SLEWS) * RAMP + 2.0
-    return [Sweep("p_q", enable, ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("rise", "fall")}, stop,
-                  STEP),
-            Sweep("dn_q", data, ["v(dn)", "v(q)", "i(vdd)"], "dv", {1: ("fall", "rise"), 0: ("rise", "fall")}, stop,
-                  STEP)]
+    return [Sweep("p_q", enable, ["v(p)", "v(q)", "i(vdd)"], "dv", {1: ("rise", "rise"), 0: ("rise", "fall")}, stop),
+            Sweep("dn_q", data, ["v(dn)", "v(q)", "i(vdd)"], "dv", {1: ("fall", "rise"), 0: ("rise", "fall")}, stop)]
 
 
 def search_jobs(corner, netlist, slews):

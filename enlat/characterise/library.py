@@ -85,6 +85,8 @@ def main(argv=None):
     try:
         known = jobs.corners()
         names = args.corner or ["tt", "ss"]
+        if len(set(names)) != len(names):
+            raise SpiceError(f"a corner is named twice in {', '.join(names)}")
         missing = [name for name in names if name not in known]
         if missing:
             raise SpiceError(f"no corner {', '.join(missing)} in {jobs.LIMITS}")
