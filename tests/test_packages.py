@@ -27,9 +27,8 @@ def project(tmp_path):
     return folder
 
 
-def fresh_venv(path, pip):
-    command = [sys.executable, "-m", "venv", str(path)] + ([] if pip else ["--without-pip"])
-    subprocess.run(command, check=True, capture_output=True)
+def venv_without_pip(path):
+    subprocess.run([sys.executable, "-m", "venv", str(path), "--without-pip"], check=True, capture_output=True)
     return path / "bin"
 
 
@@ -41,6 +40,7 @@ def make(folder, *arguments, path=None, **extra):
     environment.update(extra)
     return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder, env=environment,
                           capture_output=True, text=True)
+
 
 
 def missing_package(python, module):
@@ -55,7 +55,7 @@ def missing_package(python, module):
 
 @pytest.mark.parametrize("target", ["all", "check"])
 def test_install_comes_before_the_first_step_that_needs_a_package(project, tmp_path, target):
-    bin_folder = fresh_venv(tmp_path / "venv", pip=False)
+    bin_folder = venv_without_pip(tmp_path / "venv")
     listing = make(project, "-n", target, path=bin_folder)
     assert listing.returncode == 0, listing.stderr
     lines = listing.stdout.splitlines()
@@ -74,9 +74,11 @@ def test_install_comes_before_the_first_step_that_needs_a_package(project, tmp_p
 
 
 # FAILURES NAME THE PACKAGE
+# The test's own pip, with an empty target in place of a fresh venv and no
+# index, finds none of the packages installed and can't fetch them.
 
 def test_missing_pip_stops_and_names_every_package(project, tmp_path):
-    bin_folder = fresh_venv(tmp_path / "venv", pip=False)
+    bin_folder = venv_without_pip(tmp_path / "venv")
     result = make(project, STAMP, path=bin_folder)
     assert result.returncode != 0
     assert "has no pip" in result.stderr
@@ -86,8 +88,7 @@ def test_missing_pip_stops_and_names_every_package(project, tmp_path):
 
 
 def test_refused_install_names_the_package(project, tmp_path):
-    bin_folder = fresh_venv(tmp_path / "venv", pip=True)
-    result = make(project, STAMP, path=bin_folder, PIP_NO_INDEX="1")
+    result = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1", PIP_TARGET=str(tmp_path / "target"))
     assert result.returncode != 0
     assert f"pip refused {REQUIREMENTS[0]}" in result.stderr
     assert not (project / STAMP).exists()
@@ -95,8 +96,7 @@ def test_refused_install_names_the_package(project, tmp_path):
 
 def test_garbled_requirement_is_refused(project, tmp_path):
     (project / "requirements.txt").write_text("numpy=!2.4.6\n")
-    bin_folder = fresh_venv(tmp_path / "venv", pip=True)
-    result = make(project, STAMP, path=bin_folder, PIP_NO_INDEX="1")
+    result = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1", PIP_TARGET=str(tmp_path / "target"))
     assert result.returncode != 0
     assert "pip refused numpy=!2.4.6" in result.stderr
     assert not (project / STAMP).exists()
