@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import built
 from enlat import liberty, spice, word
 from test_liberty_second_sim import figures
 
@@ -26,16 +27,14 @@ def run_deck(folder, text):
 def bench_deck(corner, parts=("WRITES AT 1 GHZ",)):
     """Parts of the word bench at a corner on the extracted cells."""
     process, vdd, temp = CORNERS[corner]
-    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("enlat_bit", "enlat_pgen")]
-    missing = [str(netlist) for netlist in netlists if not netlist.is_file()]
-    if missing:
-        # not an assertion, which an expected failure would take for its own
-        pytest.fail(f"no {', '.join(missing)}: run make first")
+    netlists = built.extracted("enlat_bit", "enlat_pgen")
     return word.bench_deck(f"word bench at {corner}", {"process": process, "vdd": vdd, "temp": temp}, netlists,
                            list(parts), [ROOT / "benches" / "word.sp", ROOT / "benches" / "word_timing.sp"])
 
 
 BUFFERED_CLK = "xclk_drive clk clk_in vdd_clk 0 sg13g2_buf_2"
+WHOLE_RUN = "tran 19.7p 19.38n"
+WRITE_9 = 9                       # index of the edge whose pulse the bench measures
 RUNS = {}
 
 
@@ -45,34 +44,63 @@ def straight_clock(deck):
     return deck.replace(BUFFERED_CLK, "eclk_drive clk 0 clk_in 0 1")
 
 
-def bench_run(corner, tmp_path_factory, straight=False):
-    """The bench's figures at a corner, run once for every test that asks."""
-    if (corner, straight) not in RUNS:
+def through_write_9(deck):
+    """The deck with the 1 GHz run ending 0.38 ns after write 9's cycle, as the whole run ends after its last."""
+    assert deck.count(WHOLE_RUN) == 1, "the bench's 1 GHz run no longer ends as this test expects"
+    return deck.replace(WHOLE_RUN, "tran 19.7p 11.38n")
+
+
+def measured(corner, folder, waves, edges, slew):
+    vdd = CORNERS[corner][1]
+    shape, times = word.read_shape(folder / "word_shape.txt")
+    assert shape == "measured"
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    edge = edges[(edges > 9.9e-9) & (edges < 10.2e-9)][0]
+    return {"corner": corner, "vdd": vdd, "waves": waves, "edges": edges, "period": period, "edge": edge,
+            "times": times, "slew": slew, "widths": word.pulse_widths(waves, edges, period, vdd)}
+
+
+def bench_run(corner):
+    """The bench's figures at a corner, from make's run."""
+    if corner not in RUNS:
+        folder = built.word_run(corner, "word_1ghz.txt", "word_shape.txt", "word_slews.txt")
+        waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+        edges, _ = word.clock_edges(waves, CORNERS[corner][1])
+        slew = word.read_slews(folder / "word_slews.txt")["clk_rise"] * 1e9
+        RUNS[corner] = measured(corner, folder, waves, edges, slew)
+    return RUNS[corner]
+
+
+def straight_run(corner, tmp_path_factory):
+    """The bench's writes up to write 9 at a corner with a straight CLK ramp, a second simulation.
+
+    Writes 2 to 9 hold every kind of write of the pattern, so the narrowest
+    pulse is among them. The source's corners are time points of the run, so
+    the run gives the straight ramp's slew exactly.
+    """
+    key = (corner, "straight")
+    if key not in RUNS:
         folder = tmp_path_factory.mktemp(f"bench_{corner}") / "run"
-        deck = bench_deck(corner, ["WRITES AT 1 GHZ", "PIN SLEWS"])
-        run_deck(folder, straight_clock(deck) if straight else deck)
-        slews = word.read_slews(folder / "word_slews.txt")
+        run_deck(folder, through_write_9(straight_clock(bench_deck(corner))))
         vdd = CORNERS[corner][1]
         waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
-        edges, period = word.clock_edges(waves, vdd)
-        shape, times = word.read_shape(folder / "word_shape.txt")
-        assert shape == "measured"
-        edge = edges[(edges > 9.9e-9) & (edges < 10.2e-9)][0]
-        RUNS[(corner, straight)] = {"corner": corner, "vdd": vdd, "waves": waves, "edges": edges,
-                                    "period": period, "edge": edge, "times": times,
-                                    "slew": slews["clk_rise"] * 1e9}
-    return RUNS[(corner, straight)]
+        # the run reaches the edge of write 10, whose pulse it cuts short
+        edges = word.crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=True)[:WRITE_9 + 1]
+        assert len(edges) == WRITE_9 + 1, f"CLK rises {len(edges)} times up to write 9"
+        _, slew = spice.edge_times(waves["time"], waves["v(clk)"], vdd, "rise", after=9.9e-9)
+        RUNS[key] = measured(corner, folder, waves, edges, slew * 1e9)
+    return RUNS[key]
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def bench(request, tmp_path_factory):
     # the buffer's edge has tails that a straight ramp of the same slew lacks, 9% in PN's fall
-    return bench_run(request.param, tmp_path_factory, straight=True)
+    return straight_run(request.param, tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
-def bench_tt(tmp_path_factory):
-    return bench_run("tt", tmp_path_factory)
+def bench_tt():
+    return bench_run("tt")
 
 
 def committed(corner):
@@ -132,8 +160,7 @@ def test_pulse_width_agrees_with_the_word_bench_at_bit_7(bench):
     text = committed(bench["corner"])
     p, pn = line_edges(text, "P", bench["slew"]), line_edges(text, "PN", bench["slew"])
     table = min(p["fall"][0], pn["rise"][0]) - max(p["rise"][0], pn["fall"][0])
-    widths = word.pulse_widths(bench["waves"], bench["edges"], bench["period"], bench["vdd"])
-    assert close(table, min(widths) * 1e12), (table, min(widths) * 1e12)
+    assert close(table, min(bench["widths"]) * 1e12), (table, min(bench["widths"]) * 1e12)
 
 
 def sta_report(library):
@@ -228,10 +255,9 @@ def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short(tmp_path)
 
 
 @pytest.fixture(scope="module")
-def least_tt(tmp_path_factory):
-    """The word bench's least pulse at bit 7 at tt, in s."""
-    folder = tmp_path_factory.mktemp("least") / "run"
-    run_deck(folder, bench_deck("tt", ["WRITES AT 1 GHZ", "SPARE BIT", "LEAST PULSE"]))
+def least_tt():
+    """The word bench's least pulse at bit 7 at tt, in s, from make's run."""
+    folder = built.word_run("tt", "word_least.txt")
     return max(word.least_pulse(word.read_least(folder / "word_least.txt")).values())
 
 

@@ -3,15 +3,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import test_pgen_second_sim
+import built
 import test_word_rows
 from enlat import spice, word
+from test_pgen_second_sim import LINE, committed, pin_capacitance
 from test_word import VDD, make_run, post, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125)}
-GENERATOR = "xgen clk we pg png vdd_word 0 enlat_pgen"
 
 
 def needs_cells():
@@ -47,24 +47,38 @@ def rewrite(path, change):
 
 # CLK PIN ENERGY AGAINST THE BUFFER'S OWN SUPPLY
 
-def clock_supply_waves(folder, bare):
-    """The 1 GHz run at ss, with the generator's CLK on the buffer or, bare, on an ideal copy of it."""
-    _, circuit = netlist_of("ss")
-    assert circuit.count(GENERATOR) == 1
-    if bare:
-        # generator on an ideal copy
-        circuit = circuit.replace(GENERATOR, "eclk clk_copy 0 clk_in 0 1\n"
-                                             "xgen clk_copy we pg png vdd_word 0 enlat_pgen")
-    columns = ["v(clk)", "i(vclk_drive)", "i(vclk_spare)", "i(vwe_drive)", "i(vwe_spare)"]
-    spice.run(spice.prepare(folder), circuit + control("19.7p", "19.38n", columns), limit=120)
+SETTINGS = ".param per=1n t0={per} we_on=1 we_up={t0/4} we_down=1"
+
+
+def drivers_of(corner, names):
+    """The bench's header at a corner, and its source and buffer lines of the given names, for a smaller circuit."""
+    _, circuit = netlist_of(corner)
+    lines = circuit.split("\n")
+    assert lines.count(SETTINGS) == 1
+    header = [lines[0]] + [line for line in lines[1:] if line.startswith((".lib", ".temp", ".param vdd", ".include"))]
+    found = [line for line in lines if line.split()[:1] in ([name] for name in names)]
+    assert len(found) == len(names), found
+    return header, found
+
+
+def bare_buffer_supply(folder):
+    """The CLK buffer's supply over the 1 GHz run at ss with nothing on its output, a second simulation.
+
+    With the generator's CLK on an ideal copy of the buffer's input, the
+    buffer drives nothing, so a run of the buffer alone gives its supply.
+    """
+    header, drivers = drivers_of("ss", ("vclk", "vclk_drive", "xclk_drive"))
+    columns = ["i(vclk_drive)"]
+    deck = "\n".join(header + [SETTINGS] + drivers) + "\n" + control("19.7p", "19.38n", columns)
+    spice.run(spice.prepare(folder), deck, limit=120)
     return word.read_waves(folder / "waves.txt", columns)
 
 
 def test_clk_pin_energy_is_what_the_pin_costs_the_buffer_supply(tmp_path):
     needs_cells()
     vdd = CORNERS["ss"][1]
-    loaded = clock_supply_waves(tmp_path / "loaded", bare=False)
-    bare = clock_supply_waves(tmp_path / "bare", bare=True)
+    loaded = word.read_waves(built.word_run("ss", "word_1ghz.txt") / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+    bare = bare_buffer_supply(tmp_path / "bare")
     edges, period = word.clock_edges(loaded, vdd)
     start, stop = word.window(edges, period)
 
@@ -92,20 +106,21 @@ def rise_and_fall(time, wave, vdd, start):
 
 def test_clk_and_we_slews_do_not_depend_on_the_output_step(tmp_path):
     needs_cells()
-    deck, circuit = netlist_of("tt", ("PIN SLEWS",))
-
-    # the bench's own run
-    folder = spice.prepare(tmp_path / "bench")
-    spice.run(folder, deck, limit=120)
-    slews = word.read_slews(folder / "word_slews.txt")
+    slews = word.read_slews(built.word_run("tt", "word_slews.txt") / "word_slews.txt")
     bench = {"clk": slews["clk_rise"], "we": slews["we_rise"], "we fall": slews["we_fall"]}
 
-    # same pins at 0.3 ps
+    # The same pins at 0.3 ps, a second simulation. The pins' load is the generator, so the buffers drive it
+    # alone, with its lines and the eight bits' pins of the Liberty as a lumped load on P and on PN.
+    header, drivers = drivers_of("tt", ("vword", "vclk", "vwe", "vclk_drive", "vwe_drive", "xclk_drive",
+                                        "xwe_drive"))
+    text = committed("tt")
+    loads = {pin: LINE + 8 * pin_capacitance(text, "enlat_bit", pin) for pin in ("P", "PN")}
+    generator = ["xgen clk we pg png vdd_word 0 enlat_pgen", f"cp pg 0 {loads['P']:.6f}p",
+                 f"cpn png 0 {loads['PN']:.6f}p"]
+    settings = ".param per=1n t0=500p we_on=1 we_up=200p we_down=800p"
+    deck = "\n".join(header + [settings] + drivers + generator)
     fine = spice.prepare(tmp_path / "fine")
-    settings = ".param per=1n t0={per} we_on=1 we_up={t0/4} we_down=1"
-    assert circuit.count(settings) == 1
-    spice.run(fine, circuit.replace(settings, ".param per=1n t0=500p we_on=1 we_up=200p we_down=800p")
-              + control("0.3p", "1.2n", ["v(clk)", "v(we)"]), limit=120)
+    spice.run(fine, deck + "\n" + control("0.3p", "1.2n", ["v(clk)", "v(we)"]), limit=120)
     close = word.read_waves(fine / "waves.txt", ["v(clk)", "v(we)"])
     we_rise, we_fall = rise_and_fall(close["time"], close["v(we)"], VDD, 0.0)
     reference = {"clk": rise_and_fall(close["time"], close["v(clk)"], VDD, 0.4e-9)[0], "we": we_rise,
@@ -117,26 +132,29 @@ def test_clk_and_we_slews_do_not_depend_on_the_output_step(tmp_path):
 
 # A LISTED MISS THAT HIDES A CHECK THAT CAN'T RUN
 
-def no_we_figure(monkeypatch):
+def no_we_figure(monkeypatch, tmp_path):
     # setup search without a bracket
-    def run(folder, text):
-        folder.mkdir(parents=True, exist_ok=True)
-        make_run(folder, setup=-300e-12)
-    monkeypatch.setattr(test_word_rows, "bench_deck", lambda corner, parts: "")
-    monkeypatch.setattr(test_word_rows, "run_deck", run)
+    make_run(built_folder(tmp_path), setup=-300e-12)
+    monkeypatch.setattr(built, "BUILD", tmp_path / "build")
 
 
-def no_cells(monkeypatch):
-    monkeypatch.setattr(test_pgen_second_sim, "ROOT", Path("/nonexistent"))
+def no_make_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(built, "BUILD", tmp_path / "build")
 
 
-@pytest.mark.parametrize("broken", [no_we_figure, no_cells], ids=["no_we_figure", "no_cells"])
-def test_liberty_we_check_that_cannot_run_is_not_its_listed_miss(tmp_path_factory, monkeypatch, broken):
+def built_folder(tmp_path):
+    folder = tmp_path / "build" / "characterise" / "tt" / "word"
+    folder.mkdir(parents=True)
+    return folder
+
+
+@pytest.mark.parametrize("broken", [no_we_figure, no_make_run], ids=["no_we_figure", "no_make_run"])
+def test_liberty_we_check_that_cannot_run_is_not_its_listed_miss(tmp_path, monkeypatch, broken):
     # the Liberty case takes any AssertionError as its listed miss
     monkeypatch.setattr(test_word_rows, "WE_RUNS", {})
-    broken(monkeypatch)
+    broken(monkeypatch, tmp_path)
     with pytest.raises(BaseException) as raised:
-        test_word_rows.we_bench("tt", tmp_path_factory)
+        test_word_rows.we_bench("tt")
     assert not isinstance(raised.value, AssertionError), (
         f"the listed miss would take this for its own failure: {raised.value}")
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import built
 from enlat import bit, build, kit_comparison, rules, spice, word
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,14 +48,8 @@ def test_generator_never_pulses_patch_applies():
     reason=("W2: with CLK and WE driven through kit buffers, the word takes 15.46 fJ a bit and cycle at tt, "
             "0.95 fJ of it for the generator's CLK pin (signoff run of the word bench); pending row "
             "enlat:spec:e_write"))
-def test_write_energy_with_the_clock_pin_charge_at_tt(tmp_path):
-    needs_cells()
-    netlists = [EXTRACTED / "enlat_bit.spice", EXTRACTED / "enlat_pgen.spice"]
-    deck = word.bench_deck("review of the word's energy at tt", {"process": "tt", "vdd": 1.2, "temp": 25},
-                           netlists, ["WRITES AT 1 GHZ"], ROOT / "benches" / "word.sp")
-    folder = spice.prepare(tmp_path / "run")
-    spice.run(folder, deck)
-
+def test_write_energy_with_the_clock_pin_charge_at_tt():
+    folder = built.word_run("tt", "word_1ghz.txt")
     waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
     edges, period = word.clock_edges(waves, 1.2)
     start, stop = word.window(edges, period)

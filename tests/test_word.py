@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enlat import liberty, spice, word
+import built
+from enlat import liberty, word
 
 VDD = 1.2
 HALF = VDD / 2
@@ -666,7 +667,7 @@ def hand_bounds():
     permittivity = 3.9 * 8.854e-12
 
     wiring = gates = 0.0
-    for line in Path("build/extracted/enlat_bit.spice").read_text().split("\n"):
+    for line in built.extracted("enlat_bit")[0].read_text().split("\n"):
         words = line.split()
         if line.startswith("C") and {"P", "PN"} & set(words[1:3]):
             wiring += si(words[3]) * len({"P", "PN"} & set(words[1:3]))
@@ -678,19 +679,9 @@ def hand_bounds():
     return lines + 8 * wiring, lines + 8 * (wiring + gates)
 
 
-def run_bench_part(folder, title, parts):
-    """Parts of the bench at tt on the extracted cells, in folder."""
-    netlists = [Path(f"build/extracted/{cell}.spice") for cell in ("enlat_bit", "enlat_pgen")]
-    for netlist in netlists:
-        assert netlist.is_file(), "run make first"
-    deck = word.bench_deck(title, {"process": "tt", "vdd": VDD, "temp": 25}, netlists, parts)
-    spice.run(spice.prepare(folder), deck)
-
-
-def test_line_energy_against_hand_calculation(tmp_path):
-    run_bench_part(tmp_path / "run", "word line energy", ["WRITES AT 1 GHZ"])
-
-    waves = word.read_waves(tmp_path / "run" / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+def test_line_energy_against_hand_calculation():
+    folder = built.word_run("tt", "word_1ghz.txt")
+    waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
     edges, period = word.clock_edges(waves, VDD)
     start, stop = word.window(edges, period)
     share = sum(word.line_energy(waves, column, VDD, start, stop)
@@ -705,12 +696,12 @@ def test_line_energy_against_hand_calculation(tmp_path):
 
 # LEAST PULSE AGAINST THE LIBERTY'S PULSE WIDTH
 
-def test_least_pulse_against_the_liberty_pulse_width(tmp_path):
-    # the bench's 1 GHz run, for the shape at bit 7, then its least-pulse bisection
-    run_bench_part(tmp_path / "run", "least pulse", ["WRITES AT 1 GHZ", "SPARE BIT", "LEAST PULSE"])
-    shape, edges = word.read_shape(tmp_path / "run" / "word_shape.txt")
+def test_least_pulse_against_the_liberty_pulse_width():
+    # the shape at bit 7 from the bench's 1 GHz run, then its least-pulse bisection
+    folder = built.word_run("tt", "word_shape.txt", "word_least.txt")
+    shape, edges = word.read_shape(folder / "word_shape.txt")
     assert shape == "measured"
-    least = max(word.least_pulse(word.read_least(tmp_path / "run" / "word_least.txt")).values())
+    least = max(word.least_pulse(word.read_least(folder / "word_least.txt")).values())
 
     # The bisection moves P's and PN's trailing edges together, so P itself is
     # high for the least overlap plus what P's width at bit 7 exceeds the overlap by.

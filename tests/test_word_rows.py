@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import built
 from enlat import liberty, spice, word
-from test_pgen_second_sim import CORNERS, bench_deck, bench_run, committed, lookup, pin_capacitance, run_deck
+from test_pgen_second_sim import CORNERS, bench_run, committed, lookup, pin_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,11 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 WE_RUNS = {}
 
 
-def we_bench(corner, tmp_path_factory):
+def we_bench(corner):
     """The bench's WE setup and hold at a corner, in ps, with its CLK and WE slews at the pins, in ns."""
     if corner not in WE_RUNS:
-        folder = tmp_path_factory.mktemp(f"we_{corner}") / "run"
-        run_deck(folder, bench_deck(corner, ["PIN SLEWS", "SETUP AND HOLD OF WE"]))
+        folder = built.word_run(corner, "word_we.txt", "word_slews.txt")
         vdd = CORNERS[corner][1]
         runs = word.read_we(folder / "word_we.txt")
         slews = word.read_slews(folder / "word_slews.txt")
@@ -41,8 +41,8 @@ def we_bench(corner, tmp_path_factory):
             "of 148 ps and 241 ps, so the setup's difference is not the buffers' edges, and it has not been "
             "traced further"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_liberty_we_setup_and_hold_are_no_smaller_than_the_bench(corner, tmp_path_factory):
-    bench = we_bench(corner, tmp_path_factory)
+def test_liberty_we_setup_and_hold_are_no_smaller_than_the_bench(corner):
+    bench = we_bench(corner)
     text = committed(corner)
     setup = liberty.timing(text, "enlat_pgen", "WE", "CLK", "setup_rising")
     hold = liberty.timing(text, "enlat_pgen", "WE", "CLK", "hold_rising")
@@ -55,9 +55,8 @@ def test_liberty_we_setup_and_hold_are_no_smaller_than_the_bench(corner, tmp_pat
 
 # FILE ENERGY AGAINST A HAND CALCULATION
 
-def test_file_energy_over_the_write_energy_is_fifteen_clk_pins(tmp_path):
-    folder = tmp_path / "run"
-    run_deck(folder, bench_deck("tt", ["IDLE AT 1 GHZ"]))
+def test_file_energy_over_the_write_energy_is_fifteen_clk_pins():
+    folder = built.word_run("tt", "word_idle.txt")
     waves = word.read_waves(folder / "word_idle.txt", word.WAVES["word_idle.txt"])
     edges, period = word.clock_edges(waves, 1.2)
     start, stop = word.window(edges, period)
@@ -82,11 +81,11 @@ def test_liberty_q_load_is_the_same_at_every_corner():
     assert max_capacitance(committed("tt")) == max_capacitance(committed("ss"))
 
 
-def test_q_max_load_agrees_with_a_lone_bit_at_ss(tmp_path, tmp_path_factory):
+def test_q_max_load_agrees_with_a_lone_bit_at_ss(tmp_path):
     # ss sets the least load, which the Liberty states at every corner
-    bench = bench_run("ss", tmp_path_factory)
+    bench = bench_run("ss")
     stated = max_capacitance(committed("ss"))
-    width = min(word.pulse_widths(bench["waves"], bench["edges"], bench["period"], bench["vdd"])) / word.MARGIN
+    width = min(bench["widths"]) / word.MARGIN
 
     # bit 7's leading edges and skews, with the trailing edges moved in to leave the shortened overlap
     times = bench["times"]
