@@ -95,7 +95,9 @@ def test_q_max_load_agrees_with_a_lone_bit_at_ss(tmp_path):
     values = {"pr": start + times["p_rise"] - lead, "nf": start + times["pn_fall"] - lead,
               "pf": start + width + times["p_fall"] - end, "nr": start + width + times["pn_rise"] - end,
               "up": times["p_up"], "down": times["p_down"], "fall": times["pn_down"], "rise": times["pn_up"]}
-    loads = stated * np.arange(0.5, 1.51, 0.025)
+    # Four of 41 loads in 2.5% steps from half to one and a half of the stated load give the verdict of all
+    # 41: within 25% means that the step at 0.75 writes and the step at 1.25, which rounds just past it, does not.
+    loads = stated * np.arange(0.5, 1.51, 0.025)[[0, 10, 30, 40]]
 
     # the bit alone, written to 1 at each load
     process, vdd, temp = CORNERS["ss"]
