@@ -239,11 +239,12 @@ def constraint(text, timing_type, table, we_slew, clk_slew):
 # 30% short of it.
 
 def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short(tmp_path):
+    # each at the largest entry of its tables, which the Verilog model checks
     text = committed("tt")
-    setup = constraint(text, "setup_rising", "rise_constraint", 0.1, 0.1)
+    setup = constraint(text, "setup_rising", "rise_constraint", 0.4, 0.01)
     hold = constraint(text, "hold_rising", "fall_constraint", 0.01, 0.25)
     assert setup > 0.05 and hold > 0.05
-    rising = {"w0": 0, "w1": 1, "rw": ramp(0.1), "rc": ramp(0.1)}
+    rising = {"w0": 0, "w1": 1, "rw": ramp(0.4), "rc": ramp(0.01)}
     falling = {"w0": 1, "w1": 0, "rw": ramp(0.01), "rc": ramp(0.25)}
     runs = [dict(rising, tw=f"{2 - 1.0}n"), dict(rising, tw=f"{2 - above(setup)}n"),
             dict(rising, tw=f"{2 - 0.7 * setup}n"), dict(falling, tw=f"{2 + 1.0}n"),
