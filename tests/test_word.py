@@ -1,8 +1,12 @@
+import io
 import os
 import re
 import subprocess
 import sys
+import traceback
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -223,21 +227,59 @@ def make_run(folder, clk_q=(120e-12, 100e-12), skew=(20e-12, 20e-12), least=(60e
     return folder
 
 
-def post(folder, *bench):
-    """The word bench's post script on folder, or with "timing" the timing bench's."""
+def post_as_signoff(folder, *bench):
+    """The word bench's post script on folder, or with "timing" the timing bench's, as signoff runs it."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, "-m", "enlat.word", *bench], env=environment,
                           capture_output=True, text=True, timeout=60)
+
+
+def post(folder, *bench):
+    """The post script's main in this process, with what the command would give: status, output and errors.
+
+    An exception that main lets through ends the command with status 1 and a
+    traceback, and does the same here.
+    """
+    output, errors = io.StringIO(), io.StringIO()
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
+    with mock.patch.dict(os.environ, environment), redirect_stdout(output), redirect_stderr(errors):
+        try:
+            status = word.main(list(bench))
+        except Exception:
+            traceback.print_exc()
+            status = 1
+    return subprocess.CompletedProcess(["enlat.word", *bench], status, output.getvalue(), errors.getvalue())
 
 
 def printed(result):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
 
 
+# THE POST SCRIPT IN THIS PROCESS
+
+@pytest.mark.parametrize("bench, missing", [((), None), (("timing",), "word_we.txt"), (("word",), None)],
+                         ids=["clean", "damaged", "unknown_bench"])
+def test_the_post_script_gives_in_this_process_what_the_command_gives(tmp_path, bench, missing):
+    make_run(tmp_path)
+    if missing:
+        (tmp_path / missing).unlink()
+    inside, command = post(tmp_path, *bench), post_as_signoff(tmp_path, *bench)
+    assert (inside.returncode, inside.stdout, inside.stderr) == (command.returncode, command.stdout, command.stderr)
+
+
+def test_an_exception_in_the_post_script_fails_as_the_command_would(tmp_path, monkeypatch):
+    def broken(folder, vdd):
+        raise ValueError("garbled")
+    monkeypatch.setitem(word.POSTS, (), (word.BENCH, broken))
+    result = post(make_run(tmp_path))
+    assert result.returncode == 1
+    assert "ValueError: garbled" in result.stderr and not printed(result)
+
+
 # A CLEAN RUN
 
 def test_clean_run_gives_every_figure(tmp_path):
-    result = post(make_run(tmp_path))
+    result = post_as_signoff(make_run(tmp_path))
     assert result.returncode == 0, result.stderr
     found = printed(result)
     for name in ("pulse_margin", "missed_writes", "missed_writes_100mhz", "missed_writes_2ghz",
@@ -257,7 +299,7 @@ def test_clean_run_gives_every_figure(tmp_path):
 
 
 def test_clean_run_gives_every_timing_figure(tmp_path):
-    result = post(make_run(tmp_path), "timing")
+    result = post_as_signoff(make_run(tmp_path), "timing")
     assert result.returncode == 0, result.stderr
     found = printed(result)
     assert set(found) == {"we_setup_ps", "we_hold_ps", "q_max_load_ff", "q_max_load_1_ff", "q_max_load_0_ff"}
