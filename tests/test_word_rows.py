@@ -35,9 +35,9 @@ def we_bench(corner):
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("listed miss: at the bench's slews the generator's Liberty reads a WE setup of 142 ps against the "
-            "bench's 146 ps at tt and 230 ps against 239 ps at ss, and a hold of 7 ps against 8 ps at tt and "
-            "13 ps against 21 ps at ss; with straight 18 ps ramps on CLK and WE the bench still gives a setup "
+    reason=("listed miss: at the bench's slews the generator's Liberty reads a WE setup of 145.7 ps against the "
+            "bench's 146.1 ps at tt and 234.3 ps against 238.6 ps at ss, and a hold of 5.9 ps against 8.4 ps at tt "
+            "and 14.4 ps against 21.0 ps at ss; with straight 18 ps ramps on CLK and WE the bench still gives a setup "
             "of 148 ps and 241 ps, so the setup's difference is not the buffers' edges, and it has not been "
             "traced further"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
