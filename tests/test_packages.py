@@ -110,22 +110,39 @@ def test_missing_requirements_file_stops(project):
 
 
 # ONCE, AND AGAIN WHEN THE LIST CHANGES
-# The test's own interpreter already holds the pinned packages, so pip is
-# satisfied without an index.
+# A stand-in interpreter answers make's pip calls and records them, so that
+# the case counts the installs without paying for pip itself.
 
-def test_install_runs_once_and_again_after_a_change(project):
-    first = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1")
+def recording_python(folder):
+    script, calls = folder / "python", folder / "calls.txt"
+    script.write_text(f'#!/bin/sh\necho "$*" >> "{calls}"\n')
+    script.chmod(0o755)
+    calls.write_text("")
+    return script, calls
+
+
+def installs(calls):
+    return [line for line in calls.read_text().splitlines() if line.startswith("-m pip install")]
+
+
+def test_install_runs_once_and_again_after_a_change(project, tmp_path):
+    python, calls = recording_python(tmp_path)
+    every = [f"-m pip install -q {package}" for package in REQUIREMENTS]
+    first = make(project, STAMP, PYTHON=str(python))
     assert first.returncode == 0, first.stderr
     said = [line for line in first.stdout.splitlines() if line.startswith("make: installing")]
-    assert said == [f"make: installing {' '.join(REQUIREMENTS)} from requirements.txt with {sys.executable}"]
+    assert said == [f"make: installing {' '.join(REQUIREMENTS)} from requirements.txt with {python}"]
+    assert installs(calls) == every
     assert (project / STAMP).exists()
 
-    second = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1")
+    second = make(project, STAMP, PYTHON=str(python))
     assert second.returncode == 0
     assert "installing" not in second.stdout
+    assert installs(calls) == every
 
     stamp_time = (project / STAMP).stat().st_mtime
     os.utime(project / "requirements.txt", (stamp_time + 10, stamp_time + 10))
-    third = make(project, STAMP, PYTHON=sys.executable, PIP_NO_INDEX="1")
+    third = make(project, STAMP, PYTHON=str(python))
     assert third.returncode == 0
     assert "make: installing" in third.stdout
+    assert installs(calls) == every + every
