@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import background
 from enlat import liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,16 +31,22 @@ def simulate(folder, cell, deck, names):
     return found
 
 
-@pytest.fixture(scope="module")
-def second_sim(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("bit") / "run", "enlat_bit", "bit_second_sim.sp",
-                    ("leak_p_dn_nq_pw", "internal_q_rise_fj", "p_to_q_ps"))
+def bit_run(folder):
+    return simulate(folder, "enlat_bit", "bit_second_sim.sp", ("leak_p_dn_nq_pw", "internal_q_rise_fj", "p_to_q_ps"))
+
+
+def rport_run(folder):
+    return simulate(folder, "enlat_rport", "rport_second_sim.sp", ("release_ps", "rwl_rise_fj", "rwl_fall_fj"))
 
 
 @pytest.fixture(scope="module")
-def rport_sim(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("rport") / "run", "enlat_rport", "rport_second_sim.sp",
-                    ("release_ps", "rwl_rise_fj", "rwl_fall_fj"))
+def second_sim():
+    return background.result(bit_run)
+
+
+@pytest.fixture(scope="module")
+def rport_sim():
+    return background.result(rport_run)
 
 
 @pytest.fixture(scope="module")
@@ -93,3 +100,9 @@ def test_rwl_energy_agrees_with_a_second_simulation(rport_sim, committed):
 def test_figures_of_a_garbled_log_fail():
     with pytest.raises(spice.SpiceError):
         figures("p_to_q_ps = nan\n")
+
+
+# SECOND SIMULATIONS
+# in the order in which the tests above need them
+
+SECOND_SIMULATIONS = [(bit_run,), (rport_run,)]

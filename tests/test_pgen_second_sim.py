@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import background
 import built
 from enlat import liberty, spice, word
 from test_liberty_second_sim import figures
@@ -71,31 +72,27 @@ def bench_run(corner):
     return RUNS[corner]
 
 
-def straight_run(corner, tmp_path_factory):
+def straight_run(folder, corner):
     """The bench's writes up to write 9 at a corner with a straight CLK ramp, a second simulation.
 
     Writes 2 to 9 hold every kind of write of the pattern, so the narrowest
     pulse is among them. The source's corners are time points of the run, so
     the run gives the straight ramp's slew exactly.
     """
-    key = (corner, "straight")
-    if key not in RUNS:
-        folder = tmp_path_factory.mktemp(f"bench_{corner}") / "run"
-        run_deck(folder, through_write_9(straight_clock(bench_deck(corner))))
-        vdd = CORNERS[corner][1]
-        waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
-        # the run reaches the edge of write 10, whose pulse it cuts short
-        edges = word.crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=True)[:WRITE_9 + 1]
-        assert len(edges) == WRITE_9 + 1, f"CLK rises {len(edges)} times up to write 9"
-        _, slew = spice.edge_times(waves["time"], waves["v(clk)"], vdd, "rise", after=9.9e-9)
-        RUNS[key] = measured(corner, folder, waves, edges, slew * 1e9)
-    return RUNS[key]
+    run_deck(folder, through_write_9(straight_clock(bench_deck(corner))))
+    vdd = CORNERS[corner][1]
+    waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+    # the run reaches the edge of write 10, whose pulse it cuts short
+    edges = word.crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=True)[:WRITE_9 + 1]
+    assert len(edges) == WRITE_9 + 1, f"CLK rises {len(edges)} times up to write 9"
+    _, slew = spice.edge_times(waves["time"], waves["v(clk)"], vdd, "rise", after=9.9e-9)
+    return measured(corner, folder, waves, edges, slew * 1e9)
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
-def bench(request, tmp_path_factory):
+def bench(request):
     # the buffer's edge has tails that a straight ramp of the same slew lacks, 9% in PN's fall
-    return straight_run(request.param, tmp_path_factory)
+    return background.result(straight_run, request.param)
 
 
 @pytest.fixture(scope="module")
@@ -238,18 +235,28 @@ def constraint(text, timing_type, table, we_slew, clk_slew):
 # figure must hold within the arcs check's tolerance above the table, and fail
 # 30% short of it.
 
-def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short(tmp_path):
-    # each at the largest entry of its tables, which the Verilog model checks
+def we_table():
+    """The WE setup and hold at tt, each at the largest entry of its tables, which the Verilog model checks."""
     text = committed("tt")
-    setup = constraint(text, "setup_rising", "rise_constraint", 0.4, 0.01)
-    hold = constraint(text, "hold_rising", "fall_constraint", 0.01, 0.25)
-    assert setup > 0.05 and hold > 0.05
+    return (constraint(text, "setup_rising", "rise_constraint", 0.4, 0.01),
+            constraint(text, "hold_rising", "fall_constraint", 0.01, 0.25))
+
+
+def we_runs(folder):
+    """Far from the edge, at the table and 30% short, for the setup and then the hold, a second simulation."""
+    setup, hold = we_table()
     rising = {"w0": 0, "w1": 1, "rw": ramp(0.4), "rc": ramp(0.01)}
     falling = {"w0": 1, "w1": 0, "rw": ramp(0.01), "rc": ramp(0.25)}
     runs = [dict(rising, tw=f"{2 - 1.0}n"), dict(rising, tw=f"{2 - above(setup)}n"),
             dict(rising, tw=f"{2 - 0.7 * setup}n"), dict(falling, tw=f"{2 + 1.0}n"),
             dict(falling, tw=f"{2 + above(hold)}n"), dict(falling, tw=f"{2 + 0.7 * hold}n")]
-    delays = [written(wave) for wave in word_runs(tmp_path / "run", runs)]
+    return word_runs(folder, runs)
+
+
+def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short():
+    setup, hold = we_table()
+    assert setup > 0.05 and hold > 0.05
+    delays = [written(wave) for wave in background.result(we_runs)]
     for reference, at, short in (delays[0:3], delays[3:6]):
         assert reference is not None and at is not None and at <= 1.1 * reference
         assert short is None or short > 1.1 * reference
@@ -271,19 +278,31 @@ def margin(wave, least):
     return word.overlap(wave["time"], wave["v(p7)"], wave["v(pn7)"], 0.6, 1.9e-9, 4e-9) / least
 
 
-def test_clk_widths_hold_at_the_table_and_fail_30_percent_short(tmp_path, least_tt):
-    # the high width keeps bit 7's margin over the bench's least pulse, the low width writes in full
+def width_runs(folder):
+    """The high width at the table and 30% short, and the low width far, at the table and 30% short, a second
+    simulation."""
     high, low = widths_tt()
     high_runs = [{"c0": 0, "c1": 1, "c2": 0, "t1": "2n", "t2": f"{2 + width}n", "rc": ramp(0.1)}
                  for width in (above(high), 0.7 * high)]
     low_runs = [{"c0": 1, "c1": 0, "c2": 1, "t1": "2n", "t2": f"{2 + width}n", "rc": ramp(0.1)}
                 for width in (1.0, above(low), 0.7 * low)]
-    waves = word_runs(tmp_path / "run", high_runs + low_runs)
+    return word_runs(folder, high_runs + low_runs)
+
+
+def test_clk_widths_hold_at_the_table_and_fail_30_percent_short(least_tt):
+    # the high width keeps bit 7's margin over the bench's least pulse, the low width writes in full
+    waves = background.result(width_runs)
     margins = [margin(wave, least_tt) for wave in waves[:2]]
     assert margins[0] >= 1.3 > margins[1]
     reference, at, short = (written(wave) for wave in waves[2:])
     assert reference is not None and at is not None and at <= 1.1 * reference
     assert short is None or short > 1.1 * reference
+
+
+def high_width_run(folder):
+    """The high width at the table, a second simulation."""
+    high, _ = widths_tt()
+    return word_runs(folder, [{"c0": 0, "c1": 1, "c2": 0, "t1": "2n", "t2": f"{2 + high}n", "rc": ramp(0.1)}])[0]
 
 
 @pytest.mark.xfail(
@@ -292,27 +311,31 @@ def test_clk_widths_hold_at_the_table_and_fail_30_percent_short(tmp_path, least_
             "with its line as one pi section and a 5 ps step, keeps a margin of 1.295, not 1.3; the "
             "characteriser's word has the bench's eight segments and a 10 ps step; 5% more of high phase "
             "gives 1.34 in our word"))
-def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(tmp_path, least_tt):
-    high, _ = widths_tt()
-    run = {"c0": 0, "c1": 1, "c2": 0, "t1": "2n", "t2": f"{2 + high}n", "rc": ramp(0.1)}
-    assert margin(word_runs(tmp_path / "run", [run])[0], least_tt) >= 1.3
+def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(least_tt):
+    assert margin(background.result(high_width_run), least_tt) >= 1.3
 
 
 # A 16-BIT WORD'S LINE
+
+def line_of_16_bits(folder, corner):
+    """A pulse into the line of a 16-bit word, a second simulation: its folder, corner and load."""
+    from enlat.characterise import jobs, pgen
+    known = jobs.corners(str(ROOT / jobs.LIMITS))[corner]
+    sweep = pgen.PulseSweep(known, built.extracted("enlat_pgen")[0])
+    # the Metal3 of 16 bit pitches and the bits' P pins
+    load = 2 * LINE + 16 * pin_capacitance(committed(corner), "enlat_bit", "P")
+    job = sweep.job([{"slew": 0.01, "cl": f"{load:.5f}p", "we": 1}])
+    return jobs.run_job(job, folder / "run")[0], known, load
+
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason=("pending row enlat_pgen:drive_16bit: into the P line of a 16-bit word, 36.3 fF at tt and 35.8 fF at ss, PN comes down "
             "only to 0.30 V at tt and 0.26 V at ss, so the tables stop at 20 fF"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_the_pulse_swings_into_the_line_of_a_16_bit_word(tmp_path, corner):
-    from enlat.characterise import jobs, pgen
-    known = jobs.corners(str(ROOT / jobs.LIMITS))[corner]
-    sweep = pgen.PulseSweep(known, ROOT / "build" / "extracted" / "enlat_pgen.spice")
-    # the Metal3 of 16 bit pitches and the bits' P pins
-    load = 2 * LINE + 16 * pin_capacitance(committed(corner), "enlat_bit", "P")
-    job = sweep.job([{"slew": 0.01, "cl": f"{load:.5f}p", "we": 1}])
-    folder, _ = jobs.run_job(job, tmp_path / "run")
+def test_the_pulse_swings_into_the_line_of_a_16_bit_word(corner):
+    from enlat.characterise import pgen
+    folder, known, load = background.result(line_of_16_bits, corner)
     try:
         pgen.pulse_point(folder / "point_0.txt", known["vdd"], load, 0.0)
     except spice.SpiceError as error:
@@ -322,10 +345,14 @@ def test_the_pulse_swings_into_the_line_of_a_16_bit_word(tmp_path, corner):
 
 # PIN FIGURES OF THE GENERATOR ALONE
 
+def generator_alone(folder):
+    """The generator's pin figures from a hand-written deck, a second simulation."""
+    return run_deck(folder, (ROOT / "tests" / "cases" / "pgen_second_sim.sp").read_text())
+
+
 @pytest.fixture(scope="module")
-def alone(tmp_path_factory):
-    log = run_deck(tmp_path_factory.mktemp("pgen") / "run", (ROOT / "tests" / "cases" / "pgen_second_sim.sp").read_text())
-    found = figures(log)
+def alone():
+    found = figures(background.result(generator_alone))
     for name in ("leak_w", "pulse_j", "clk_fall_j", "clk_rise_c"):
         assert name in found, f"the second simulation printed no {name}"
     return found
@@ -361,3 +388,10 @@ def test_pulse_and_clk_energy_agree_with_a_second_simulation(alone):
     fall_fj = liberty.values(written_we[0], "fall_power")[0] * 1000
     # the leakage after CLK falls is that of !CLK&WE, the state of the op
     assert fall_fj == pytest.approx((alone["clk_fall_j"] - leak * 0.95e-9) * 1e15, rel=0.1)
+
+
+# SECOND SIMULATIONS
+# in the order in which the tests above need them
+
+SECOND_SIMULATIONS = [(straight_run, "tt"), (straight_run, "ss"), (we_runs,), (width_runs,), (high_width_run,),
+                      (line_of_16_bits, "tt"), (line_of_16_bits, "ss"), (generator_alone,)]

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import background
 import built
 import test_word_rows
 from enlat import spice, word
@@ -74,11 +75,11 @@ def bare_buffer_supply(folder):
     return word.read_waves(folder / "waves.txt", columns)
 
 
-def test_clk_pin_energy_is_what_the_pin_costs_the_buffer_supply(tmp_path):
+def test_clk_pin_energy_is_what_the_pin_costs_the_buffer_supply():
     needs_cells()
     vdd = CORNERS["ss"][1]
     loaded = word.read_waves(built.word_run("ss", "word_1ghz.txt") / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
-    bare = bare_buffer_supply(tmp_path / "bare")
+    bare = background.result(bare_buffer_supply)
     edges, period = word.clock_edges(loaded, vdd)
     start, stop = word.window(edges, period)
 
@@ -104,13 +105,12 @@ def rise_and_fall(time, wave, vdd, start):
     return high - low, first(0.2, False, high) - first(0.8, False, high)
 
 
-def test_clk_and_we_slews_do_not_depend_on_the_output_step(tmp_path):
-    needs_cells()
-    slews = word.read_slews(built.word_run("tt", "word_slews.txt") / "word_slews.txt")
-    bench = {"clk": slews["clk_rise"], "we": slews["we_rise"], "we fall": slews["we_fall"]}
+def fine_pin_waves(folder):
+    """CLK and WE of the bench's slew run at a 0.3 ps step, a second simulation.
 
-    # The same pins at 0.3 ps, a second simulation. The pins' load is the generator, so the buffers drive it
-    # alone, with its lines and the eight bits' pins of the Liberty as a lumped load on P and on PN.
+    The pins' load is the generator, so the buffers drive it alone, with its
+    lines and the eight bits' pins of the Liberty as a lumped load on P and on PN.
+    """
     header, drivers = drivers_of("tt", ("vword", "vclk", "vwe", "vclk_drive", "vwe_drive", "xclk_drive",
                                         "xwe_drive"))
     text = committed("tt")
@@ -119,9 +119,15 @@ def test_clk_and_we_slews_do_not_depend_on_the_output_step(tmp_path):
                  f"cpn png 0 {loads['PN']:.6f}p"]
     settings = ".param per=1n t0=500p we_on=1 we_up=200p we_down=800p"
     deck = "\n".join(header + [settings] + drivers + generator)
-    fine = spice.prepare(tmp_path / "fine")
-    spice.run(fine, deck + "\n" + control("0.3p", "1.2n", ["v(clk)", "v(we)"]), limit=120)
-    close = word.read_waves(fine / "waves.txt", ["v(clk)", "v(we)"])
+    spice.run(spice.prepare(folder), deck + "\n" + control("0.3p", "1.2n", ["v(clk)", "v(we)"]), limit=120)
+    return word.read_waves(folder / "waves.txt", ["v(clk)", "v(we)"])
+
+
+def test_clk_and_we_slews_do_not_depend_on_the_output_step():
+    needs_cells()
+    slews = word.read_slews(built.word_run("tt", "word_slews.txt") / "word_slews.txt")
+    bench = {"clk": slews["clk_rise"], "we": slews["we_rise"], "we fall": slews["we_fall"]}
+    close = background.result(fine_pin_waves)
     we_rise, we_fall = rise_and_fall(close["time"], close["v(we)"], VDD, 0.0)
     reference = {"clk": rise_and_fall(close["time"], close["v(clk)"], VDD, 0.4e-9)[0], "we": we_rise,
                  "we fall": we_fall}
@@ -191,3 +197,9 @@ def test_garbled_we_offset_fails_and_prints_no_figure(tmp_path):
     result = post(tmp_path, "timing")
     assert result.returncode != 0
     assert not printed(result)
+
+
+# SECOND SIMULATIONS
+# in the order in which the tests above need them
+
+SECOND_SIMULATIONS = [(bare_buffer_supply,), (fine_pin_waves,)]

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import background
 import built
 from enlat import bit, build, kit_comparison, rules, spice, word
 
@@ -65,13 +66,8 @@ def test_write_energy_with_the_clock_pin_charge_at_tt():
 
 # WE SETUP AT SS
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("W3: WE 200 ps ahead of CLK at ss, more than the 190 ps from WE to en, gives CLK to Q of "
-            "256 ps against 197 ps; the word bench now measures the WE setup, 239 ps at ss and 146 ps at tt, "
-            "within the rows we_setup_ss and we_setup, so the case stands as a property of the generator"))
-def test_we_settled_200ps_before_clk_writes_fully_at_ss(tmp_path):
-    needs_cells()
+def lead_runs(folder):
+    """WE 400 ps and 200 ps ahead of CLK at ss in a word of our own, a second simulation; returns the log."""
     lines, vdd = header("ss")
     wire = [".param m3_sheet=0.088 m3_width=0.2 m3_cap=0.183f",
             ".subckt m3_wire a b span=4.8", "r1 a b {m3_sheet*span/m3_width}",
@@ -89,10 +85,17 @@ def test_we_settled_200ps_before_clk_writes_fully_at_ss(tmp_path):
     control = [".control", "foreach lead 400p 200p", "  alterparam lead = $lead", "  reset",
                "  tran 2p 1.9n", f"  meas tran tq when v(q7)={vdd / 2} rise=1",
                "  echo \"RESULT $lead $&tq\"", "  destroy all", "end", ".endc", ".end", ""]
-    folder = spice.prepare(tmp_path / "run")
-    log = spice.run(folder, "\n".join(lines + wire + bits + circuit + control))
+    return spice.run(spice.prepare(folder), "\n".join(lines + wire + bits + circuit + control))
 
-    found = [line.split()[1:] for line in log.splitlines() if line.startswith("RESULT")]
+
+@pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason=("W3: WE 200 ps ahead of CLK at ss, more than the 190 ps from WE to en, gives CLK to Q of "
+            "256 ps against 197 ps; the word bench now measures the WE setup, 239 ps at ss and 146 ps at tt, "
+            "within the rows we_setup_ss and we_setup, so the case stands as a property of the generator"))
+def test_we_settled_200ps_before_clk_writes_fully_at_ss():
+    needs_cells()
+    found = [line.split()[1:] for line in background.result(lead_runs).splitlines() if line.startswith("RESULT")]
     delays = {lead: (spice.number(value) - 1e-9) * 1e12 for lead, value in found}
     early, late = delays["400p"], delays["200p"]
     assert late <= SETUP_GROWTH * early, (f"CLK to Q of bit 7 {late:.1f} ps with WE 200 ps ahead, "
@@ -122,3 +125,8 @@ def test_bit_nmos_room_stops_where_abutment_fails():
             continue
         accepted.append(key)
     assert not accepted, f"accepted at {PSD_J_LIMIT * 1000 + rules.GRID:g} nm: {', '.join(accepted)}"
+
+
+# SECOND SIMULATIONS
+
+SECOND_SIMULATIONS = [(lead_runs,)]

@@ -1,0 +1,27 @@
+import pytest
+
+import background
+
+
+# SECOND SIMULATIONS
+# make check has two cores and the tests use one, so the second simulations
+# that a module lists in SECOND_SIMULATIONS start on the other as soon as the
+# session does, in the order of the modules, and each test waits for its own.
+# Those modules run last, to give the simulations the time of the others.
+
+def second_simulations_of(item):
+    return getattr(getattr(item, "module", None), "SECOND_SIMULATIONS", ())
+
+
+def pytest_collection_modifyitems(items):
+    items.sort(key=lambda item: bool(second_simulations_of(item)))
+
+
+@pytest.fixture(scope="session", autouse=True)
+def second_simulations(request, tmp_path_factory):
+    background.FOLDERS = tmp_path_factory
+    for simulations in dict.fromkeys(map(tuple, map(second_simulations_of, request.session.items))):
+        for simulation, *arguments in simulations:
+            background.start(simulation, *arguments)
+    yield
+    background.POOL.shutdown(cancel_futures=True)
