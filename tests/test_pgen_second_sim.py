@@ -17,6 +17,7 @@ LINE = 39 * 0.183e-3              # pF, the bench's Metal3 on each of P and PN
 
 
 def run_deck(folder, text):
+    built.extracted("enlat_bit", "enlat_pgen")
     folder = spice.prepare(folder)
     (folder / "extracted").symlink_to((ROOT / "build" / "extracted").resolve())
     (folder / "benches").symlink_to(ROOT / "benches")

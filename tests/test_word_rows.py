@@ -112,6 +112,7 @@ def test_q_max_load_agrees_with_a_lone_bit_at_ss(tmp_path):
         name = item.split("=")[0]
         return f"{name}={values[name] * 1e12:.2f}p" if name in values else item
     text = re.sub(r"(?m)^\.param pr=.*$", lambda line: " ".join(map(chosen, line.group(0).split())), text, count=1)
+    built.extracted("enlat_bit")
     folder = spice.prepare(tmp_path / "run")
     (folder / "extracted").symlink_to((ROOT / "build" / "extracted").resolve())
     log = spice.run(folder, text + "\n".join(control + [".endc", ".end", ""]))
