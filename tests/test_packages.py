@@ -42,13 +42,23 @@ def make(folder, *arguments, path=None, **extra):
                           capture_output=True, text=True)
 
 
-
-def missing_package(python, module):
+def missing_package(python, module, folder=ROOT):
     # run as make runs it, since a package's own __init__ may import nothing
-    probe = subprocess.run([str(python), "-m", module, "--help"], cwd=ROOT,
-                           capture_output=True, text=True)
+    probe = subprocess.run([str(python), "-m", module, "--help"], cwd=folder, capture_output=True, text=True)
     found = re.search(r"No module named '?([\w.]+)", probe.stderr)
     return found.group(1).split(".")[0] if found else None
+
+
+@pytest.mark.parametrize("imports, missing", [("", None), ("import absent_package.part", "absent_package")],
+                         ids=["nothing_missing", "missing_in_a_module"])
+def test_the_probe_runs_a_package_as_make_does(tmp_path, imports, missing):
+    package = tmp_path / "scratch"
+    package.mkdir()
+    # the package's own __init__ imports nothing, as that of the characteriser
+    (package / "__init__.py").write_text("")
+    (package / "__main__.py").write_text("from . import deep\n")
+    (package / "deep.py").write_text(imports + "\n")
+    assert missing_package(sys.executable, "scratch", tmp_path) == missing
 
 
 # ORDER OF THE STEPS

@@ -81,13 +81,45 @@ def straight_run(folder, corner):
     the run gives the straight ramp's slew exactly.
     """
     run_deck(folder, through_write_9(straight_clock(bench_deck(corner))))
-    vdd = CORNERS[corner][1]
     waves = word.read_waves(folder / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
+    edges, slew = edges_to_write_9(waves, CORNERS[corner][1])
+    return measured(corner, folder, waves, edges, slew)
+
+
+def edges_to_write_9(waves, vdd):
+    """The CLK edges of writes 0 to 9, and the 20% to 80% slew of write 9's edge, in ns."""
     # the run reaches the edge of write 10, whose pulse it cuts short
     edges = word.crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=True)[:WRITE_9 + 1]
     assert len(edges) == WRITE_9 + 1, f"CLK rises {len(edges)} times up to write 9"
     _, slew = spice.edge_times(waves["time"], waves["v(clk)"], vdd, "rise", after=9.9e-9)
-    return measured(corner, folder, waves, edges, slew * 1e9)
+    return edges, slew * 1e9
+
+
+def clock_wave(rises):
+    """CLK at 1 GHz from 0 to 1.2 V in 30 ps ramps, with the given number of rises from 1 ns on."""
+    time = np.arange(0, 11.38e-9, 1e-12)
+    clock = np.zeros_like(time)
+    for index in range(rises):
+        edge = (index + 1) * 1e-9
+        clock += np.clip((time - edge + 15e-12) / 30e-12, 0, 1) - np.clip((time - edge - 485e-12) / 30e-12, 0, 1)
+    return {"time": time, "v(clk)": 1.2 * clock}
+
+
+def test_the_straight_run_takes_writes_0_to_9_and_the_ramp_of_30_ps():
+    edges, slew = edges_to_write_9(clock_wave(11), 1.2)
+    assert edges == pytest.approx(np.arange(1, 11) * 1e-9, abs=1e-13)
+    assert slew == pytest.approx(0.018, abs=1e-6)
+
+
+def test_a_straight_run_short_of_write_9_fails():
+    with pytest.raises(AssertionError, match="9 times"):
+        edges_to_write_9(clock_wave(9), 1.2)
+
+
+def test_a_bench_whose_1_ghz_run_ends_elsewhere_fails():
+    assert through_write_9("tran 19.7p 19.38n\n") == "tran 19.7p 11.38n\n"
+    with pytest.raises(AssertionError, match="no longer ends"):
+        through_write_9("tran 19.7p 20n\n")
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])

@@ -62,6 +62,14 @@ def drivers_of(corner, names):
     return header, found
 
 
+def test_a_smaller_circuit_takes_the_named_drivers_of_the_bench_and_fails_without_one():
+    needs_cells()
+    header, found = drivers_of("tt", ("vclk", "xclk_drive"))
+    assert header[1].startswith(".lib") and [line.split()[0] for line in found] == ["vclk", "xclk_drive"]
+    with pytest.raises(AssertionError):
+        drivers_of("tt", ("vclk", "xclk_buffer"))
+
+
 def bare_buffer_supply(folder):
     """The CLK buffer's supply over the 1 GHz run at ss with nothing on its output, a second simulation.
 
