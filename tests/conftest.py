@@ -1,3 +1,6 @@
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+
 import pytest
 
 import background
@@ -19,6 +22,9 @@ def pytest_collection_modifyitems(items):
 
 @pytest.fixture(scope="session", autouse=True)
 def second_simulations(request, tmp_path_factory):
+    # The pool's process is forked before the first test, so that a test that patches a module or the
+    # environment, as several do, can't reach a simulation running beside it.
+    background.POOL = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
     background.FOLDERS = tmp_path_factory
     for simulations in dict.fromkeys(map(tuple, map(second_simulations_of, request.session.items))):
         for simulation, *arguments in simulations:

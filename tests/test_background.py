@@ -1,5 +1,6 @@
+import multiprocessing
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, wait
 
 import pytest
 
@@ -37,6 +38,21 @@ def test_what_a_simulation_raises_reaches_the_test(queue, raised):
     background.start(simulation)
     with pytest.raises(type(raised), match=str(raised)):
         background.result(simulation)
+
+
+def fails(folder):
+    pytest.fail("no build/extracted/enlat_bit.spice: run make first")
+
+
+def test_a_failure_in_the_pools_process_reaches_the_test_with_its_message(queue, monkeypatch):
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
+    monkeypatch.setattr(background, "POOL", pool)
+    try:
+        wait([background.start(fails)])
+        with pytest.raises(pytest.fail.Exception, match="run make first"):
+            background.result(fails)
+    finally:
+        pool.shutdown()
 
 
 def blocking(entered, release, threads):
