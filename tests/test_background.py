@@ -1,6 +1,6 @@
-import multiprocessing
+import pickle
 import threading
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -40,19 +40,14 @@ def test_what_a_simulation_raises_reaches_the_test(queue, raised):
         background.result(simulation)
 
 
-def fails(folder):
-    pytest.fail("no build/extracted/enlat_bit.spice: run make first")
+def test_a_failure_survives_the_way_back_from_the_pools_process():
+    def fails(folder):
+        pytest.fail("no build/extracted/enlat_bit.spice: run make first")
 
-
-def test_a_failure_in_the_pools_process_reaches_the_test_with_its_message(queue, monkeypatch):
-    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
-    monkeypatch.setattr(background, "POOL", pool)
-    try:
-        wait([background.start(fails)])
-        with pytest.raises(pytest.fail.Exception, match="run make first"):
-            background.result(fails)
-    finally:
-        pool.shutdown()
+    with pytest.raises(background.Failure) as raised:
+        background.call(fails, None)
+    returned = pickle.loads(pickle.dumps(raised.value))
+    assert isinstance(returned, background.Failure) and str(returned).endswith("run make first")
 
 
 def blocking(entered, release, threads):

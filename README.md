@@ -34,7 +34,7 @@ On a fresh machine two commands do the whole job:
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, builds every cell from sizes/start.toml into build/ (schematics, GDS, .mag, LEF), extracts it, characterises enlat_bit, enlat_rport and enlat_pgen at tt and ss, and writes their Liberty and Verilog |
-| `make check` | runs the tests. They read the word bench's runs that `make` writes in build/characterise, and the second simulations run ngspice on the extracted cells, so `make` must run first |
+| `make check` | runs the tests. They read the word bench's runs that `make` writes in build/characterise, and the second simulations run ngspice on the extracted cells, so `make` must run first. The second simulations run in a process of their own beside the other tests, so two cores are used |
 | `make views` | copies the built schematics, LEF, Liberty and Verilog into cells/, lef/, lib/ and verilog/, where they are committed |
 | `make extract` | runs `signoff extract` on every cell and writes build/extracted/CELL.spice |
 | `make lib` | characterises the extracted enlat_bit, enlat_rport and enlat_pgen in ngspice and writes build/lib/enlat_tt.lib and enlat_ss.lib. It also runs the parts of the word and timing benches that the Liberty needs (the bit's largest load on Q at tt, ss and ff, the least pulse at tt and ss) together with those that the tests read, once a corner in build/characterise/CORNER/word/, and writes the CPU time of each cell and corner to build/characterise/cpu.json |
