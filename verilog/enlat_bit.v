@@ -21,8 +21,8 @@ module enlat_bit (DN, P, PN, Q);
   assign Q = stored;
 
   specify
-    (P => Q) = (0.0686, 0.0574);
-    (DN => Q) = (0.0878, 0.0668);
+    (P => Q) = (0.0687, 0.0575);
+    (DN => Q) = (0.0879, 0.0669);
     $setuphold(negedge P, DN, 0.1506, -0.1082);
     $width(posedge P, 0.1274);
   endspecify
