@@ -51,7 +51,7 @@ sta:
 	sta -no_init -exit benches/word_sta.tcl > build/sta/word.rpt; status=$$?; cat build/sta/word.rpt; exit $$status
 
 check: $(PACKAGES)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff: cells $(PACKAGES)
 	signoff run $(CONFIG)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-import background
+import simulated
 from enlat import liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,12 +41,12 @@ def rport_run(folder):
 
 @pytest.fixture(scope="module")
 def second_sim():
-    return background.result(bit_run)
+    return simulated.result(bit_run)
 
 
 @pytest.fixture(scope="module")
 def rport_sim():
-    return background.result(rport_run)
+    return simulated.result(rport_run)
 
 
 @pytest.fixture(scope="module")
@@ -100,9 +100,3 @@ def test_rwl_energy_agrees_with_a_second_simulation(rport_sim, committed):
 def test_figures_of_a_garbled_log_fail():
     with pytest.raises(spice.SpiceError):
         figures("p_to_q_ps = nan\n")
-
-
-# SECOND SIMULATIONS
-# in the order in which the tests above need them
-
-SECOND_SIMULATIONS = [(bit_run,), (rport_run,)]

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import background
+import simulated
 import built
 from enlat import liberty, spice, word
 from test_liberty_second_sim import figures
@@ -125,7 +125,7 @@ def test_a_bench_whose_1_ghz_run_ends_elsewhere_fails():
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def bench(request):
     # the buffer's edge has tails that a straight ramp of the same slew lacks, 9% in PN's fall
-    return background.result(straight_run, request.param)
+    return simulated.result(straight_run, request.param)
 
 
 @pytest.fixture(scope="module")
@@ -289,7 +289,7 @@ def we_runs(folder):
 def test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short():
     setup, hold = we_table()
     assert setup > 0.05 and hold > 0.05
-    delays = [written(wave) for wave in background.result(we_runs)]
+    delays = [written(wave) for wave in simulated.result(we_runs)]
     for reference, at, short in (delays[0:3], delays[3:6]):
         assert reference is not None and at is not None and at <= 1.1 * reference
         assert short is None or short > 1.1 * reference
@@ -324,7 +324,7 @@ def width_runs(folder):
 
 def test_clk_widths_hold_at_the_table_and_fail_30_percent_short(least_tt):
     # the high width keeps bit 7's margin over the bench's least pulse, the low width writes in full
-    waves = background.result(width_runs)
+    waves = simulated.result(width_runs)
     margins = [margin(wave, least_tt) for wave in waves[:2]]
     assert margins[0] >= 1.3 > margins[1]
     reference, at, short = (written(wave) for wave in waves[2:])
@@ -345,7 +345,7 @@ def high_width_run(folder):
             "characteriser's word has the bench's eight segments and a 10 ps step; 5% more of high phase "
             "gives 1.34 in our word"))
 def test_high_width_at_the_table_keeps_the_margin_in_our_own_word(least_tt):
-    assert margin(background.result(high_width_run), least_tt) >= 1.3
+    assert margin(simulated.result(high_width_run), least_tt) >= 1.3
 
 
 # A 16-BIT WORD'S LINE
@@ -368,7 +368,7 @@ def line_of_16_bits(folder, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_the_pulse_swings_into_the_line_of_a_16_bit_word(corner):
     from enlat.characterise import pgen
-    folder, known, load = background.result(line_of_16_bits, corner)
+    folder, known, load = simulated.result(line_of_16_bits, corner)
     try:
         pgen.pulse_point(folder / "point_0.txt", known["vdd"], load, 0.0)
     except spice.SpiceError as error:
@@ -385,7 +385,7 @@ def generator_alone(folder):
 
 @pytest.fixture(scope="module")
 def alone():
-    found = figures(background.result(generator_alone))
+    found = figures(simulated.result(generator_alone))
     for name in ("leak_w", "pulse_j", "clk_fall_j", "clk_rise_c"):
         assert name in found, f"the second simulation printed no {name}"
     return found
@@ -421,10 +421,3 @@ def test_pulse_and_clk_energy_agree_with_a_second_simulation(alone):
     fall_fj = liberty.values(written_we[0], "fall_power")[0] * 1000
     # the leakage after CLK falls is that of !CLK&WE, the state of the op
     assert fall_fj == pytest.approx((alone["clk_fall_j"] - leak * 0.95e-9) * 1e15, rel=0.1)
-
-
-# SECOND SIMULATIONS
-# in the order in which the tests above need them
-
-SECOND_SIMULATIONS = [(straight_run, "tt"), (straight_run, "ss"), (we_runs,), (width_runs,), (high_width_run,),
-                      (line_of_16_bits, "tt"), (line_of_16_bits, "ss"), (generator_alone,)]

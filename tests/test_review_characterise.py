@@ -94,7 +94,7 @@ def test_a_bit_that_hangs_near_half_the_supply_is_not_written(tmp_path):
 # THE PROBE OF MAKE'S STEPS
 
 def test_the_characteriser_that_make_runs_names_numpy_when_it_is_missing(tmp_path):
-    python = test_packages.fresh_venv(tmp_path / "venv", pip=False) / "python"
+    python = test_packages.venv_without_pip(tmp_path / "venv") / "python"
     assert test_packages.missing_package(python, "enlat.characterise") == "numpy"
 
 
@@ -199,24 +199,15 @@ def test_characterisation_takes_at_most_four_core_minutes_a_cell():
     assert total / len(cells) <= CORE_MINUTES * 60, f"{total / len(cells) / 60:.1f} core-minutes a cell"
 
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason=("listed miss C10: make check took 489 s on two cores against 2 minutes. Its two longest cases "
-            "(141 s) run the timing bench's WE setup and hold and pin slews at tt and ss again, although "
-            "make's word run has just written them to build/characterise/CORNER/word/, where nothing reads "
-            "them. With the idle run they took 70 s of CPU time at tt in a run of their own"))
-def test_the_we_rows_case_reads_the_we_runs_that_make_wrote(tmp_path_factory, monkeypatch):
+def test_the_we_rows_case_reads_the_we_runs_that_make_wrote(monkeypatch):
     needs_build(CHARACTERISED / "tt" / "word" / "word_we.txt", CHARACTERISED / "tt" / "word" / "word_slews.txt")
     started = []
 
-    def refuse(folder, text):
+    def refuse(folder, text, *arguments, **options):
         started.append(folder)
         raise Simulated(folder)
 
-    monkeypatch.setattr(test_word_rows, "run_deck", refuse)
+    monkeypatch.setattr(spice, "run", refuse)
     monkeypatch.setattr(test_word_rows, "WE_RUNS", {})
-    try:
-        test_word_rows.we_bench("tt", tmp_path_factory)
-    except Simulated:
-        pass
+    test_word_rows.we_bench("tt")
     assert not started, f"ngspice started in {started[0]}"

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import background
+import simulated
 import built
 import test_word_rows
 from enlat import spice, word
@@ -87,7 +87,7 @@ def test_clk_pin_energy_is_what_the_pin_costs_the_buffer_supply():
     needs_cells()
     vdd = CORNERS["ss"][1]
     loaded = word.read_waves(built.word_run("ss", "word_1ghz.txt") / "word_1ghz.txt", word.WAVES["word_1ghz.txt"])
-    bare = background.result(bare_buffer_supply)
+    bare = simulated.result(bare_buffer_supply)
     edges, period = word.clock_edges(loaded, vdd)
     start, stop = word.window(edges, period)
 
@@ -135,7 +135,7 @@ def test_clk_and_we_slews_do_not_depend_on_the_output_step():
     needs_cells()
     slews = word.read_slews(built.word_run("tt", "word_slews.txt") / "word_slews.txt")
     bench = {"clk": slews["clk_rise"], "we": slews["we_rise"], "we fall": slews["we_fall"]}
-    close = background.result(fine_pin_waves)
+    close = simulated.result(fine_pin_waves)
     we_rise, we_fall = rise_and_fall(close["time"], close["v(we)"], VDD, 0.0)
     reference = {"clk": rise_and_fall(close["time"], close["v(clk)"], VDD, 0.4e-9)[0], "we": we_rise,
                  "we fall": we_fall}
@@ -205,9 +205,3 @@ def test_garbled_we_offset_fails_and_prints_no_figure(tmp_path):
     result = post(tmp_path, "timing")
     assert result.returncode != 0
     assert not printed(result)
-
-
-# SECOND SIMULATIONS
-# in the order in which the tests above need them
-
-SECOND_SIMULATIONS = [(bare_buffer_supply,), (fine_pin_waves,)]

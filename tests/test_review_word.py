@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-import background
+import simulated
 import built
 from enlat import bit, build, kit_comparison, rules, spice, word
 
@@ -95,7 +95,7 @@ def lead_runs(folder):
             "within the rows we_setup_ss and we_setup, so the case stands as a property of the generator"))
 def test_we_settled_200ps_before_clk_writes_fully_at_ss():
     needs_cells()
-    found = [line.split()[1:] for line in background.result(lead_runs).splitlines() if line.startswith("RESULT")]
+    found = [line.split()[1:] for line in simulated.result(lead_runs).splitlines() if line.startswith("RESULT")]
     delays = {lead: (spice.number(value) - 1e-9) * 1e12 for lead, value in found}
     early, late = delays["400p"], delays["200p"]
     assert late <= SETUP_GROWTH * early, (f"CLK to Q of bit 7 {late:.1f} ps with WE 200 ps ahead, "
@@ -125,8 +125,3 @@ def test_bit_nmos_room_stops_where_abutment_fails():
             continue
         accepted.append(key)
     assert not accepted, f"accepted at {PSD_J_LIMIT * 1000 + rules.GRID:g} nm: {', '.join(accepted)}"
-
-
-# SECOND SIMULATIONS
-
-SECOND_SIMULATIONS = [(lead_runs,)]

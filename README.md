@@ -34,7 +34,7 @@ On a fresh machine two commands do the whole job:
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, builds every cell from sizes/start.toml into build/ (schematics, GDS, .mag, LEF), extracts it, characterises enlat_bit, enlat_rport and enlat_pgen at tt and ss, and writes their Liberty and Verilog |
-| `make check` | runs the tests. They read the word bench's runs that `make` writes in build/characterise, and the second simulations run ngspice on the extracted cells, so `make` must run first. The second simulations run in a process of their own beside the other tests, so two cores are used |
+| `make check` | runs the tests. They read the word bench's runs that `make` writes in build/characterise, and the second simulations run ngspice on the extracted cells, so `make` must run first. They run on every core with pytest-xdist, a test file at a time on each |
 | `make views` | copies the built schematics, LEF, Liberty and Verilog into cells/, lef/, lib/ and verilog/, where they are committed |
 | `make extract` | runs `signoff extract` on every cell and writes build/extracted/CELL.spice |
 | `make lib` | characterises the extracted enlat_bit, enlat_rport and enlat_pgen in ngspice and writes build/lib/enlat_tt.lib and enlat_ss.lib. It also runs the parts of the word and timing benches that the Liberty needs (the bit's largest load on Q at tt, ss and ff, the least pulse at tt and ss) together with those that the tests read, once a corner in build/characterise/CORNER/word/, and writes the CPU time of each cell and corner to build/characterise/cpu.json |
@@ -58,6 +58,7 @@ The project needs the `signoff` command, which judges the library with the kit's
 | package | used for | why |
 |---|---|---|
 | pytest | the tests | short tests with plain asserts and clear failure reports |
+| pytest-xdist | the tests on every core | the few second simulations that the tests still run take most of their time, and a test file at a time per core lets them run beside the others |
 | numpy | the waveform measurements of the characteriser and of the word bench's post script | reads ngspice's wrdata tables, interpolates crossings and overlaps, and integrates supply current over whole waveforms, which is shorter and better tested than loops of our own |
 
 The sizes are read with tomllib from the standard library.
