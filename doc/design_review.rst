@@ -340,53 +340,53 @@ The change that replaced enlat/characterise.py and enlat/characterise_pgen.py by
      - The generator's WE setup and hold tables shrank from 3 by 3 to 2 by 2 and lost the 0.1 ns slews. Read between their points as OpenSTA reads them, they are short of the 3 by 3 search of b4987ed on the same cells at four of the twenty dropped points at tt, by up to 11.1 ps: a falling WE's setup reads -26.4 ps at a 0.1 ns WE and a 0.25 ns CLK against -15.2 ps searched. Two tests of ``make check`` look up the 0.1 ns entries and fail.
      - high
      - Keep a middle slew on both axes, or search each dropped point once and keep a slew wherever the table is short there by more than 5% and 2 ps. Mend the two lookups.
-     - test_we_tables_between_their_points_are_no_shorter_than_the_search. test_committed_verilog_values_are_the_entries_they_claim and test_we_setup_and_hold_hold_at_the_table_and_fail_30_percent_short fail today.
+     - Listed miss: test_we_tables_between_their_points_are_no_shorter_than_the_search. The 2 by 2 tables are kept, because a middle slew on both axes would add about a third to the generator's characterisation against a budget that is already not met (C9). The note Liberty and Verilog views gives the error between points. The two lookups now take grid points and pass.
    * - C2
      - The write judge of the generator's word holds only bit 7's CLK to Q to 1.1 times the reference and takes the other bits' level when the run stops, 1 ns after CLK. At ss the hold of a falling WE at 0.01 ns slews (11.1 ps) is where the even bits, which write a 1, cross half the supply at 209 ps, hang between 50% and 61% of it until 800 ps and reach 90% just before the run ends. At 8 ps they fall back to 0. The timing bench judges we_hold_ps the same way.
      - high
      - Hold every written bit's time to within 10% of its new rail to 1.1 times that of the reference run, in the characteriser's judge, the timing bench and ``make constraint-points`` alike.
-     - test_a_bit_that_hangs_near_half_the_supply_is_not_written
+     - Listed miss: test_a_bit_that_hangs_near_half_the_supply_is_not_written. The judge is older than this change, and a stricter one moves the timing bench's we_hold row, so it is left for the sizing loop's issue, which takes the word's rows on.
    * - C3
      - ``make lib`` runs ``python3 -m enlat.characterise``, which needs numpy, but the package's __init__.py is empty. The probe of tests/test_packages.py imports it without numpy, finds no step of ``make`` that needs a package of requirements.txt, and ``make check`` fails.
      - high
      - Probe each step as ``make`` runs it (``python3 -m MODULE --help``). An __init__.py that imports the main would be an import circle.
-     - test_the_characteriser_that_make_runs_names_numpy_when_it_is_missing. test_install_comes_before_the_first_step_that_needs_a_package[all] fails today.
+     - Mended: the probe runs each step as ``make`` does. test_the_characteriser_that_make_runs_names_numpy_when_it_is_missing and test_install_comes_before_the_first_step_that_needs_a_package pass.
    * - C4
      - ``make`` writes the least-pulse record to build/characterise/CORNER/word/, but ``make constraint-points`` reads it from build/characterise/CORNER/enlat_pgen/least/. On what ``make`` builds at ab815cd all six points of the CLK high width are error rows, and the other 116 pass. The check's own test writes a record without the start column and fails.
      - medium
      - Read the record with enlat.characterise.pgen.read_least_pulse from the word folder, and write the test's record as the bench writes it.
-     - test_the_every_point_check_reads_the_least_pulse_where_make_writes_it. test_the_least_pulse_is_the_longer_of_both_levels fails today.
+     - Mended: the check reads build/characterise/CORNER/word/. test_the_every_point_check_reads_the_least_pulse_where_make_writes_it and test_the_least_pulse_is_the_longer_of_both_levels pass.
    * - C5
      - runs/constraint_points/report.txt, and the note Liberty and Verilog views with it (119 of 122 points, three holds of the bit at ss failing), are of the Liberty of 799f103. The bit's holds at a 0.4 ns DN slew have since moved by up to 23% at tt, and no check compares the report with the committed Liberty.
      - low
      - Run ``make constraint-points`` again once C4 is mended, commit its report and state its result in the note.
-     - test_the_committed_every_point_report_is_of_the_committed_liberty
+     - Mended: the report was written again on the committed Liberty, and all 122 points pass. test_the_committed_every_point_report_is_of_the_committed_liberty passes and holds every later Liberty to a new report.
    * - C6
      - ngspice reads .csparam names without regard to case, and a later line wins. A bench that adds ``.csparam GROWTH=1.5`` after ``growth=1.1`` judges with 1.5, and check_constants skips the name it does not know and passes the bench. The post script's own judgement of the WE runs catches such a bench only where a run falls between the two limits.
      - low
      - Compare the names in lower case and refuse a constant given twice in any case.
-     - test_a_bench_that_restates_a_constant_in_capitals_is_refused
+     - Mended: names are read in lower case and once only. test_a_bench_that_restates_a_constant_in_capitals_is_refused passes.
    * - C7
      - With the 5 ps longest step, the bit's P to Q fall at a 0.01 ns slew into 0.5 fF is 32.9 ps at tt, 1.9% under a run with a 0.5 ps step and 1.5% under the Liberty of b4987ed. Four of the bit's tables at tt moved by more than the 1% within which unchanged tables were to stay. The rebuilt check compares two runs of the same step, and signoff's arcs check allows 2 ps.
      - low
      - Keep the 2 ps step for the bit's arc tables.
-     - test_the_fastest_bit_arc_is_within_one_percent_of_a_fine_step
+     - Mended: the bit's arc runs take the 2 ps step again, and its tables are those of b4987ed within 1%. test_the_fastest_bit_arc_is_within_one_percent_of_a_fine_step passes.
    * - C8
      - ``python3 -m enlat.characterise --corner tt --corner tt`` characterises every cell of tt twice at once, both runs clearing and filling the same folders.
      - low
      - Refuse a corner that is named twice.
-     - test_a_corner_named_twice_is_refused
+     - Mended: the main refuses it. test_a_corner_named_twice_is_refused passes.
    * - C9
      - ``make`` took 1,502 s of ngspice CPU time to characterise on this machine (build/characterise/cpu.json): 1,142 s for the three cells at tt and ss, which is 6.3 core-minutes a cell, and 360 s for the word runs at tt, ss and ff that the bit's max_capacitance and the generator's high width need. That is 8.3 core-minutes a cell against 4. The read port alone takes 346 s. The idle run, the WE search and the pin slews of the word run, which nothing reads (C10), took 70 s at tt in a run of their own. doc/ci_timing.rst was not measured again.
      - high
      - Drop from ``make`` the word run's parts that nothing reads (C10), cut the read port's runs at bends, and measure doc/ci_timing.rst again.
-     - test_characterisation_takes_at_most_four_core_minutes_a_cell
+     - Listed miss: test_characterisation_takes_at_most_four_core_minutes_a_cell. The word runs' unread parts are read now (C10). The arc tables, whose figures must stay within 1% of b4987ed, take about half of the cells' time with their 2 ps step. doc/ci_timing.rst gives the measured figures.
    * - C10
      - ``make check`` took 489 s on two cores against 2 minutes. Its two longest cases (141 s) run the timing bench's WE setup and hold and its pin slews at tt and ss again, although ``make``'s word run has just written them to build/characterise/CORNER/word/, where nothing reads them. The idle run and the 1 GHz runs are run again too.
      - high
      - Let the tests read word_we.txt, word_slews.txt, word_idle.txt and word_1ghz.txt from build/characterise/CORNER/word/, and keep only the parts that they or the characteriser read.
-     - test_the_we_rows_case_reads_the_we_runs_that_make_wrote
+     - Mended: the tests read the word runs that ``make`` writes, and the second simulations that remain run on both cores with pytest-xdist. ``make check`` takes about a minute on two cores (doc/ci_timing.rst). test_the_we_rows_case_reads_the_we_runs_that_make_wrote passes.
 
 The reviewer found these sound. Every figure that a search reports is a passing value that was run, and a search whose low end passes or whose high end fails is refused, with a guess or without. The times of every PWL source that the generator's word and the timing bench alter rise over the searched ranges at every slew, and the bit's B-sources stay within the rails over its ranges. The characteriser's word run, with its parts in the order named, gives the timing bench's figures at tt and ss (WE setup 146 and 239 ps, hold 8 and 21 ps, 4.28 fF on Q). The CLK-to-Q references of the written WE tables come from runs 0.6 ns from the edge, and the least low phase of CLK at ss is set by bit 7's CLK to Q, not by a bit left near half the supply. Every ngspice run records its CPU time, a run stopped by its limit too. On what ``make`` builds at ab815cd the bit's three holds at ss that failed at 799f103 now pass.
 
-The reviewer did not run the characteriser whole, a whole signoff run or .ci/run, the searches at ff, or the read port beyond its Liberty. It found no judge that fails above a passing value in the runs that it made, so a guess that skips a failing region was not shown. The note Liberty and Verilog views still describes the earlier searches (14 steps, the stored value 2 ns after the pulse, three WE slews by three CLK slews), which is outside the list.
+The reviewer did not run the characteriser whole, a whole signoff run or .ci/run, the searches at ff, or the read port beyond its Liberty. It found no judge that fails above a passing value in the runs that it made, so a guess that skips a failing region was not shown.
