@@ -345,7 +345,7 @@ The change that replaced enlat/characterise.py and enlat/characterise_pgen.py by
      - The write judge of the generator's word holds only bit 7's CLK to Q to 1.1 times the reference and takes the other bits' level when the run stops, 1 ns after CLK. At ss the hold of a falling WE at 0.01 ns slews (11.1 ps) is where the even bits, which write a 1, cross half the supply at 209 ps, hang between 50% and 61% of it until 800 ps and reach 90% just before the run ends. At 8 ps they fall back to 0. The timing bench judges we_hold_ps the same way.
      - high
      - Hold every written bit's time to within 10% of its new rail to 1.1 times that of the reference run, in the characteriser's judge, the timing bench and ``make constraint-points`` alike.
-     - Listed miss: test_a_bit_that_hangs_near_half_the_supply_is_not_written. The judge is older than this change, and a stricter one moves the timing bench's we_hold row, so it is left for the sizing loop's issue, which takes the word's rows on.
+     - Listed miss: test_a_bit_that_hangs_near_half_the_supply_is_not_written. The judge is older than this change, and a stricter one would move the figure of the timing bench's we_hold row, which this change was to keep as it was, so the fault stays open.
    * - C3
      - ``make lib`` runs ``python3 -m enlat.characterise``, which needs numpy, but the package's __init__.py is empty. The probe of tests/test_packages.py imports it without numpy, finds no step of ``make`` that needs a package of requirements.txt, and ``make check`` fails.
      - high
