@@ -1,38 +1,94 @@
 CI timing
 =========
 
-Every step of .ci/run was timed with the shell's ``time`` on 2026-12-20, at commit ecc04da, in two fresh clones under /work run side by side with an empty HOME, on this machine (8 cores of an AMD EPYC, 24 GiB). One clone ran under ``taskset -c 0,1`` (two cores), the other under ``taskset -c 2-7`` (six cores). Times are wall-clock seconds. Both runs ended with SIGNOFF OPEN and exit 0.
+Every step of .ci/run was timed with the shell's ``time`` on 2026-12-20, in fresh clones under /work with an empty HOME, on this machine (8 cores of an Intel Xeon at 2.0 GHz, one thread a core, 24 GiB). The clone of commit b4987ed ran under ``taskset -c 4,5`` and the clone of commit bf0bf97 under ``taskset -c 0,1``, side by side for the last 24 minutes of the first. Times are wall-clock seconds. Both runs ended with SIGNOFF OPEN, the same open items (routed, logic's enlat_pgen/bench and the same nine rows of spec) and exit 0.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 6 cores (s)
-     - 2 cores (s)
+     - b4987ed, 2 cores (s)
+     - bf0bf97, 2 cores (s)
    * - fresh venv (python3 -m venv)
-     - 3.5
-     - 3.5
-   * - make (install of requirements.txt, four cells through Magic, GDS and LEF, extraction, characterisation of enlat_bit, enlat_rport and enlat_pgen at tt and ss and of the largest load on Q at tt, ss and ff, Liberty and Verilog)
-     - 359
-     - 1036
-   * - make check (360 tests and 7 listed misses)
-     - 361
-     - 285
+     - 9
+     - 7
+   * - make (install of requirements.txt, four cells through Magic, GDS and LEF, extraction, characterisation, Liberty and Verilog)
+     - 1803
+     - 650
+   * - make check
+     - 560
+     - 74
    * - signoff run signoff/enlat.toml
-     - 317
-     - 562
+     - 1017
+     - 493
    * - whole .ci/run
-     - 1041
-     - 1887
+     - 3389
+     - 1224
 
-The two clones shared the machine, and ``make check`` runs one test at a time, so its six-core figure is no faster than the two-core one; it ran while the other clone characterised.
+The two-core run of bf0bf97 takes 36% of that of b4987ed. ``make check`` ran 523 tests and 10 listed misses in 74 s. The CPU time of ``make`` fell from 57.9 to 20.6 core-minutes.
 
-The driven word bench added 11 minutes to the two-core run against 1209 s at commit a9b6f24. The steps that it added were timed on their own under ``taskset -c 0,1`` on the extracted cells of commit ecc04da:
+The all-core run of commit bf0bf97, in a fresh clone on all eight cores after the two runs above, is in the table below.
 
-* The word bench at tt (``signoff sim signoff/enlat.toml word --corner tt``) took 119 s, one ngspice process, against about 45 s with ideal inputs. The setup and hold of WE (26 transients of 3.4 ns) and the search for the largest load on Q (24 transients of the spare bit) are most of the difference. The sign-off runs the bench at tt, ss and ff for the spec and logic checks, and once more in the faults check.
-* The search for the largest load on Q at tt, ss and ff, as ``make lib`` runs it (the bench's 1 GHz part and its load search, three processes on two slots), took 78 s of wall time and 116 s of CPU.
-* ``make check`` grew from 134 s to 285 s on two cores. The new tests run the bench's setup and hold part at tt and ss, its idle part at tt, a lone bit at 41 loads at ss, and the review's cases, which run the word twice at ss and its slews twice at tt.
+.. list-table::
+   :header-rows: 1
 
-Characterisation is most of ``make``. It runs one ngspice process a core, with both corners and all three cells at once, and on many cores the longest table, a WE setup or hold table of the generator, sets the wall time. The circuit study (``make study``) and the kit comparison are not part of CI.
+   * - step
+     - bf0bf97, 8 cores (s)
+   * - fresh venv
+     - ALLVENV
+   * - make
+     - ALLMAKE
+   * - make check
+     - ALLCHECK
+   * - signoff run
+     - ALLSIGNOFF
+   * - whole .ci/run
+     - ALLTOTAL
 
-The block and the slice bench are not built yet, so their lines of the architecture's budget still stand, about 6 minutes for the block and 12 for the slice on two cores. With them the whole run on two cores comes to about 50 minutes, within the 60 minutes but past the plan's 48 (design review A5). The generator's characterisation (13.7 core-minutes at tt and ss, at commit bd1387e) and the word bench's three corners are the places to cut, and the cheaper characterisation that the plan asks for before the last row cells has to take most of it.
+Characterisation
+----------------
+
+The characteriser writes the CPU time of every ngspice process, user and system, beside its run and sums them by cell and corner in build/characterise/cpu.json. In the two-core run of bf0bf97:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - tt (s)
+     - ss (s)
+     - core-minutes
+   * - enlat_bit
+     - 173
+     - 145
+     - 5.3
+   * - enlat_rport
+     - 150
+     - 132
+     - 4.7
+   * - enlat_pgen
+     - 168
+     - 171
+     - 5.7
+   * - word and timing bench parts (the bit's largest load at tt, ss and ff, the least pulse, and the runs that the tests read)
+     - 118
+     - 140
+     - 4.7 with 26 s at ff
+
+The three cells take 5.2 core-minutes a cell on average, against the 4 of the plan's section Sign-off and CI, and 6.8 with the word runs shared out among them. That budget is not met (listed miss C9 of the design review). Of the cells' 938 s, the arc tables take 572 s (the read port alone 279 s), the constraint and width searches 355 s and the pins and leakage 12 s. The arc tables are simulated as at b4987ed, with a 2 ps longest step, because their figures were to stay within 1%, and a 5 ps step moved some energies and slews by up to 4%. b4987ed did not record CPU time by cell. Its whole ``make`` took 57.9 core-minutes in the run above, almost all of it characterisation, which is about 19 core-minutes a cell.
+
+What made it cheaper:
+
+* Constraint searches stop at 1 ps or 5% of the value, start from a neighbour's result, place their edges as early as the searched value allows and run with a 5 ps step (bit) or 10 ps (word). The generator's word sets its PWL sources with ``alter`` and needs no ``reset``, which costs about 0.4 s a run for the word.
+* The generator's WE setup and hold tables have two slews on each axis in place of three.
+* The word and timing benches' parts that the characteriser needs run once a corner, and the tests read them from build/ in place of simulating them again.
+* The release arc of the read port ends 4 ns after RWL falls in place of 8 ns, which gives the same figures.
+
+Sign-off
+--------
+
+The word bench's WE setup and hold search and its search for the largest load on Q moved to the timing bench, which only the spec check runs. The logic check and the fault generator_never_pulses run the word bench alone. Both benches alter their spare bit's sources in place of resetting the word. In the two-core runs the spec, logic and faults checks took 550, 550 and 465 s at b4987ed and 370, 238 and 121 s at bf0bf97. The drawn checks and arcs, which are signoff's own, took 139 to 262 s each and ran beside them.
+
+Budget
+------
+
+The block and the slice bench are not built yet. With five more characterised cells at today's cost (about 2.6 minutes of ``make`` each on two cores), and the block, its routed check and the slice at the plan's 6, 4 and 8 minutes, the two-core run would come to about 51 minutes, within the 60 minutes of the specification and near the plan's 52.

@@ -357,7 +357,7 @@ The change that replaced enlat/characterise.py and enlat/characterise_pgen.py by
      - Read the record with enlat.characterise.pgen.read_least_pulse from the word folder, and write the test's record as the bench writes it.
      - Mended: the check reads build/characterise/CORNER/word/. test_the_every_point_check_reads_the_least_pulse_where_make_writes_it and test_the_least_pulse_is_the_longer_of_both_levels pass.
    * - C5
-     - runs/constraint_points/report.txt, and the note Liberty and Verilog views with it (119 of 122 points, three holds of the bit at ss failing), are of the Liberty of 799f103. The bit's holds at a 0.4 ns DN slew have since moved by up to 23% at tt, and no check compares the report with the committed Liberty.
+     - runs/constraint_points/report.txt, and the note Liberty and Verilog views with it (119 of 122 points, three holds of the bit at ss failing), are of the Liberty of 3a202f9. The bit's holds at a 0.4 ns DN slew have since moved by up to 23% at tt, and no check compares the report with the committed Liberty.
      - low
      - Run ``make constraint-points`` again once C4 is mended, commit its report and state its result in the note.
      - Mended: the report was written again on the committed Liberty, and all 122 points pass. test_the_committed_every_point_report_is_of_the_committed_liberty passes and holds every later Liberty to a new report.
@@ -387,6 +387,6 @@ The change that replaced enlat/characterise.py and enlat/characterise_pgen.py by
      - Let the tests read word_we.txt, word_slews.txt, word_idle.txt and word_1ghz.txt from build/characterise/CORNER/word/, and keep only the parts that they or the characteriser read.
      - Mended: the tests read the word runs that ``make`` writes, and the second simulations that remain run on both cores with pytest-xdist. ``make check`` takes about a minute on two cores (doc/ci_timing.rst). test_the_we_rows_case_reads_the_we_runs_that_make_wrote passes.
 
-The reviewer found these sound. Every figure that a search reports is a passing value that was run, and a search whose low end passes or whose high end fails is refused, with a guess or without. The times of every PWL source that the generator's word and the timing bench alter rise over the searched ranges at every slew, and the bit's B-sources stay within the rails over its ranges. The characteriser's word run, with its parts in the order named, gives the timing bench's figures at tt and ss (WE setup 146 and 239 ps, hold 8 and 21 ps, 4.28 fF on Q). The CLK-to-Q references of the written WE tables come from runs 0.6 ns from the edge, and the least low phase of CLK at ss is set by bit 7's CLK to Q, not by a bit left near half the supply. Every ngspice run records its CPU time, a run stopped by its limit too. On what ``make`` builds at ab815cd the bit's three holds at ss that failed at 799f103 now pass.
+The reviewer found these sound. Every figure that a search reports is a passing value that was run, and a search whose low end passes or whose high end fails is refused, with a guess or without. The times of every PWL source that the generator's word and the timing bench alter rise over the searched ranges at every slew, and the bit's B-sources stay within the rails over its ranges. The characteriser's word run, with its parts in the order named, gives the timing bench's figures at tt and ss (WE setup 146 and 239 ps, hold 8 and 21 ps, 4.28 fF on Q). The CLK-to-Q references of the written WE tables come from runs 0.6 ns from the edge, and the least low phase of CLK at ss is set by bit 7's CLK to Q, not by a bit left near half the supply. Every ngspice run records its CPU time, a run stopped by its limit too. On what ``make`` builds at ab815cd the bit's three holds at ss that failed at 3a202f9 now pass.
 
 The reviewer did not run the characteriser whole, a whole signoff run or .ci/run, the searches at ff, or the read port beyond its Liberty. It found no judge that fails above a passing value in the runs that it made, so a guess that skips a failing region was not shown.

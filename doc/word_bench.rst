@@ -27,7 +27,7 @@ Set-up
 Figures of the chosen word
 --------------------------
 
-From ``signoff sim signoff/enlat.toml word --corner C`` and the same for word_timing, at tt, ss and ff at commit f258ebb, on the ten-transistor bit and the generator with a prepared enable (note Word), built from sizes/start.toml, with the driven inputs above. The limits of clk_q_ps, e_write_fj, e_idle_fj, pulse_margin, missed_writes and unwanted_pulses are the specification's. The WE and Q-load rows are the project's own, in signoff/enlat.toml: the setup may take half the shortest period specified at a corner (2 GHz at tt and ff, 1 GHz at ss), so that the write decode keeps the other half, the hold is held to the specification's 50 ps hold at the macro's pins, which it bounds whatever the decoder's shortest delay is, and Q must take at least 5 fF.
+From ``signoff sim signoff/enlat.toml word --corner C`` and the same for word_timing, at tt, ss and ff at commit d38742e, on the ten-transistor bit and the generator with a prepared enable (note Word), built from sizes/start.toml, with the driven inputs above. The limits of clk_q_ps, e_write_fj, e_idle_fj, pulse_margin, missed_writes and unwanted_pulses are the specification's. The WE and Q-load rows are the project's own, in signoff/enlat.toml: the setup may take half the shortest period specified at a corner (2 GHz at tt and ff, 1 GHz at ss), so that the write decode keeps the other half, the hold is held to the specification's 50 ps hold at the macro's pins, which it bounds whatever the decoder's shortest delay is, and Q must take at least 5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +150,11 @@ Before the split (commit 4ed3f18) the word bench held both searches, and every s
      - 280
      - 286
      - 283
-   * - word at f258ebb
+   * - word at d38742e
      - 87
      - 74
      - 93
-   * - word_timing at f258ebb
+   * - word_timing at d38742e
      - 99
      - 95
      - 115

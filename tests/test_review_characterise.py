@@ -185,10 +185,11 @@ def test_a_corner_named_twice_is_refused(tmp_path, monkeypatch):
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason=("listed miss C9: make's characterisation took 1,502 s of ngspice CPU time on this kind of machine "
-            "(build/characterise/cpu.json): 1,142 s for enlat_bit, enlat_rport and enlat_pgen at tt and ss "
-            "and 360 s for the word runs at tt, ss and ff that the bit's max_capacitance and the generator's "
-            "high width need, 8.3 core-minutes a cell against 4"))
+    reason=("listed miss C9: in the two-core CI run of commit bf0bf97 make's characterisation took 1,222 s of "
+            "ngspice CPU time (build/characterise/cpu.json): 938 s for enlat_bit, enlat_rport and enlat_pgen at tt "
+            "and ss, 5.2 core-minutes a cell, and 284 s for the word runs at tt, ss and ff that the bit's "
+            "max_capacitance, the generator's high width and the tests read, 6.8 core-minutes a cell in all, "
+            "against 4. The arc tables, kept at their 2 ps step, take 572 s of the cells' 938 s"))
 def test_characterisation_takes_at_most_four_core_minutes_a_cell():
     path = CHARACTERISED / "cpu.json"
     needs_build(path)
