@@ -27,7 +27,7 @@ Every step of .ci/run was timed with the shell's ``time`` on 2026-12-20, in fres
 
 The two-core run of bf0bf97 takes 36% of that of b4987ed. ``make check`` ran 523 tests and 10 listed misses in 74 s. The CPU time of ``make`` fell from 57.9 to 20.6 core-minutes.
 
-The all-core run of commit bf0bf97, in a fresh clone on all eight cores after the two runs above, is in the table below.
+The all-core run of commit bf0bf97, in a fresh clone on all eight cores after the two runs above, also ended with SIGNOFF OPEN, the same open items and exit 0. ``make check`` gains little from more cores, because one test file, with most of the second simulations, takes most of its time.
 
 .. list-table::
    :header-rows: 1
@@ -35,15 +35,15 @@ The all-core run of commit bf0bf97, in a fresh clone on all eight cores after th
    * - step
      - bf0bf97, 8 cores (s)
    * - fresh venv
-     - ALLVENV
+     - 9
    * - make
-     - ALLMAKE
+     - 273
    * - make check
-     - ALLCHECK
+     - 62
    * - signoff run
-     - ALLSIGNOFF
+     - 223
    * - whole .ci/run
-     - ALLTOTAL
+     - 566
 
 Characterisation
 ----------------
