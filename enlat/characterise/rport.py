@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 
 from .. import spice
-from .jobs import (RAMP, Job, Sweep, area, capacitance, cell_header, extracted, leakage_job, load, parse_leakage,
+from .jobs import (RAMP, Job, Sweep, area, capacitance, cell_header, extracted, leakage_job, parse_leakage,
                    pwl, refine, run_all, sweep_control, sweep_points, switching_energy)
 
 SLEWS = [0.01, 0.04, 0.1, 0.25, 0.6]     # ns, 20-80%
