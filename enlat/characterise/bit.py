@@ -3,7 +3,7 @@ from pathlib import Path
 from .. import spice, word
 from ..spice import SpiceError
 from .jobs import (RAMP, Job, Search, Sweep, area, capacitance, cell_header, constraint, extracted,
-                   guesses, leakage_job, level_judge, parse_leakage, pwl, refine, run_all, search_control,
+                   guesses, half, leakage_job, level_judge, parse_leakage, pwl, refine, run_all, search_control,
                    set_params, step, sweep_control, sweep_points, switching_energy)
 
 SLEWS = [0.01, 0.04, 0.1, 0.25, 0.6]     # ns, 20-80%
@@ -93,10 +93,6 @@ def search_jobs(corner, netlist, slews):
     return [Job(name, "\n".join(lines + search_control(searches, ["v(q)"], run, TOLERANCE)),
                 searches=[search.name for search in searches])
             for name, searches in tables.items()]
-
-
-def half(slew):
-    return slew * RAMP / 2 * 1e-9
 
 
 def timed(**times):

@@ -14,8 +14,6 @@ RAMP = 1.0 / (UPPER - LOWER)             # full swing of a straight ramp over it
 PIN_SLEW = 0.04                          # ns, for capacitance and pin energy
 SETTLED = 0.02                           # share of the supply an arc's output may lack at the end
 BEND = 0.05                              # a point this far off its neighbours' chord is a bend
-BENCH = "benches/word.sp"
-BENCHES = ["benches/word.sp", "benches/word_timing.sp"]
 
 # ngspice processes at once; the main sets it to the cores this process may use
 SLOTS = threading.BoundedSemaphore(1)
@@ -60,6 +58,11 @@ def cell_header(title, corner, netlists, params):
     return lines + ["vdd VDD 0 {vdd}", "vss VSS 0 0"]
 
 
+def half(slew):
+    """Half the full swing of a straight ramp with a 20-80% slew in ns, in s."""
+    return slew * RAMP / 2 * 1e-9
+
+
 def step(center, slew):
     """A straight ramp from 0 to 1, its 50% point at center; a B-source expression."""
     return f"max(0, min(1, (time - ({center})) / ({slew}*{RAMP}*1e-9) + 0.5))"
@@ -82,8 +85,7 @@ def pwl(name, node, events, slew=PIN_SLEW, window=(0.9e-9, 4.5e-9)):
 def sweep_control(points, probes, tstop, step=2):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
     for index, point in enumerate(points):
-        lines += [f"alterparam {name} = {value}" for name, value in point.items()]
-        lines += ["reset", f"tran 0.5p {tstop}n 0 {step}p",
+        lines += set_params(point) + ["reset", f"tran 0.5p {tstop}n 0 {step}p",
                   f"wrdata point_{index}.txt {' '.join(probes)}", "destroy all"]
     return lines + [".endc", ".end", ""]
 
@@ -148,20 +150,22 @@ def search_control(searches, probes, run, tolerance):
             lines += ["let hi_known = 0", "let lo_known = 0", f"let centre = {search.guess}"]
             for side, beyond in (("+", "lt hi"), ("-", "gt lo")):
                 lines += [f"let value = centre {side} {search.window}e-9", f"if value {beyond}"]
-                lines += ["  " + line for line in trial]
-                lines += ["  if ok", "    let const.hi = const.value", "    let const.hi_known = 1", "  else",
-                          "    let const.lo = const.value", "    let const.lo_known = 1", "  end", "  destroy all",
-                          "end"]
+                lines += ["  " + line for line in trial + _narrow(known=True)] + ["end"]
             for end, known, failed in (("hi", "hi_known", "high"), ("lo", "lo_known", "low")):
                 lines += [f"if {known} eq 0", f"  let value = {end}"] + ["  " + line for line in trial]
                 lines += [f"  echo \"end {search.name} {failed} $&ok\"", "  destroy all", "else",
                           f"  echo \"end {search.name} {failed} {1 if end == 'hi' else 0}\"", "end"]
         lines += [*_room(least, share), "while hi - lo gt room", "  let value = (lo + hi) / 2"]
-        lines += ["  " + line for line in trial]
-        lines += ["  if ok", "    let const.hi = const.value", "  else", "    let const.lo = const.value", "  end",
-                  "  destroy all"] + ["  " + line for line in _room(least, share)]
+        lines += ["  " + line for line in trial + _narrow() + _room(least, share)]
         lines += ["end", f"echo \"result {search.name} $&lo $&hi\"", f"let r_{search.name} = hi"]
     return lines + [".endc", ".end", ""]
+
+
+def _narrow(known=False):
+    """The run's value becomes the passing or the failing end of the bracket."""
+    marks = {end: [f"  let const.{end}_known = 1"] * known for end in ("hi", "lo")}
+    return (["if ok", "  let const.hi = const.value", *marks["hi"], "else", "  let const.lo = const.value",
+             *marks["lo"], "end", "destroy all"])
 
 
 def _room(least, share):
@@ -242,7 +246,7 @@ def constraint(found, kind, edge, index_1, index_2):
     return {"index_1": index_1, "index_2": index_2, "values": [[found[name] for name in row] for row in names]}
 
 
-def bench_job(name, corner, netlists, parts, bench=BENCHES):
+def bench_job(name, corner, netlists, parts, bench=(word.BENCH, word.TIMING_BENCH)):
     """Parts of the word and timing benches' own decks, run by the characteriser."""
     try:
         deck = word.bench_deck(f"enlat word, {name}", corner, netlists, parts, bench)
@@ -271,8 +275,7 @@ def leakage_job(lines, states, point=None):
         values = {name.lower(): value for name, value in levels(when).items()}
         if point:
             values = point(values)
-        control += [f"alterparam {name} = {value}" for name, value in values.items()]
-        control += ["reset", "op", "let drawn = -vdd#branch", f"echo \"leak {index} $&drawn\"", "destroy all"]
+        control += set_params(values) + ["reset", "op", "let drawn = -vdd#branch", f"echo \"leak {index} $&drawn\"", "destroy all"]
     return Job("leakage", "\n".join(lines + control + [".endc", ".end", ""]), count=0)
 
 

@@ -5,8 +5,8 @@ import numpy
 
 from .. import spice, word
 from ..spice import SpiceError
-from .jobs import (BENCH, RAMP, SETTLED, Job, Search, Sweep, area, capacitance, cell_header, constraint,
-                   extracted, guesses, leakage_job, load, parse_leakage, pwl, refine, run_all, search_control,
+from .jobs import (RAMP, SETTLED, Job, Search, Sweep, area, capacitance, cell_header, constraint,
+                   extracted, guesses, half, leakage_job, load, parse_leakage, pwl, refine, run_all, search_control,
                    sweep_control, sweep_points, switching_energy)
 
 SLEWS = [0.01, 0.04, 0.1, 0.25]         # ns on CLK, 20-80%
@@ -126,7 +126,7 @@ def leakage(corner, netlist):
 
 # THE WORD
 
-def word_netlist(bench=BENCH):
+def word_netlist(bench=word.BENCH):
     """The word bench's Metal3 lines, generator and eight bits with their loads on Q."""
     try:
         text = word.bench_text(bench)
@@ -187,7 +187,7 @@ def word_deck(corner, netlists, sources, searches):
 
 def half_ramp(name, slew):
     """A vector holding half the full swing of a straight ramp with a 20-80% slew in ns, in s."""
-    return f"let {name} = {slew * RAMP / 2:.6g}e-9"
+    return f"let {name} = {half(slew) * 1e9:.6g}e-9"
 
 
 def we_jobs(corner, netlists):
