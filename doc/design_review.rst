@@ -263,7 +263,7 @@ The circuit study's bit and generator, the column that writes DN alone and the g
    * - A1
      - The write decode and the WE setup don't fit in the low phase of CLK while WA and WE are latched there: 0.52 to 0.69 ns at tt and 0.8 to 1.05 ns at ss against 0.5 ns at 1 GHz.
      - high
-     - The word bench's rows we_setup and we_setup_ss (146 ps at tt, 92 ps at ff, 239 ps at ss, against half the shortest specified period) and we_hold (8, 6 and 21 ps, against 50 ps), and the generator's Liberty setup and hold of WE. The setup and hold at the macro's pins and the late-address case need the slice bench (pending rows regfile:setup_at_pins and enlat:spec:late_address_errors), which no open issue carries yet.
+     - The word bench's rows we_setup and we_setup_ss (146 ps at tt, 92 ps at ff, 239 ps at ss, against half the shortest specified period) and we_hold (8, 6 and 21 ps, against 50 ps), and the generator's Liberty setup and hold of WE. The Liberty's hold of a falling WE is shorter than we_hold (pending row enlat_pgen:we_hold_table). The setup and hold at the macro's pins and the late-address case need the slice bench (pending rows regfile:setup_at_pins and enlat:spec:late_address_errors), which no open issue carries yet.
      - Generator part met. Pin part open.
    * - A2
      - The energy of record leaves out the CLK pin of every word, which a 16-word file writing one word a cycle pays sixteen times.

@@ -37,9 +37,9 @@ def we_bench(corner):
     strict=True, raises=AssertionError,
     reason=("listed miss: at the bench's slews the generator's Liberty reads a WE setup of 145.7 ps against the "
             "bench's 146.1 ps at tt and 234.3 ps against 238.6 ps at ss, and a hold of 5.9 ps against 8.4 ps at tt "
-            "and 14.4 ps against 21.0 ps at ss; with straight 18 ps ramps on CLK and WE the bench still gives a setup "
-            "of 148 ps and 241 ps, so the setup's difference is not the buffers' edges, and it has not been "
-            "traced further"))
+            "and 14.4 ps against 21.0 ps at ss (the hold is pending row enlat_pgen:we_hold_table); with straight "
+            "18 ps ramps on CLK and WE the bench still gives a setup of 148 ps and 241 ps, so the setup's difference "
+            "is not the buffers' edges, and it has not been traced further"))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_liberty_we_setup_and_hold_are_no_smaller_than_the_bench(corner):
     bench = we_bench(corner)
